@@ -1,0 +1,46 @@
+PDK_ROOT ?= /opt/pdk
+KIT      := $(PDK_ROOT)/sky130A
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all netlist kit clean
+
+all: netlist kit sequencer
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 with no netlist when HOME has no .xschem folder
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --no_x --tcl 'set undo_type memory' -o $(@D) $<
+	@test -s $@
+
+kit: build/kit/buffers.spice
+
+# the array-edge line buffer, cut from the kit's cell netlist so that decks stay small
+build/kit/buffers.spice: $(KIT)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+	@mkdir -p $(@D)
+	sed -n '/^\.subckt sky130_fd_sc_hd__buf_2 /,/^\.ends/p' $< > $@
+	@test -s $@
+
+clean:
+	rm -rf build
+
+.PHONY: patterns
+
+patterns: benches/patterns.spice
+
+benches/patterns.spice: tests/cases/patterns scripts/patterns.tcl
+	tclsh scripts/patterns.tcl $< $@
+
+.PHONY: sequencer
+
+sequencer: build/sequencer/sequencer_cosim.so
+
+# vlnggen names the library after the first .v file and writes it into the working folder
+build/sequencer/sequencer_cosim.so: rtl/sequencer_cosim.v rtl/sequencer.sv
+	@rm -rf $(@D)
+	@mkdir -p $(@D)
+	cd $(@D) && ngspice vlnggen $(abspath $^)
+	@test -s $@

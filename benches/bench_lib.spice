@@ -1,0 +1,29 @@
+* array-edge and neighbour parts shared by the benches
+
+* phase line: kit buffer on its own supply, then half a 16-pixel row (estimate: 320 um of metal1
+* and the gates of 7 other pixels)
+.subckt line_driver in out vbuf vss
+xbuf in vss vss vbuf vbuf mid sky130_fd_sc_hd__buf_2
+rline mid out 300
+cline out vss 40f
+.ends
+
+* array-edge reference leg that sinks the pixel's 20 nA from iref
+.subckt iref_sink iref vdd vss
+isrc vdd diode 20n
+xdiode diode diode vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xleg iref diode vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+
+* load stub: a memory held in sampling, the sink that a neighbour's X gives a line
+.subckt load_stub line vcasp vreset vddp vss
+xmem line vss vddp vddp vss vcasp vreset vddp vss memory
+.ends
+
+* neighbour stub: photodiode and switch unit of a neighbour, its own X parked on a load stub
+.subckt neighbour_stub nw ne sw se photo sel1 sel1_b sel0 sel0_b vcas vcasp vreset vddp vss iph=10n
+xpd vss photo sky130_fd_pr__photodiode area=400e-12 perim=80e-6
+iph photo vss {iph}
+xsu photo nw ne sw se park sel1 sel1_b sel0 sel0_b vcas vddp vss switch_unit
+xpark park vcasp vreset vddp vss load_stub
+.ends

@@ -1,0 +1,140 @@
+# figures derived from the values that a bench deck prints as "name = number"
+
+namespace eval figures {}
+
+proc figures::read_values {path} {
+    if {![file readable $path]} {
+        error "no log at $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {![string is double -strict $value]} {
+            error "value of $name is not a number: $value"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+proc figures::value {values name} {
+    if {![dict exists $values $name]} {
+        error "the bench printed no $name"
+    }
+    return [dict get $values $name]
+}
+
+# stored-current error over the larger of 1 nA and 2% of the input
+proc figures::error_ratio {stored input} {
+    if {$input <= 0} {
+        error "input current must be positive: $input"
+    }
+    return [expr {abs($stored - $input) / max(1e-9, 0.02 * $input)}]
+}
+
+# a logic level must be inside the outer 30% of the supply to count as a bit
+proc figures::logic_bit {voltage supply} {
+    if {$voltage >= 0.7 * $supply} {
+        return 1
+    }
+    if {$voltage <= 0.3 * $supply} {
+        return 0
+    }
+    error "level $voltage V is neither 0 nor 1 at $supply V"
+}
+
+proc figures::wrong_bits {bits expected} {
+    if {[llength $bits] != [llength $expected]} {
+        error "[llength $bits] bits against [llength $expected] expected"
+    }
+    set wrong 0
+    foreach bit $bits want $expected {
+        if {$want ni {0 1}} {
+            error "expected bit is not 0 or 1: $want"
+        }
+        if {$bit != $want} {
+            incr wrong
+        }
+    }
+    return $wrong
+}
+
+# largest of the values whose names start with prefix
+proc figures::worst {values prefix} {
+    set found {}
+    dict for {name value} $values {
+        if {[string match ${prefix}* $name]} {
+            lappend found $value
+        }
+    }
+    if {![llength $found]} {
+        error "the bench printed no ${prefix}*"
+    }
+    return [tcl::mathfunc::max {*}$found]
+}
+
+proc figures::memory_error {values} {
+    set ratio [error_ratio [value $values stored] [value $values iin]]
+    return [list error_ratio $ratio]
+}
+
+# one frame: the latched edge bit after pd has risen against the pattern's bit
+proc figures::frames {values} {
+    set supply [value $values supply]
+    set bits {}
+    set expected {}
+    set frame 1
+    while {[dict exists $values edge_latched_v_$frame]} {
+        lappend bits [logic_bit [dict get $values edge_latched_v_$frame] $supply]
+        lappend expected [value $values edge_expected_$frame]
+        incr frame
+    }
+    if {![llength $bits]} {
+        error "the bench printed no edge_latched_v_1"
+    }
+    return [list wrong_bits [wrong_bits $bits $expected]]
+}
+
+# power-down release to the end of the first sample whose stored current meets the limit
+proc figures::wakeup {values} {
+    set step 1
+    while {[dict exists $values stored_$step]} {
+        set ratio [error_ratio [dict get $values stored_$step] [value $values iin]]
+        if {$ratio <= 1.0} {
+            return [list wake_us [value $values sample_end_us_$step]]
+        }
+        incr step
+    }
+    if {$step == 1} {
+        error "the bench printed no stored_1"
+    }
+    error "no sample met the stored-current limit"
+}
+
+proc figures::main {argv} {
+    lassign $argv bench path
+    if {$path eq ""} {
+        if {![info exists ::env(SIGNOFF_DIR)]} {
+            error "usage: figures.tcl BENCH ?LOG?"
+        }
+        set path [file join $::env(SIGNOFF_DIR) run.log]
+    }
+    if {$bench ni {memory_error frames wakeup}} {
+        error "unknown bench $bench"
+    }
+    foreach {name figure} [$bench [read_values $path]] {
+        puts [format "%s = %.6g" $name $figure]
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "figures.tcl"} {
+    if {[catch {figures::main $argv} message]} {
+        puts stderr "figures: $message"
+        exit 1
+    }
+}
