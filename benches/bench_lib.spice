@@ -17,7 +17,7 @@ xleg iref diode vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 
 
 * load stub: a memory held in sampling, the sink that a neighbour's X gives a line
 .subckt load_stub line vcasp vreset vddp vss
-xmem line vss vddp vddp vss vcasp vreset vddp vss memory
+xmem line line vss vddp vddp vss vcasp vreset vddp vss memory
 .ends
 
 * neighbour stub: photodiode and switch unit of a neighbour, its own X parked on a load stub

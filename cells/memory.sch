@@ -5,14 +5,15 @@ V {}
 S {}
 E {}
 C {devices/iopin.sym} -200 0 0 0 {name=p1 lab=x}
-C {devices/ipin.sym} -200 30 0 0 {name=p2 lab=mreset}
-C {devices/ipin.sym} -200 60 0 0 {name=p3 lab=samp1}
-C {devices/ipin.sym} -200 90 0 0 {name=p4 lab=samp2}
-C {devices/ipin.sym} -200 120 0 0 {name=p5 lab=boost}
-C {devices/ipin.sym} -200 150 0 0 {name=p6 lab=vcasp}
-C {devices/ipin.sym} -200 180 0 0 {name=p7 lab=vreset}
-C {devices/iopin.sym} -200 210 0 0 {name=p8 lab=vddp}
-C {devices/iopin.sym} -200 240 0 0 {name=p9 lab=vss}
+C {devices/iopin.sym} -200 30 0 0 {name=p2 lab=xs}
+C {devices/ipin.sym} -200 60 0 0 {name=p3 lab=mreset}
+C {devices/ipin.sym} -200 90 0 0 {name=p4 lab=samp1}
+C {devices/ipin.sym} -200 120 0 0 {name=p5 lab=samp2}
+C {devices/ipin.sym} -200 150 0 0 {name=p6 lab=boost}
+C {devices/ipin.sym} -200 180 0 0 {name=p7 lab=vcasp}
+C {devices/ipin.sym} -200 210 0 0 {name=p8 lab=vreset}
+C {devices/iopin.sym} -200 240 0 0 {name=p9 lab=vddp}
+C {devices/iopin.sym} -200 270 0 0 {name=p10 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l1 lab=d1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=g}
@@ -26,13 +27,13 @@ C {devices/lab_pin.sym} 20 90 0 1 {name=l7 lab=d1}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l8 lab=vddp}
 T {cascode, keeps gds off the stored current} 70 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 lab=x}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l9 lab=xs}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l10 lab=samp2}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l11 lab=h}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l12 lab=vss}
 T {samp2 pass gate, twice the dummy} 470 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 120 0 0 {name=M4 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 150 0 1 {name=l13 lab=x}
+C {devices/lab_pin.sym} 420 150 0 1 {name=l13 lab=xs}
 C {devices/lab_pin.sym} 380 120 0 0 {name=l14 lab=samp2_b}
 C {devices/lab_pin.sym} 420 90 0 1 {name=l15 lab=h}
 C {devices/lab_pin.sym} 420 120 0 1 {name=l16 lab=vddp}
@@ -86,11 +87,11 @@ C {devices/lab_pin.sym} 1200 330 0 1 {name=l45 lab=h}
 C {devices/lab_pin.sym} 1200 390 0 1 {name=l46 lab=boost_b}
 T {2.6 fF against C2, net 0.73 fF} 1270 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M12 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l47 lab=x}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l47 lab=xs}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l48 lab=mreset}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l49 lab=r}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l50 lab=vss}
-T {reset switch, L=0.5 for hot leakage on x} 70 290 0 0 0.2 0.2 {}
+T {reset switch, L=0.5 for hot leakage} 70 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 420 0 0 {name=M13 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 390 0 1 {name=l51 lab=r}
 C {devices/lab_pin.sym} -20 420 0 0 {name=l52 lab=vreset}
