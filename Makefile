@@ -4,9 +4,21 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist kit clean
+.PHONY: all netlist kit clean test frame signoff
 
-all: netlist kit sequencer
+all: netlist kit sequencer patterns
+
+# measurement scripts and the pattern generator
+test: patterns
+	tclsh tests/run.tcl
+
+# one whole-pixel frame at the typical corner, printing the edge bit (PATTERN=1 to 10)
+PATTERN ?= 1
+frame: all
+	signoff sim signoff/ashlit.toml frames --corner tt --at pattern=$(PATTERN)
+
+signoff: all
+	signoff run signoff/ashlit.toml
 
 netlist: $(NETLISTS)
 

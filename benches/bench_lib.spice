@@ -15,9 +15,11 @@ xdiode diode diode vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.
 xleg iref diode vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
-* load stub: a memory held in sampling, the sink that a neighbour's X gives a line
+* load stub: what a neighbour's X offers a line, a memory held in sampling (its storage pfet
+* and cascode, diode-connected through the closed switches)
 .subckt load_stub line vcasp vreset vddp vss
-xmem line line vss vddp vddp vss vcasp vreset vddp vss memory
+xstore drain line vddp vddp sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcascode line vcasp drain vddp sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
 * neighbour stub: photodiode and switch unit of a neighbour, its own X parked on a load stub

@@ -73,5 +73,6 @@ echo "stored_at_450ns = $&i_450"
 echo "stored = $&i_stored"
 echo "vx_after_reset = $&vx_reset"
 echo "photo_excursion_v = $&excursion"
+rusage time
 .endc
 .end

@@ -69,5 +69,6 @@ let phase_margin = 180 + phase_at_unity
 echo "loop_dc_gain = $&dc_gain"
 echo "unity_gain_hz = $&unity_hz"
 echo "phase_margin_deg = $&phase_margin"
+rusage time
 .endc
 .end

@@ -55,13 +55,13 @@ C {devices/lab_pin.sym} 1780 300 0 0 {name=l30 lab=vbp}
 C {devices/lab_pin.sym} 1820 330 0 1 {name=l31 lab=p1}
 C {devices/lab_pin.sym} 1820 300 0 1 {name=l32 lab=vddp}
 T {about 20 nA, twice MA5} 1860 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 500 0 0 {name=MA3 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 500 0 0 {name=MA3 L=2.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 470 0 1 {name=l33 lab=p1}
 C {devices/lab_pin.sym} 280 500 0 0 {name=l34 lab=in}
 C {devices/lab_pin.sym} 320 530 0 1 {name=l35 lab=o1}
 C {devices/lab_pin.sym} 320 500 0 1 {name=l36 lab=vddp}
 T {sets the trip point: vddp - Vsg at 10 nA} 360 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=MA4 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=MA4 L=1.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 470 0 1 {name=l37 lab=o1}
 C {devices/lab_pin.sym} 780 500 0 0 {name=l38 lab=in}
 C {devices/lab_pin.sym} 820 530 0 1 {name=l39 lab=n1}
@@ -125,13 +125,13 @@ C {devices/lab_pin.sym} 280 1100 0 0 {name=l78 lab=vbp}
 C {devices/lab_pin.sym} 320 1130 0 1 {name=l79 lab=p2}
 C {devices/lab_pin.sym} 320 1100 0 1 {name=l80 lab=vddp}
 T {as MA2} 360 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1100 0 0 {name=MB2 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1100 0 0 {name=MB2 L=2.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1070 0 1 {name=l81 lab=p2}
 C {devices/lab_pin.sym} 780 1100 0 0 {name=l82 lab=o1}
 C {devices/lab_pin.sym} 820 1130 0 1 {name=l83 lab=o2}
 C {devices/lab_pin.sym} 820 1100 0 1 {name=l84 lab=vddp}
 T {as MA3} 860 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1100 0 0 {name=MB3 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1100 0 0 {name=MB3 L=1.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1070 0 1 {name=l85 lab=o2}
 C {devices/lab_pin.sym} 1280 1100 0 0 {name=l86 lab=o1}
 C {devices/lab_pin.sym} 1320 1130 0 1 {name=l87 lab=n2}

@@ -32,6 +32,8 @@ module sequencer (
   localparam logic [1:0] SW = 2'b10;
   localparam logic [1:0] SE = 2'b00;
 
+  // The tables are flat vectors because Icarus has no packed-array parameters.
+
   // mask table, step 1 first, each {corner A, corner B}
   localparam logic [47:0] MASKS = {
     NW, SW, SW, NW, NE, SE, SE, NE,

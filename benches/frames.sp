@@ -1,0 +1,81 @@
+frames: whole pixel on transistors, one frame after power-down release, sequencer in the loop
+.include $ROOT/build/kit/buffers.spice
+.include $ROOT/benches/bench_lib.spice
+.include $ROOT/benches/array_edge.spice
+.include $ROOT/pixel/pixel.spice
+.include $ROOT/benches/patterns.spice
+.option method=gear reltol=1e-4 abstol=1e-14
+
+vdd vdd 0 {vdd}
+vbuf vbuf 0 {vdd}
+xref iref vdd 0 iref_sink
+
+* 10 us of power-down, release, one frame, power-down again after frame_done
+vrst rst_n 0 pwl(0 0 200n 0 201n {vdd})
+vpdreq pd_request 0 pwl(0 {vdd} 10u {vdd} 10.001u 0 15u 0 15.001u {vdd})
+vfast fast 0 0
+xedge rst_n pd_request fast edge sel1 sel1_b sel0 sel0_b mreset samp1 samp2 boost thr_en cmp_en
++ cpre count count_b frame_rst pd pd_b frame_done edge_latched vbuf 0 array_edge
+
+* device under test, its own photocurrent taken equal to its NW corner
+xdut photo line_nw line_ne line_sw line_se iref sel1 sel1_b sel0 sel0_b mreset samp1 samp2 boost
++ thr_en cmp_en cpre count count_b frame_rst pd pd_b edge vdd 0 pixel
+xpd 0 photo sky130_fd_pr__photodiode area=400e-12 perim=80e-6
+iph photo 0 {inw}
+
+* neighbour biases come from their own pixels; here one more bias block stands in for them
+xstubbias iref_stub stub_x 0 vcas_stub vcasp_stub vreset_stub vbn_stub vbp_stub vdd 0 threshold_mirror
+xrefstub iref_stub vdd 0 iref_sink
+
+* the four corners; each line that does not face the pixel under test ends in a load stub
+xnw far_nw1 far_nw2 far_nw3 line_nw photo_nw sel1 sel1_b sel0 sel0_b vcas_stub vcasp_stub vreset_stub vdd 0 neighbour_stub iph={inw}
+xne far_ne1 far_ne2 line_ne far_ne3 photo_ne sel1 sel1_b sel0 sel0_b vcas_stub vcasp_stub vreset_stub vdd 0 neighbour_stub iph={ine}
+xsw far_sw1 line_sw far_sw2 far_sw3 photo_sw sel1 sel1_b sel0 sel0_b vcas_stub vcasp_stub vreset_stub vdd 0 neighbour_stub iph={isw}
+xse line_se far_se1 far_se2 far_se3 photo_se sel1 sel1_b sel0 sel0_b vcas_stub vcasp_stub vreset_stub vdd 0 neighbour_stub iph={ise}
+xl1 far_nw1 vcasp_stub vreset_stub vdd 0 load_stub
+xl2 far_nw2 vcasp_stub vreset_stub vdd 0 load_stub
+xl3 far_nw3 vcasp_stub vreset_stub vdd 0 load_stub
+xl4 far_ne1 vcasp_stub vreset_stub vdd 0 load_stub
+xl5 far_ne2 vcasp_stub vreset_stub vdd 0 load_stub
+xl6 far_ne3 vcasp_stub vreset_stub vdd 0 load_stub
+xl7 far_sw1 vcasp_stub vreset_stub vdd 0 load_stub
+xl8 far_sw2 vcasp_stub vreset_stub vdd 0 load_stub
+xl9 far_sw3 vcasp_stub vreset_stub vdd 0 load_stub
+xl10 far_se1 vcasp_stub vreset_stub vdd 0 load_stub
+xl11 far_se2 vcasp_stub vreset_stub vdd 0 load_stub
+xl12 far_se3 vcasp_stub vreset_stub vdd 0 load_stub
+vexpected expected 0 {edge_expected}
+
+.tran 2n 24u
+.control
+set num_threads=1
+save v(edge) v(edge_latched) v(frame_done) v(pd) v(expected) v(photo_nw) v(photo_ne) v(photo_sw) v(photo_se) v(x)
+run
+meas tran t_done when v(frame_done)=0.9 rise=1
+meas tran t_pd when v(pd)=0.9 rise=2
+let t11 = t_done - 1.02u
+let t12 = t_done - 0.02u
+meas tran edge_step11 find v(edge) at=t11
+meas tran edge_step12 find v(edge) at=t12
+meas tran latched find v(edge_latched) at=23.95u
+meas tran edge_after_pd find v(edge) at=23.95u
+meas tran want avg v(expected) from=0 to=1u
+meas tran supply_level avg v(pd) from=1u to=9u
+let worst = 0
+foreach corner photo_nw photo_ne photo_sw photo_se
+  meas tran dc_level find v($corner) at=11u
+  meas tran top max v($corner) from=11u to=t12
+  meas tran bottom min v($corner) from=11u to=t12
+  let swing = max(abs(top - dc_level), abs(bottom - dc_level))
+  echo "excursion_$corner = $&swing"
+end
+echo "frame_done_us = $&t_done"
+echo "edge_after_step11_v = $&edge_step11"
+echo "edge_after_step12_v = $&edge_step12"
+echo "edge_after_pd_v = $&edge_after_pd"
+echo "supply = $&supply_level"
+echo "edge_latched_v_1 = $&latched"
+echo "edge_expected_1 = $&want"
+rusage time
+.endc
+.end

@@ -1,0 +1,90 @@
+wakeup: power-down release to the first stored current, whole pixel with the sequencer
+.include $ROOT/build/kit/buffers.spice
+.include $ROOT/benches/bench_lib.spice
+.include $ROOT/benches/array_edge.spice
+.include $ROOT/pixel/pixel.spice
+.option method=gear reltol=1e-4 abstol=1e-14
+
+vdd vdd 0 {vdd}
+vbuf vbuf 0 {vdd}
+xref iref vdd 0 iref_sink
+
+* 10 us of power-down, release, one frame, power-down again after frame_done
+vrst rst_n 0 pwl(0 0 200n 0 201n {vdd})
+vpdreq pd_request 0 pwl(0 {vdd} 10u {vdd} 10.001u 0)
+vfast fast 0 0
+xedge rst_n pd_request fast edge sel1 sel1_b sel0 sel0_b mreset samp1 samp2 boost thr_en cmp_en
++ cpre count count_b frame_rst pd pd_b frame_done edge_latched vbuf 0 array_edge
+
+* device under test, its own photocurrent taken equal to its NW corner
+xdut photo line_nw line_ne line_sw line_se iref sel1 sel1_b sel0 sel0_b mreset samp1 samp2 boost
++ thr_en cmp_en cpre count count_b frame_rst pd pd_b edge vdd 0 pixel
+xpd 0 photo sky130_fd_pr__photodiode area=400e-12 perim=80e-6
+iph photo 0 {iin}
+
+* neighbour biases come from their own pixels; here one more bias block stands in for them
+xstubbias iref_stub stub_x 0 vcas_stub vcasp_stub vreset_stub vbn_stub vbp_stub vdd 0 threshold_mirror
+xrefstub iref_stub vdd 0 iref_sink
+
+* the four corners; each line that does not face the pixel under test ends in a load stub
+xnw far_nw1 far_nw2 far_nw3 line_nw photo_nw sel1 sel1_b sel0 sel0_b vcas_stub vcasp_stub vreset_stub vdd 0 neighbour_stub iph={iin}
+xne far_ne1 far_ne2 line_ne far_ne3 photo_ne sel1 sel1_b sel0 sel0_b vcas_stub vcasp_stub vreset_stub vdd 0 neighbour_stub iph={iin}
+xsw far_sw1 line_sw far_sw2 far_sw3 photo_sw sel1 sel1_b sel0 sel0_b vcas_stub vcasp_stub vreset_stub vdd 0 neighbour_stub iph={iin}
+xse line_se far_se1 far_se2 far_se3 photo_se sel1 sel1_b sel0 sel0_b vcas_stub vcasp_stub vreset_stub vdd 0 neighbour_stub iph={iin}
+xl1 far_nw1 vcasp_stub vreset_stub vdd 0 load_stub
+xl2 far_nw2 vcasp_stub vreset_stub vdd 0 load_stub
+xl3 far_nw3 vcasp_stub vreset_stub vdd 0 load_stub
+xl4 far_ne1 vcasp_stub vreset_stub vdd 0 load_stub
+xl5 far_ne2 vcasp_stub vreset_stub vdd 0 load_stub
+xl6 far_ne3 vcasp_stub vreset_stub vdd 0 load_stub
+xl7 far_sw1 vcasp_stub vreset_stub vdd 0 load_stub
+xl8 far_sw2 vcasp_stub vreset_stub vdd 0 load_stub
+xl9 far_sw3 vcasp_stub vreset_stub vdd 0 load_stub
+xl10 far_se1 vcasp_stub vreset_stub vdd 0 load_stub
+xl11 far_se2 vcasp_stub vreset_stub vdd 0 load_stub
+xl12 far_se3 vcasp_stub vreset_stub vdd 0 load_stub
+
+.tran 2n 12.6u
+.control
+set num_threads=1
+save v(pd) v(photo_nw) v(photo) @m.xdut.xmemory.xm1.msky130_fd_pr__pfet_01v8[id]
++ v(xdut.vbp) v(xdut.vbn) v(xdut.vcas) v(xdut.vcasp) v(xdut.vreset)
+run
+meas tran t_release when v(pd)=0.9 fall=1
+let tail_end = t_release + 2.4u
+let stored = -@m.xdut.xmemory.xm1.msky130_fd_pr__pfet_01v8[id]
+let from1 = t_release + 1.46u
+let to1 = t_release + 1.49u
+meas tran stored_first avg stored from=from1 to=to1
+let from2 = t_release + 2.46u
+let to2 = t_release + 2.49u
+meas tran stored_second avg stored from=from2 to=to2
+meas tran photo_at_release find v(photo_nw) at=t_release
+meas tran input_level avg i(xnw.iph) from=0 to=1u
+echo "iin = $&input_level"
+echo "stored_1 = $&stored_first"
+echo "sample_end_us_1 = 1.45"
+echo "stored_2 = $&stored_second"
+echo "sample_end_us_2 = 2.45"
+echo "photo_nw_at_release_v = $&photo_at_release"
+* settling: last time each bias node is more than 2 mV from its level at the end of step 2
+let t = time
+foreach node vbp vbn vcas vcasp vreset
+  let wave = v(xdut.$node)
+  meas tran final avg wave from=tail_end to=12.6u
+  let last = t_release
+  let k = 0
+  while k lt length(t)
+    if t[k] gt t_release
+      if abs(wave[k] - final) gt 2m
+        let last = t[k]
+      end
+    end
+    let k = k + 1
+  end
+  let settle_us = (last - t_release)*1e6
+  echo "settle_us_$node = $&settle_us"
+end
+rusage time
+.endc
+.end
