@@ -4,6 +4,7 @@ frames: whole pixel on transistors, one frame after power-down release, sequence
 .include $ROOT/benches/array_edge.spice
 .include $ROOT/pixel/pixel.spice
 .include $ROOT/benches/patterns.spice
+.param pattern_number = {pattern}
 .option method=gear reltol=1e-4 abstol=1e-14
 
 vdd vdd 0 {vdd}
