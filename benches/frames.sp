@@ -13,7 +13,7 @@ xref iref vdd 0 iref_sink
 
 * 10 us of power-down, release, one frame, power-down again after frame_done
 vrst rst_n 0 pwl(0 0 200n 0 201n {vdd})
-vpdreq pd_request 0 pwl(0 {vdd} 10u {vdd} 10.001u 0 15u 0 15.001u {vdd})
+vpdreq pd_request 0 pwl(0 {vdd} 10.007u {vdd} 10.017u 0 15.007u 0 15.017u {vdd})
 vfast fast 0 0
 xedge rst_n pd_request fast edge sel1 sel1_b sel0 sel0_b mreset samp1 samp2 boost thr_en cmp_en
 + cpre count count_b frame_rst pd pd_b frame_done edge_latched vbuf 0 array_edge

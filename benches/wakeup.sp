@@ -8,10 +8,11 @@ wakeup: power-down release to the first stored current, whole pixel with the seq
 vdd vdd 0 {vdd}
 vbuf vbuf 0 {vdd}
 xref iref vdd 0 iref_sink
+vinput input_level 0 {iin}
 
 * 10 us of power-down, release, one frame, power-down again after frame_done
 vrst rst_n 0 pwl(0 0 200n 0 201n {vdd})
-vpdreq pd_request 0 pwl(0 {vdd} 10u {vdd} 10.001u 0)
+vpdreq pd_request 0 pwl(0 {vdd} 10.007u {vdd} 10.017u 0)
 vfast fast 0 0
 xedge rst_n pd_request fast edge sel1 sel1_b sel0 sel0_b mreset samp1 samp2 boost thr_en cmp_en
 + cpre count count_b frame_rst pd pd_b frame_done edge_latched vbuf 0 array_edge
@@ -47,7 +48,7 @@ xl12 far_se3 vcasp_stub vreset_stub vdd 0 load_stub
 .tran 2n 12.6u
 .control
 set num_threads=1
-save v(pd) v(photo_nw) v(photo) @m.xdut.xmemory.xm1.msky130_fd_pr__pfet_01v8[id]
+save v(pd) v(input_level) v(photo_nw) v(photo) @m.xdut.xmemory.xm1.msky130_fd_pr__pfet_01v8[id]
 + v(xdut.vbp) v(xdut.vbn) v(xdut.vcas) v(xdut.vcasp) v(xdut.vreset)
 run
 meas tran t_release when v(pd)=0.9 fall=1
@@ -60,8 +61,8 @@ let from2 = t_release + 2.46u
 let to2 = t_release + 2.49u
 meas tran stored_second avg stored from=from2 to=to2
 meas tran photo_at_release find v(photo_nw) at=t_release
-meas tran input_level avg i(xnw.iph) from=0 to=1u
-echo "iin = $&input_level"
+meas tran input_value avg v(input_level) from=0 to=1u
+echo "iin = $&input_value"
 echo "stored_1 = $&stored_first"
 echo "sample_end_us_1 = 1.45"
 echo "stored_2 = $&stored_second"
