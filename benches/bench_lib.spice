@@ -11,8 +11,8 @@ cline out vss 40f
 * array-edge reference leg that sinks the pixel's 20 nA from iref
 .subckt iref_sink iref vdd vss
 isrc vdd diode 20n
-xdiode diode diode vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xleg iref diode vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode diode diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xleg iref diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends
 
 * load stub: what a neighbour's X offers a line, a memory held in sampling (its storage pfet

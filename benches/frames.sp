@@ -46,11 +46,17 @@ xl10 far_se1 vcasp_stub vreset_stub vdd 0 load_stub
 xl11 far_se2 vcasp_stub vreset_stub vdd 0 load_stub
 xl12 far_se3 vcasp_stub vreset_stub vdd 0 load_stub
 vexpected expected 0 {edge_expected}
+vlevel_nw level_nw 0 {inw}
+vlevel_ne level_ne 0 {ine}
+vlevel_sw level_sw 0 {isw}
+vlevel_se level_se 0 {ise}
 
 .tran 2n 24u
 .control
 set num_threads=1
-save v(edge) v(edge_latched) v(frame_done) v(pd) v(expected) v(photo_nw) v(photo_ne) v(photo_sw) v(photo_se) v(x)
+save v(edge) v(edge_latched) v(frame_done) v(pd) v(expected) v(photo_nw) v(photo_ne) v(photo_sw) v(photo_se)
++ v(xdut.x) v(samp2) v(level_nw) v(level_ne) v(level_sw) v(level_se)
++ @m.xdut.xmemory.xm1.msky130_fd_pr__pfet_01v8[id]
 run
 meas tran t_done when v(frame_done)=0.9 rise=1
 meas tran t_pd when v(pd)=0.9 rise=2
@@ -62,13 +68,39 @@ meas tran latched find v(edge_latched) at=23.95u
 meas tran edge_after_pd find v(edge) at=23.95u
 meas tran want avg v(expected) from=0 to=1u
 meas tran supply_level avg v(pd) from=1u to=9u
-let worst = 0
+
+* corner currents of the pattern
+foreach corner nw ne sw se
+  meas tran level avg v(level_$corner) from=0 to=1u
+  let level_na = level*1e9
+  echo "corner_na_$corner = $&level_na"
+end
+
+* held current after samp2 opens, and x over the compare window, every step
+let stored = abs(@m.xdut.xmemory.xm1.msky130_fd_pr__pfet_01v8[id])
+foreach step 1 2 3 4 5 6 7 8 9 10 11 12
+  meas tran t_open when v(samp2)=0.9 fall=$step
+  let held_from = t_open + 5n
+  let held_to = t_open + 20n
+  meas tran held avg stored from=held_from to=held_to
+  let compare_from = t_open + 75n
+  let compare_to = t_open + 475n
+  meas tran x_low min v(xdut.x) from=compare_from to=compare_to
+  meas tran x_high max v(xdut.x) from=compare_from to=compare_to
+  let held_na = held*1e9
+  echo "stored_na_$step = $&held_na"
+  echo "x_low_v_$step = $&x_low"
+  echo "x_high_v_$step = $&x_high"
+end
+
+* each photodiode over the twelve steps
 foreach corner photo_nw photo_ne photo_sw photo_se
   meas tran dc_level find v($corner) at=11u
   meas tran top max v($corner) from=11u to=t12
   meas tran bottom min v($corner) from=11u to=t12
   let swing = max(abs(top - dc_level), abs(bottom - dc_level))
   echo "excursion_$corner = $&swing"
+  echo "lowest_v_$corner = $&bottom"
 end
 echo "frame_done_us = $&t_done"
 echo "edge_after_step11_v = $&edge_step11"

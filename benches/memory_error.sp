@@ -1,70 +1,103 @@
-memory_error: stored current of the memory after a 450 ns sample
+memory_error: stored current of the memory after a 450 ns sample, phase lines from the sequencer
 .include $ROOT/build/kit/buffers.spice
 .include $ROOT/benches/bench_lib.spice
+.include $ROOT/benches/array_edge.spice
 .option method=gear reltol=1e-4 abstol=1e-14
+
+* NW sits at the other end of the range, so step 1's compare leaves X at a clamp level
+.param iextreme = {iin < 100e-9 ? 350e-9 : 10e-9}
 
 vdd vdd 0 {vdd}
 vbuf vbuf 0 {vdd}
 vmem vdd vddp_mem 0
 xref iref vdd 0 iref_sink
+vinput input_level 0 {iin}
 
-* control lines through array-edge buffers
-vmreset mreset_in 0 pulse(0 {vdd} 1n 0.2n 0.2n 49.6n 1u)
-vsamp1 samp1_in 0 pulse(0 {vdd} 1n 0.2n 0.2n 199.6n 1u)
-vsamp2 samp2_in 0 pulse(0 {vdd} 1n 0.2n 0.2n 449.6n 1u)
-vboost boost_in 0 pulse(0 {vdd} 226n 0.2n 0.2n 774.6n 1u)
-vhigh high_in 0 {vdd}
-vlow low_in 0 0
-xd1 mreset_in mreset vbuf 0 line_driver
-xd2 samp1_in samp1 vbuf 0 line_driver
-xd3 samp2_in samp2 vbuf 0 line_driver
-xd4 boost_in boost vbuf 0 line_driver
-xd5 high_in sel1 vbuf 0 line_driver
-xd6 low_in sel1_b vbuf 0 line_driver
-xd7 high_in sel0 vbuf 0 line_driver
-xd8 low_in sel0_b vbuf 0 line_driver
-xd9 low_in thr_en vbuf 0 line_driver
-xd10 low_in cmp_en vbuf 0 line_driver
-xd11 low_in cpre vbuf 0 line_driver
+* power-down released right after reset
+vrst rst_n 0 pwl(0 0 20n 0 21n {vdd})
+vpdreq pd_request 0 pwl(0 {vdd} 32n {vdd} 42n 0)
+vfast fast 0 0
+xedge rst_n pd_request fast edge sel1 sel1_b sel0 sel0_b mreset samp1 samp2 boost thr_en cmp_en
++ cpre count count_b frame_rst pd pd_b frame_done edge_latched vbuf 0 array_edge
 
-* device under test: memory with the blocks that share its X
+* device under test, the memory on its own supply and the blocks that share its X
+* no power-down stage is placed, so the bias starts from its operating point
 xmem x x mreset samp1 samp2 boost vcasp vreset vddp_mem 0 memory
 xbias iref x thr_en vcas vcasp vreset vbn vbp vdd 0 threshold_mirror
-xcmp x cmp_en cpre e vbn vbp vdd 0 comparator
+xcmp x cmp_en cpre e clamp clamp vbn vdd 0 comparator
+xcount e count count_b frame_rst edge vdd 0 pass_counter
 xsu photo line_nw line_ne line_sw line_se x sel1 sel1_b sel0 sel0_b vcas vdd 0 switch_unit
 xpd 0 photo sky130_fd_pr__photodiode area=400e-12 perim=80e-6
 iph photo 0 {iin}
-ce e 0 3f
-vinput input_level 0 {iin}
 
-* sel 11 reads the NW neighbour, whose own current leaves on its se line
-xnw far_nw far_ne far_sw line_nw photo_nw sel1 sel1_b sel0 sel0_b vcas vcasp vreset vdd 0 neighbour_stub iph={iin}
-xsink line_se vcasp vreset vdd 0 load_stub
+* pixel wire loads, as in the pixel netlist
+cwire_x x 0 2f
+cwire_e e 0 1f
+cwire_edge edge 0 2f
 
-* diagonal wires (estimates: 57 um of metal2 each)
-cw1 line_nw 0 5f
-cw2 line_ne 0 5f
-cw3 line_sw 0 5f
-cw4 line_se 0 5f
-cw5 far_nw 0 5f
-cw6 far_ne 0 5f
-cw7 far_sw 0 5f
+* one more bias block stands in for the neighbours' own
+xstubbias iref_stub stub_x 0 vcas_stub vcasp_stub vreset_stub vbn_stub vbp_stub vdd 0 threshold_mirror
+xrefstub iref_stub vdd 0 iref_sink
 
-.tran 0.5n 3u
+* NW and SW corners, with every line that does not face the DUT ending in a load stub
+xnw far_nw1 far_nw2 far_nw3 line_nw photo_nw sel1 sel1_b sel0 sel0_b vcas_stub vcasp_stub vreset_stub vdd 0 neighbour_stub iph={iextreme}
+xsw far_sw1 line_sw far_sw2 far_sw3 photo_sw sel1 sel1_b sel0 sel0_b vcas_stub vcasp_stub vreset_stub vdd 0 neighbour_stub iph={iin}
+xl1 far_nw1 vcasp_stub vreset_stub vdd 0 load_stub
+xl2 far_nw2 vcasp_stub vreset_stub vdd 0 load_stub
+xl3 far_nw3 vcasp_stub vreset_stub vdd 0 load_stub
+xl4 far_sw1 vcasp_stub vreset_stub vdd 0 load_stub
+xl5 far_sw2 vcasp_stub vreset_stub vdd 0 load_stub
+xl6 far_sw3 vcasp_stub vreset_stub vdd 0 load_stub
+
+* the DUT's own current leaves on se (reading NW) or ne (reading SW)
+xl7 line_ne vcasp_stub vreset_stub vdd 0 load_stub
+xl8 line_se vcasp_stub vreset_stub vdd 0 load_stub
+
+* diagonal lines, 57 um of metal2 each
+cline_nw line_nw 0 5f
+cline_ne line_ne 0 5f
+cline_sw line_sw 0 5f
+cline_se line_se 0 5f
+
+.tran 2n 2.6u
 .control
 set num_threads=1
-save i(vmem) v(x) v(photo_nw) v(input_level)
+save i(vmem) v(x) v(photo_sw) v(input_level) v(mreset) v(samp1) v(samp2) v(boost) v(sel0)
 run
 let imem = i(vmem)
-meas tran i_samp1 avg imem from=2196n to=2200n
-meas tran i_boost avg imem from=2245n to=2250n
-meas tran i_450 avg imem from=2446n to=2450n
-meas tran i_stored avg imem from=2460n to=2490n
-meas tran vx_reset find v(x) at=2052n
-meas tran vphoto_dc avg v(photo_nw) from=1900n to=2000n
-meas tran vphoto_max max v(photo_nw) from=2000n to=2500n
-meas tran vphoto_min min v(photo_nw) from=2000n to=2500n
+
+* edges counted from the frame start, step 2 sampling SW
+meas tran t_reset1 when v(mreset)=0.9 fall=1
+meas tran t_step2 when v(boost)=0.9 fall=1
+meas tran t_reset when v(mreset)=0.9 fall=2
+meas tran t_samp1 when v(samp1)=0.9 fall=2
+meas tran t_boost when v(boost)=0.9 rise=2
+meas tran t_samp2 when v(samp2)=0.9 fall=2
+meas tran t_select when v(sel0)=0.9 rise=2
+
+* a window ends 1 ns before an edge because the switch kick reaches the supply current
+* before the line crosses mid-rail
+let samp1_from = t_samp1 - 5n
+let samp1_to = t_samp1 - 1n
+let boost_from = t_boost + 20n
+let boost_to = t_boost + 25n
+let samp2_from = t_samp2 - 5n
+let samp2_to = t_samp2 - 1n
+let held_from = t_samp2 + 10n
+let held_to = t_select - 2n
+let dc_from = t_reset1 - 100n
+meas tran i_samp1 avg imem from=samp1_from to=samp1_to
+meas tran i_boost avg imem from=boost_from to=boost_to
+meas tran i_450 avg imem from=samp2_from to=samp2_to
+meas tran i_stored avg imem from=held_from to=held_to
+meas tran vx_reset find v(x) at=t_reset
+
+* SW photodiode against its level at the end of the reset step
+meas tran vphoto_dc avg v(photo_sw) from=dc_from to=t_reset1
+meas tran vphoto_max max v(photo_sw) from=t_step2 to=t_select
+meas tran vphoto_min min v(photo_sw) from=t_step2 to=t_select
 let excursion = max(abs(vphoto_max - vphoto_dc), abs(vphoto_min - vphoto_dc))
+
 meas tran iin_value avg v(input_level) from=0 to=10n
 echo "iin = $&iin_value"
 echo "stored_at_samp1 = $&i_samp1"

@@ -52,7 +52,9 @@ module sequencer (
   localparam logic [11:0] SELECT_B     = {6'd10, 6'd19};
   localparam logic [11:0] COMPARE_RISE = {6'd11, 6'd20};
   localparam logic [11:0] PRESET_FALL  = {6'd12, 6'd21};
-  localparam logic [11:0] COMPARE_FALL = {6'd19, 6'd39};
+  // The clamp holds x until the next step's reset takes over: with the guard tick unclamped, x and
+  // the photodiode of corner B fell below ground at 350 nA.
+  localparam logic [11:0] COMPARE_FALL = {6'd20, 6'd40};
   localparam logic [11:0] COUNT_B_FALL = {6'd17, 6'd36};
   localparam logic [11:0] COUNT_RISE   = {6'd18, 6'd37};
   localparam logic [11:0] COUNT_FALL   = {6'd19, 6'd39};
@@ -125,10 +127,10 @@ module sequencer (
 
     case (state_next)
       POWER_DOWN: lines_next = 16'b0000_0000_0000_0010;
-      DONE: lines_next = {select_lines, 8'b0, 4'b1001};
+      DONE: lines_next = {select_lines, 8'b0000_0010, 4'b1001};
       default:
         if (!in_mask)
-          lines_next = {select_lines, 8'b1110_0000, 4'b1101};
+          lines_next = {select_lines, 8'b1110_0010, 4'b1101};
         else
           lines_next = {select_lines,
                         tick_next < ticks(MRESET_FALL, mode_next),
@@ -136,7 +138,8 @@ module sequencer (
                         tick_next < ticks(SAMP2_FALL, mode_next),
                         tick_next >= ticks(BOOST_RISE, mode_next),
                         {2{tick_next >= ticks(COMPARE_RISE, mode_next) && tick_next < ticks(COMPARE_FALL, mode_next)}},
-                        tick_next >= ticks(COMPARE_RISE, mode_next) && tick_next < ticks(PRESET_FALL, mode_next),
+                        // the comparator idles in preset, so its input waits at the trip level
+                        tick_next < ticks(PRESET_FALL, mode_next),
                         tick_next >= ticks(COUNT_RISE, mode_next) && tick_next < ticks(COUNT_FALL, mode_next),
                         tick_next < ticks(COUNT_B_FALL, mode_next),
                         3'b001};

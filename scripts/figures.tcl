@@ -1,6 +1,7 @@
 # figures derived from the values that a bench deck prints as "name = number"
 
 namespace eval figures {}
+source [file join [file dirname [file normalize [info script]]] patterns.tcl]
 
 proc figures::read_values {path} {
     if {![file readable $path]} {
@@ -83,8 +84,8 @@ proc figures::memory_error {values} {
     return [list error_ratio $ratio]
 }
 
-# one frame: the latched edge bit after pd has risen against the pattern's bit
-proc figures::frames {values} {
+# latched edge bits after pd has risen against the pattern's bits, one or more frames
+proc figures::edge_bits {values} {
     set supply [value $values supply]
     set bits {}
     set expected {}
@@ -98,6 +99,48 @@ proc figures::frames {values} {
         error "the bench printed no edge_latched_v_1"
     }
     return [list wrong_bits [wrong_bits $bits $expected]]
+}
+
+# one 1 MHz frame: its edge bit, the held current of each step against that step's corner A,
+# and the range of x over the compare windows
+proc figures::frames {values} {
+    set corners [dict create]
+    foreach corner $::patterns::corners {
+        dict set corners $corner [value $values corner_na_$corner]
+    }
+    set worst 0.0
+    set step 0
+    foreach mask $::patterns::masks {
+        incr step
+        set error [expr {[value $values stored_na_$step] - [dict get $corners [lindex $mask 0]]}]
+        if {abs($error) > abs($worst)} {
+            set worst $error
+        }
+    }
+    if {$step != 12} {
+        error "the mask table holds $step steps, not 12"
+    }
+    set lows {}
+    set highs {}
+    for {set step 1} {$step <= 12} {incr step} {
+        lappend lows [value $values x_low_v_$step]
+        lappend highs [value $values x_high_v_$step]
+    }
+    return [concat [edge_bits $values] \
+        [list stored_error_na $worst \
+            x_compare_low_v [tcl::mathfunc::min {*}$lows] \
+            x_compare_high_v [tcl::mathfunc::max {*}$highs]]]
+}
+
+proc figures::frames_2mhz {values} {
+    return [edge_bits $values]
+}
+
+# the clamp loop's margin is the smaller of its sourcing and sinking sides
+proc figures::comparator_loop {values} {
+    set source [value $values phase_margin_deg_source]
+    set sink [value $values phase_margin_deg_sink]
+    return [list phase_margin_deg [expr {min($source, $sink)}]]
 }
 
 # power-down release to the end of the first sample whose stored current meets the limit
@@ -124,7 +167,7 @@ proc figures::main {argv} {
         }
         set path [file join $::env(SIGNOFF_DIR) run.log]
     }
-    if {$bench ni {memory_error frames wakeup}} {
+    if {$bench ni {memory_error frames frames_2mhz wakeup comparator_loop}} {
         error "unknown bench $bench"
     }
     foreach {name figure} [$bench [read_values $path]] {

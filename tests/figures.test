@@ -67,12 +67,66 @@ test memory-error-missing {} -body {
     figures::memory_error [dict create iin 1e-8]
 } -returnCodes error -match glob -result {the bench printed no stored}
 
-test frames-two {one right and one wrong frame} {
-    figures::frames {supply 1.8 edge_latched_v_1 1.79 edge_expected_1 1 edge_latched_v_2 1.75 edge_expected_2 0}
+test edge-bits-two {one right and one wrong frame} {
+    figures::edge_bits {supply 1.8 edge_latched_v_1 1.79 edge_expected_1 1 edge_latched_v_2 1.75 edge_expected_2 0}
 } {wrong_bits 1}
-test frames-none {} -body {
-    figures::frames {supply 1.8}
+test edge-bits-none {} -body {
+    figures::edge_bits {supply 1.8}
 } -returnCodes error -match glob -result {*edge_latched_v_1*}
+
+# a frame whose steps hold corner A exactly, with x at 0.9 to 1.0 V in every compare
+proc frame_values {} {
+    set values [dict create supply 1.8 edge_latched_v_1 1.79 edge_expected_1 1 \
+        corner_na_nw 200 corner_na_ne 20 corner_na_sw 200 corner_na_se 20]
+    set step 0
+    foreach mask $::patterns::masks {
+        incr step
+        dict set values stored_na_$step [dict get $values corner_na_[lindex $mask 0]]
+        dict set values x_low_v_$step 0.9
+        dict set values x_high_v_$step 1.0
+    }
+    return $values
+}
+test frames-exact {no stored error when every step holds its corner A} {
+    dict get [figures::frames [frame_values]] stored_error_na
+} 0.0
+test frames-corner-a {step 5 reads NW (200 nA), not NE, so 198 nA is 2 nA low} {
+    set values [frame_values]
+    dict set values stored_na_5 198
+    dict get [figures::frames $values] stored_error_na
+} -2
+test frames-worst-orders {the larger error wins whichever step holds it} {
+    set first [frame_values]
+    dict set first stored_na_1 201.5
+    dict set first stored_na_3 19.0
+    set second [frame_values]
+    dict set second stored_na_1 199.0
+    dict set second stored_na_3 21.5
+    list [dict get [figures::frames $first] stored_error_na] [dict get [figures::frames $second] stored_error_na]
+} {1.5 1.5}
+test frames-x-range {lowest and highest x over the twelve compares} {
+    set values [frame_values]
+    dict set values x_low_v_4 0.62
+    dict set values x_high_v_9 1.31
+    set figures [figures::frames $values]
+    list [dict get $figures x_compare_low_v] [dict get $figures x_compare_high_v] [dict get $figures wrong_bits]
+} {0.62 1.31 0}
+test frames-step-missing {} -body {
+    set values [frame_values]
+    dict unset values stored_na_12
+    figures::frames $values
+} -returnCodes error -match glob -result {the bench printed no stored_na_12}
+test frames-2mhz {only the edge bits} {
+    figures::frames_2mhz {supply 1.8 edge_latched_v_1 0.01 edge_expected_1 0}
+} {wrong_bits 0}
+
+test loop-smaller-side {the smaller margin stands, in either order} {
+    list [figures::comparator_loop {phase_margin_deg_source 82.5 phase_margin_deg_sink 47.0}] \
+        [figures::comparator_loop {phase_margin_deg_source 47.0 phase_margin_deg_sink 82.5}]
+} {{phase_margin_deg 47.0} {phase_margin_deg 47.0}}
+test loop-one-side {} -body {
+    figures::comparator_loop {phase_margin_deg_source 82.5}
+} -returnCodes error -match glob -result {the bench printed no phase_margin_deg_sink}
 
 test wakeup-second {the first sample misses, the second meets} {
     figures::wakeup {iin 1e-8 stored_1 12.5e-9 sample_end_us_1 1.45 stored_2 10.4e-9 sample_end_us_2 2.45}
