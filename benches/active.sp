@@ -3,7 +3,8 @@ active: supply current of the pixel over a frame, photocurrent excluded, and its
 .include $ROOT/benches/bench_lib.spice
 .include $ROOT/benches/array_edge.spice
 .include $ROOT/pixel/pixel.spice
-.option method=gear reltol=1e-4 abstol=1e-14
+* reltol 1e-3 moves a held current by at most 0.2 nA against 1e-4 and saves a fifth of the time
+.option method=gear reltol=1e-3 abstol=1e-14
 .param light = 100n
 
 vdd vdd 0 {vdd}

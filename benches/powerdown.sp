@@ -52,7 +52,8 @@ save i(vdut) i(vbuf)
 run
 meas tran pixel_a avg i(vdut) from=9u to=10u
 meas tran buffers_a avg i(vbuf) from=9u to=10u
-let pixel_na = -pixel_a*1e9
+* vdut reads the pixel's draw as positive, vbuf the buffers' as negative
+let pixel_na = pixel_a*1e9
 let share_na = -buffers_a*1e9/16
 let idd = pixel_na + share_na
 echo "pixel_na = $&pixel_na"

@@ -10,7 +10,7 @@ vbuf vbuf 0 {vdd}
 xref iref vdd 0 iref_sink
 vinput input_level 0 {iin}
 
-* 10 us of power-down, release, one frame, power-down again after frame_done
+* 10 us of power-down, release, five steps of the frame
 vrst rst_n 0 pwl(0 0 200n 0 201n {vdd})
 vpdreq pd_request 0 pwl(0 {vdd} 10.007u {vdd} 10.017u 0)
 vfast fast 0 0
@@ -45,15 +45,24 @@ xl10 far_se1 vcasp_stub vreset_stub vdd 0 load_stub
 xl11 far_se2 vcasp_stub vreset_stub vdd 0 load_stub
 xl12 far_se3 vcasp_stub vreset_stub vdd 0 load_stub
 
-.tran 2n 12.6u
+* sign reference for the storage current: a pfet like the storage device, read by its own source
+vsign sign_drain 0 0.9
+vsign_gate sign_gate 0 {vdd-0.8}
+xsign sign_drain sign_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* a 10 ns step limit keeps the stored current within 0.03 nA of a 1 ns limit at a third of the cost
+.tran 2n 15.85u 0 10n
 .control
 set num_threads=1
-save v(pd) v(input_level) v(photo_nw) v(photo) @m.xdut.xmemory.xm1.msky130_fd_pr__pfet_01v8[id]
+save v(pd) v(input_level) v(photo_nw) @m.xdut.xmemory.xm1.msky130_fd_pr__pfet_01v8[id]
++ @m.xsign.msky130_fd_pr__pfet_01v8[id] i(vsign)
 + v(xdut.vbp) v(xdut.vbn) v(xdut.vcas) v(xdut.vcasp) v(xdut.vreset)
 run
 meas tran t_release when v(pd)=0.9 fall=1
-let tail_end = t_release + 2.4u
-let stored = -@m.xdut.xmemory.xm1.msky130_fd_pr__pfet_01v8[id]
+
+* stored current, signed by the reference pfet whose drain current is known to be positive
+let sign_ratio = mean(i(vsign)) / mean(@m.xsign.msky130_fd_pr__pfet_01v8[id])
+let stored = sign_ratio * @m.xdut.xmemory.xm1.msky130_fd_pr__pfet_01v8[id]
 let from1 = t_release + 1.46u
 let to1 = t_release + 1.49u
 meas tran stored_first avg stored from=from1 to=to1
@@ -63,28 +72,48 @@ meas tran stored_second avg stored from=from2 to=to2
 meas tran photo_at_release find v(photo_nw) at=t_release
 meas tran input_value avg v(input_level) from=0 to=1u
 echo "iin = $&input_value"
-echo "stored_1 = $&stored_first"
+if abs(abs(sign_ratio) - 1) gt 1m
+  echo "error: the sign reference reads $&sign_ratio, not 1 or -1"
+else
+  echo "stored_1 = $&stored_first"
+  echo "stored_2 = $&stored_second"
+end
 echo "sample_end_us_1 = 1.45"
-echo "stored_2 = $&stored_second"
 echo "sample_end_us_2 = 2.45"
 echo "photo_nw_at_release_v = $&photo_at_release"
-* settling: last time each bias node is more than 2 mV from its level at the end of step 2
-let t = time
+
+* bias levels in the middle of tick 30 of steps 1 to 5, where every step draws the same kickback;
+* step 5 stands for the operating point. vbp and vbn must come within 1% of a unit's current,
+* 0.5 mV and 0.4 mV at up to 20 and 25 per volt of transconductance over current
+let steps = 5
+compose tolerances values 0.5m 0.4m 2m 2m 2m
+let index = 0
 foreach node vbp vbn vcas vcasp vreset
-  let wave = v(xdut.$node)
-  meas tran final avg wave from=tail_end to=12.6u
-  let last = t_release
+  let tolerance = tolerances[index]
+  let index = index + 1
+  let level = vector(steps)
   let k = 0
-  while k lt length(t)
-    if t[k] gt t_release
-      if abs(wave[k] - final) gt 2m
-        let last = t[k]
-      end
-    end
+  while k lt steps
+    let at_tick = t_release + (k + 1)*1u + 762.5n
+    meas tran sample find v(xdut.$node) at=at_tick
+    let level[k] = sample
     let k = k + 1
   end
-  let settle_us = (last - t_release)*1e6
+  let final = level[steps - 1]
+  let settled = steps
+  let k = steps - 1
+  while k ge 0
+    if abs(level[k] - final) gt tolerance
+      break
+    end
+    let settled = k + 1
+    let k = k - 1
+  end
+  let settle_us = settled + 0.7625
+  let level_step1 = level[0]
   echo "settle_us_$node = $&settle_us"
+  echo "level_step1_$node = $&level_step1"
+  echo "final_$node = $&final"
 end
 rusage time
 .endc

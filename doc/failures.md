@@ -37,3 +37,48 @@ At 1.7 V and 0 C neither device of a transmission gate is well on near mid-rail,
 ## Sequencer library not found by plain ngspice
 
 `$ROOT` in a d_cosim model is replaced by signoff only. A plain ngspice run failed to load the library and still ran the transient with every sequencer output at 0. Scratch runs substitute the path; the committed decks run under signoff.
+
+## Comparator second stage never tripped
+
+The first comparator starved both stages from tails of 2 to 10 nA, and the second stage's trip point had no relation to the first stage's zero-current level. With the bias at its operating point, o1 sat at 0.56 to 0.95 V over every step and o2 at 0.01 V, so e was high throughout and patterns 1, 6 and 10 all set the edge. The comparator was redrawn: a preset that diode-connects the first stage so that its input waits at its own trip level, a class-AB first stage whose pull-down gate follows the input through a 32 fF capacitor, and a second stage of two units of the first stage's input device against one unit of its pull-down, so that it trips 25 mV above the preset level and e rests low.
+
+## Clamp loop at 10 nA with too little phase margin
+
+With the first stage alone driving the clamp, the loop crossed unity near 5 MHz while the pole of x (the clamp's source conductance at 10 nA against about 30 fF) sat near 2 MHz, a margin of 25 to 35 degrees. Lowering the stage current or adding capacitance on o1 only moved the crossover by its square root and left the margin unchanged. A 10 fF capacitor across the clamp, from its gate to x, adds a zero near the pole, and comparator_loop reads 82 and 74 degrees at 10 nA and 56 and 60 degrees at 350 nA (tt, schematic).
+
+## Wider devices are not scaled copies
+
+A second-stage pfet drawn as W=4 carried only 1.4 times the current of the W=1 input device at the same gate voltage, and the same device with nf=4 carried 0.2 times, because the kit's models are binned by width. The second stage then tripped 80 mV off its intended level. Ratioed devices in the comparator are now repeated instances of one unit.
+
+## Preset switch charge offset the threshold
+
+With equal nfet and pfet widths, the preset transmission gates pulled the coupled gates down by 18 to 26 mV when cpre fell, which moved the comparator's threshold by about 3 nA toward a pass. The pfets of the preset gates were widened to 1.26 um, which leaves a step of about 1 mV on x.
+
+## Floating coupled gates in the loop bench
+
+The class-AB gates have no dc path while the preset is open, so the operating point of comparator_loop placed them where junction leakage balanced (0.9 V) and the loop was measured at a state the circuit never reaches. An off nfet from vbn to each coupled gate now sets its dc level. It is slower than any step by many orders of magnitude.
+
+## Second operating point with a pushed test current
+
+An ideal current source pushing 360 nA into x gave comparator_loop a dc solution with x at 2.28 V, held by forward-biased junctions of the pass gates. The test currents now come through kit current mirrors, which cannot drive x past a rail.
+
+## Reference leg mismatch dominated the threshold
+
+The array-edge leg that sinks iref was a W=1 L=2 nfet pair, whose mismatch alone is about 15% at 20 nA. comparator_threshold read a sigma of 2.97 nA over 30 samples at tt. The pair is now W=4 L=16 at the array edge, where area is cheap, and the sigma is 1.63 nA (tt, schematic).
+
+## x unclamped in the guard tick
+
+With cmp_en and thr_en low from tick 39 to the next reset, x had no clamp while corner B was still selected. At 150 and 350 nA x and the photodiode of corner B fell to about -0.14 V before the reset of the next step. The sequencer now holds cmp_en and thr_en until the next step begins, so the reset takes x over directly from the clamp.
+
+## Comparator input idled away from x
+
+The comparator's input node idled at 0.34 V while cmp_en was open, and closing cmp_en dragged x from 0.85 V to 0.36 V until the preset restored it. The sequencer now holds cpre high whenever the comparator is not evaluating, so the input waits at the first stage's trip level.
+
+## Averaging windows on switching edges
+
+The first windows of the new memory_error ended on sequencer edges and caught the switch kick, which reaches the supply current about 0.3 ns before the line crosses mid-rail (stored_at_samp1 read 222 nA for 10 nA). Every window now ends 1 ns before its edge.
+
+## Active current read from an unsaved vector
+
+The active deck read i(iph), which the run did not save, and subtracted the delivered current with the wrong sign. The own photocurrent is now read from a 0 V source in series with the photodiode's current source.
+
