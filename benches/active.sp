@@ -53,7 +53,8 @@ xl10 far_se1 vcasp_stub vreset_stub vdd 0 load_stub
 xl11 far_se2 vcasp_stub vreset_stub vdd 0 load_stub
 xl12 far_se3 vcasp_stub vreset_stub vdd 0 load_stub
 
-.tran 2n 23.2u
+* the step limit of 10 ns (ngspice otherwise takes the 2 ns print step) moves a held current by under 0.1 nA
+.tran 2n 23.2u 0 10n
 .control
 set num_threads=1
 save i(vdut) i(vbuf) i(vown) i(vout_nw) i(vout_ne) i(vout_sw) i(vout_se) v(pd) v(frame_done)

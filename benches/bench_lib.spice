@@ -8,9 +8,12 @@ rline mid out 300
 cline out vss 40f
 .ends
 
-* array-edge reference leg that sinks the pixel's 20 nA from iref
+* array-edge reference leg that sinks the pixel's 20 nA from iref, with the line of the farthest
+* pixel of a row (estimate: 640 um of metal1 at 0.1 fF/um); the pair is long because its
+* mismatch is the pixel's threshold spread
 .subckt iref_sink iref vdd vss
 isrc vdd diode 20n
+cline iref vss 64f
 xdiode diode diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xleg iref diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends
@@ -28,4 +31,9 @@ xpd vss photo sky130_fd_pr__photodiode area=400e-12 perim=80e-6
 iph photo vss {iph}
 xsu photo nw ne sw se park sel1 sel1_b sel0 sel0_b vcas vddp vss switch_unit
 xpark park vcasp vreset vddp vss load_stub
+* the neighbour's half of each diagonal line, as in the pixel netlist
+cwire_nw nw vss 2.5f
+cwire_ne ne vss 2.5f
+cwire_sw sw vss 2.5f
+cwire_se se vss 2.5f
 .ends

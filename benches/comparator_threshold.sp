@@ -37,13 +37,10 @@ xpd 0 photo sky130_fd_pr__photodiode area=400e-12 perim=80e-6
 iph photo 0 10n
 xnw far_nw far_ne far_sw line_nw photo_nw sel1 sel1_b sel0 sel0_b vcas vcasp vreset vdd 0 neighbour_stub iph=1p
 xsink line_se vcasp vreset vdd 0 load_stub
-cw1 line_nw 0 5f
-cw2 line_ne 0 5f
-cw3 line_sw 0 5f
-cw4 line_se 0 5f
-cw5 far_nw 0 5f
-cw6 far_ne 0 5f
-cw7 far_sw 0 5f
+cw1 line_nw 0 2.5f
+cw2 line_ne 0 2.5f
+cw3 line_sw 0 2.5f
+cw4 line_se 0 2.5f
 idraw x 0 {idraw}
 
 .control

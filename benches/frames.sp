@@ -52,7 +52,8 @@ vlevel_ne level_ne 0 {ine}
 vlevel_sw level_sw 0 {isw}
 vlevel_se level_se 0 {ise}
 
-.tran 2n 24u
+* the step limit of 10 ns (ngspice otherwise takes the 2 ns print step) moves a held current by under 0.1 nA
+.tran 2n 24u 0 10n
 .control
 set num_threads=1
 save v(edge) v(edge_latched) v(frame_done) v(pd) v(expected) v(photo_nw) v(photo_ne) v(photo_sw) v(photo_se)

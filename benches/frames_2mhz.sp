@@ -53,7 +53,8 @@ xl10 far_se1 vcasp_stub vreset_stub vdd 0 load_stub
 xl11 far_se2 vcasp_stub vreset_stub vdd 0 load_stub
 xl12 far_se3 vcasp_stub vreset_stub vdd 0 load_stub
 
-.tran 2n 36.8u
+* the step limit of 10 ns (ngspice otherwise takes the 2 ns print step) moves a held current by under 0.1 nA
+.tran 2n 36.8u 0 10n
 .control
 set num_threads=1
 save v(edge) v(edge_latched) v(frame_done) v(pd) v(photo_nw) v(photo_ne) v(photo_sw) v(photo_se)

@@ -53,11 +53,11 @@ xl6 far_sw3 vcasp_stub vreset_stub vdd 0 load_stub
 xl7 line_ne vcasp_stub vreset_stub vdd 0 load_stub
 xl8 line_se vcasp_stub vreset_stub vdd 0 load_stub
 
-* diagonal lines, 57 um of metal2 each
-cline_nw line_nw 0 5f
-cline_ne line_ne 0 5f
-cline_sw line_sw 0 5f
-cline_se line_se 0 5f
+* the DUT's half of each diagonal line; the stubs carry the other half
+cline_nw line_nw 0 2.5f
+cline_ne line_ne 0 2.5f
+cline_sw line_sw 0 2.5f
+cline_se line_se 0 2.5f
 
 .tran 2n 2.6u
 .control

@@ -26,7 +26,7 @@ xd11 low_in cpre vbuf 0 line_driver
 * device under test: memory with the blocks that share its X
 xmem x xs mreset samp1 samp2 boost vcasp vreset vddp_mem 0 memory
 xbias iref x thr_en vcas vcasp vreset vbn vbp vdd 0 threshold_mirror
-xcmp x cmp_en cpre e vbn vbp vdd 0 comparator
+xcmp x cmp_en cpre e clamp clamp vbn vdd 0 comparator
 xsu photo line_nw line_ne line_sw line_se x sel1 sel1_b sel0 sel0_b vcas vdd 0 switch_unit
 xpd 0 photo sky130_fd_pr__photodiode area=400e-12 perim=80e-6
 iph photo 0 {iin}
@@ -36,14 +36,11 @@ ce e 0 3f
 xnw far_nw far_ne far_sw line_nw photo_nw sel1 sel1_b sel0 sel0_b vcas vcasp vreset vdd 0 neighbour_stub iph={iin}
 xsink line_se vcasp vreset vdd 0 load_stub
 
-* diagonal wires (estimates: 57 um of metal2 each)
-cw1 line_nw 0 5f
-cw2 line_ne 0 5f
-cw3 line_sw 0 5f
-cw4 line_se 0 5f
-cw5 far_nw 0 5f
-cw6 far_ne 0 5f
-cw7 far_sw 0 5f
+* the DUT's half of each diagonal line; the stub carries the other half
+cw1 line_nw 0 2.5f
+cw2 line_ne 0 2.5f
+cw3 line_sw 0 2.5f
+cw4 line_se 0 2.5f
 
 * loop broken between the cascode drain (x) and the sampling switch input (xs), Middlebrook's
 * two injections

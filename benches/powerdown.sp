@@ -45,7 +45,7 @@ xl10 far_se1 vcasp_stub vreset_stub vdd 0 load_stub
 xl11 far_se2 vcasp_stub vreset_stub vdd 0 load_stub
 xl12 far_se3 vcasp_stub vreset_stub vdd 0 load_stub
 
-.tran 5n 10u
+.tran 5n 10u 0 10n
 .control
 set num_threads=1
 save i(vdut) i(vbuf)
