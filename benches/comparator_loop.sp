@@ -24,7 +24,7 @@ xd9 low_in thr_en vbuf 0 line_driver
 xd10 high_in cmp_en vbuf 0 line_driver
 xd11 low_in cpre vbuf 0 line_driver
 xbias iref x thr_en vcas vcasp vreset vbn vbp vdd 0 threshold_mirror
-xmem x hold mreset samp1 samp2 boost vcasp vreset vdd 0 memory
+xmem x hold mreset samp1 samp2 boost vcasp vreset vdd vdd 0 memory
 vhold hold 0 {vdd}
 xsu photo line_nw line_ne line_sw line_se x sel1 sel1_b sel0 sel0_b vcas vdd 0 switch_unit
 xpd 0 photo sky130_fd_pr__photodiode area=400e-12 perim=80e-6

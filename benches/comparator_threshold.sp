@@ -30,7 +30,7 @@ xd11 preset_in cpre vbuf 0 line_driver
 xbias iref x thr_en vcas vcasp vreset vbn vbp vdd 0 threshold_mirror
 xcmp x cmp_en cpre e clamp clamp vbn vdd 0 comparator
 ce e 0 3f
-xmem x hold mreset samp1 samp2 boost vcasp vreset vdd 0 memory
+xmem x hold mreset samp1 samp2 boost vcasp vreset vdd vdd 0 memory
 vhold hold 0 {vdd}
 xsu photo line_nw line_ne line_sw line_se x sel1 sel1_b sel0 sel0_b vcas vdd 0 switch_unit
 xpd 0 photo sky130_fd_pr__photodiode area=400e-12 perim=80e-6

@@ -22,7 +22,7 @@ xedge rst_n pd_request fast edge sel1 sel1_b sel0 sel0_b mreset samp1 samp2 boos
 
 * device under test, the memory on its own supply and the blocks that share its X
 * no power-down stage is placed, so the bias starts from its operating point
-xmem x x mreset samp1 samp2 boost vcasp vreset vddp_mem 0 memory
+xmem x x mreset samp1 samp2 boost vcasp vreset vddp_mem vdd 0 memory
 xbias iref x thr_en vcas vcasp vreset vbn vbp vdd 0 threshold_mirror
 xcmp x cmp_en cpre e clamp clamp vbn vdd 0 comparator
 xcount e count count_b frame_rst edge vdd 0 pass_counter

@@ -24,7 +24,7 @@ xd10 low_in cmp_en vbuf 0 line_driver
 xd11 low_in cpre vbuf 0 line_driver
 
 * device under test: memory with the blocks that share its X
-xmem x xs mreset samp1 samp2 boost vcasp vreset vddp_mem 0 memory
+xmem x xs mreset samp1 samp2 boost vcasp vreset vddp_mem vdd 0 memory
 xbias iref x thr_en vcas vcasp vreset vbn vbp vdd 0 threshold_mirror
 xcmp x cmp_en cpre e clamp clamp vbn vdd 0 comparator
 xsu photo line_nw line_ne line_sw line_se x sel1 sel1_b sel0 sel0_b vcas vdd 0 switch_unit

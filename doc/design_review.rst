@@ -1,28 +1,74 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below was fixed in the plan. The last column names the bench, row or run that covers it; a run not yet made is said to be open.
+The plan was reviewed before design work by reviewers who had no part in it, and each finding in the first table was fixed in the plan. The first circuit was then reviewed by simulation, and the second table holds those findings (R1 to R9). The last column names the bench, row or run that covers each finding. Figures come from the schematic at tt unless a corner is named, and a run not yet made is said to be open.
+
+Findings on the plan
+--------------------
 
 ==== ============================================== ========= ============================================== ==============================================
 #    Failing case                                    Severity  Fix                                            Covered by
 ==== ============================================== ========= ============================================== ==============================================
 1    second sampling step too short at 10 nA, 70 C   critical  samp1 at 200 ns, compensated switches, boost   memory_error prints the stored current at samp1,
-                                                               that follows X and steps by a fixed amount     after the boost and at 450 ns (tt run made)
+                                                               that follows X and steps by a fixed amount     after the boost and at 450 ns (tt: 16.7, 11.0
+                                                                                                              and 10.4 nA at 10 nA); ss_cold and ff_hot open
 2    reset starts on the off side                    critical  reset with both switches on to the diode       memory_error prints V(x) after reset and the
-                                                               voltage at I_in plus the reset sink current    neighbour photodiode excursion (tt: 1.4 to 2 mV)
-3    comparator output polarity                      critical  e high on a pass                               frames patterns 6 to 9 and 10 (open: frames wrong
-                                                                                                              at tt), comparator_threshold (not written)
-4    bias chain held at the slow rail                critical  each bias node held at the rail its devices    wakeup prints each bias node's settling time
-                                                               restore from                                   (open: wakeup misses its row)
-5    photodiodes forward biased in power-down        critical  whole reset step with step 1's sel bits        wakeup prints the photodiode at release (open)
+                                                               voltage at I_in plus the reset sink current    photodiode excursion of the sampled corner
+3    comparator output polarity                      critical  e high on a pass                               frames patterns 6 to 9 (no edge at tt) and 10
+                                                                                                              (edge low after step 11, high after step 12);
+                                                                                                              comparator_threshold (e rises at 22.7 to
+                                                                                                              27.4 nA drawn, 30 samples)
+4    bias chain held at the slow rail                critical  each bias node held at the rail its devices    wakeup prints each bias node's level at the end
+                                                               restore from                                   of step 1 against its final level (vbp within
+                                                                                                              10 mV, vcas within 14 mV at 10 nA)
+5    photodiodes forward biased in power-down        critical  whole reset step with step 1's sel bits        wakeup prints the photodiode at release (0.34 V
+                                                                                                              at 10 nA, 0.21 V at 350 nA); ss_cold open (R7)
 6    frames bench leaves neighbour currents unsunk   major     load stubs on every stub line                  frames prints each stub photodiode's excursion
-7    power-down entry loses the edge bit             major     frame_done, edge latch, then pd; pd clamps edge frames reads the latched bit after pd rises
-8    budgets leave out the line buffers              major     buffers on their own supply, share printed     powerdown (ff_hot: 0.053 nA in all) and active
-9    CI runs more whole-pixel transients than planned major    clock inside d_cosim, per-run time reported    .ci/run prints each run's analysis time
-10   threshold-sigma estimate has no margin          minor     mirror 1.3 nA, comparator 0.3 nA               threshold_sigma (open: bench not written)
-11   fast mode phases fall between ticks             minor     own whole-tick fast table                      sequencer_bench (not built), frames_2mhz
+                                                                                                              (6 to 14 mV over the ten patterns)
+7    power-down entry loses the edge bit             major     frame_done, edge latch, then pd; pd clamps     frames reads the latched bit after pd rises
+                                                               edge
+8    budgets leave out the line buffers              major     buffers on their own supply, share printed     powerdown (ff_hot: 0.004 nA pixel, 0.054 nA
+                                                                                                              buffer share) and active (tt: 0.32 and 0.13 uA)
+9    CI runs more whole-pixel transients than planned major    clock inside d_cosim, per-run time reported,   .ci/run prints each run's analysis time; a
+                                                               10 ns step limit                               frames run takes 50 to 75 s
+10   threshold-sigma estimate has no margin          minor     mirror 1.3 nA, comparator 0.3 nA               threshold_sigma (1.09 nA at tt, 30 samples);
+                                                                                                              the 300-sample run is open
+11   fast mode phases fall between ticks             minor     own whole-tick fast table                      frames_2mhz (2 of 4 frames wrong at tt);
+                                                                                                              sequencer_bench not built
 12   patterns 7 and 9 pass with a 10 nA offset       major     7 is 350 350 340 340, 9 is 350 300 350 340     main_function_tt and edge_bits
 13   border pixels see missing neighbours            major     a ring of lit dummy pixels at the array edge   spurious_edges (open: array model not built)
 14   no bench judges the first frame after release   major     every frames run starts with 10 us of          frames and frames_2mhz
                                                                power-down and judges the first frame
+==== ============================================== ========= ============================================== ==============================================
+
+Findings on the first circuit
+-----------------------------
+
+==== ============================================== ========= ============================================== ==============================================
+#    Failing case                                    Severity  Fix                                            Covered by
+==== ============================================== ========= ============================================== ==============================================
+R1   bias network self-biased: vcas was mirrored     critical  the threshold pair's gate is iref itself; a    wakeup (step 1 levels above, wake_us 1.45 us at
+     off vbp, so the first frame ran unbiased;                 start-up holds iref at vss until vcas is up;   10 and 350 nA); frames judges the first frame
+     then the second comparator stage never                    bias holds released 5 ns after the header;     (10 of 10 patterns right at tt);
+     tripped at the zero-current level of o1                   comparator redrawn with a preset first stage   comparator_threshold
+                                                               and a second stage that trips 25 mV above it
+R2   ideal loop-break sources inside the comparator  major     ports o1 and fg, joined in the pixel           comparator_loop (74 and 82 deg at 10 nA, 56 and
+                                                                                                              60 deg at 350 nA, sinking and sourcing)
+R3   memory_error does not see what the pixel sees   major     lines from the sequencer through the           memory_error (worst 1.24 of limit at 25 nA);
+                                                               array-edge model; the step before holds the    frames prints the held current of every step
+                                                               opposite extreme with its compare              (worst -5.5 nA at 180 nA, pattern 5)
+R4   wakeup prints no figure                         major     stored current read positive; bias levels      wakeup (wake_us 1.45 us at tt)
+                                                               compared at the same tick of each step
+R5   open list and README differ from CI             major     signoff/pending and the README table written   the last CI run
+                                                               from the CI run; active reads its own          
+                                                               photocurrent from a 0 V source                 
+R6   boost overshoots, fine step not recovered       major     open                                           memory_error at every corner
+R7   photodiodes forward biased in power-down at     major     open                                           wakeup at ss_cold
+     ss_cold
+R8   comparator input idles at 0.34 V                minor     cpre held high whenever the comparator is not  frames (x at 0.89 to 1.05 V when cmp_en closes)
+                                                               evaluating
+R9   x leaves its window in compare and the          critical  class-AB first stage and clamp; cmp_en and     frames prints x over each compare and each
+     photodiodes swing                                         thr_en held until the next reset               photodiode's lowest level: x 0.74 to 1.44 V,
+                                                                                                              photodiodes at 0.20 V or more; x above the
+                                                                                                              cascode window on large no-pass currents is open
 ==== ============================================== ========= ============================================== ==============================================

@@ -12,11 +12,11 @@ With 25 fF on the divider node, the joined node carried about 45 fF in the first
 
 ## Boost smaller than the smallest MIM capacitor
 
-The boost needs about 0.5 to 0.7 fF of net coupling, a quarter of the smallest MIM capacitor (1 um by 1 um, about 2.6 fF). A single MIM overdrove the second step at 25 and 60 nA (up to 5 nA of error). The boost is now the difference of two MIM capacitors driven in opposite directions, boost on one and its local complement on the other.
+The boost needs about 0.5 to 0.7 fF of net coupling, a quarter of the smallest MIM capacitor (1 um by 1 um, about 2.6 fF). A single MIM overdrove the second step at 25 and 60 nA (up to 5 nA of error). The boost became the difference of two MIM capacitors driven in opposite directions, boost on one and its local complement on the other. That pair was later replaced (see the boost glitch below).
 
 ## Hot leakage in the memory's supply current
 
-At ff_hot the minimum-length local inverters leaked about 1.8 nA, and the amount changed when samp2 switched, so the memory's supply current no longer showed its stored current. The inverters and the reset switch now have L = 0.5 um. The slower inverter edges moved the timing of samp2's dummy against its switch, and samp2's injection at ff_hot became -2.6% of the input (memory_error, ff_hot, schematic). This is still open.
+At ff_hot the minimum-length local inverters leaked about 1.8 nA, and the amount changed when samp2 switched, so the memory's supply current no longer showed its stored current. The inverters and the reset switch now have L = 0.5 um. The slower inverter edges moved the timing of samp2's dummy against its switch, and samp2's injection at ff_hot became -2.6% of the input (memory_error, ff_hot, schematic). The local edges were later redrawn (see the dummy entry below), and samp2 now moves the current by -0.23 nA at 25 nA at ff_hot.
 
 ## Loop gain with the wrong sign of the current ratio
 
@@ -81,4 +81,48 @@ The first windows of the new memory_error ended on sequencer edges and caught th
 ## Active current read from an unsaved vector
 
 The active deck read i(iph), which the run did not save, and subtracted the delivered current with the wrong sign. The own photocurrent is now read from a 0 V source in series with the photodiode's current source.
+
+## Bias network started 20 to 50 us after release
+
+The reference leg's nfet cascode took its gate from vcas, and vcas came from a leg mirrored off vbp, so each waited for the other and power-down's all-zero state was stable. The first frame after release ran unbiased and the comparator never decided. The threshold pair's gate is now the iref node itself, so no node of the reference leg is copied from it, and the other nodes are derived from it in order.
+
+## Bias nodes rode up on vddp at release
+
+Released together with the header, the bias holds let the 1 ns vddp ramp lift vbp and the pair gate above their operating points through the pfet gate capacitance, and they then settled from above at 20 nA. The holds are now released about 5 ns after the header turns on.
+
+## Unheld pair gate and a latching start-up
+
+Left free, the pair gate was kicked to about 1 V at release and vbn became slew-limited (0.6 us). A start-up now holds it at vss until vcas is up. Its first version took its input from vbp, which gave a second stable state with the pair gate at 0.06 V and 6 uA in the threshold leg. The start-up input is now vcas, which makes that feedback negative. Fed from the middle of the vcasp stack, the start-up's pull-up left vcas 1.6 us late at ss_cold, so it is a long pfet from vddp.
+
+## Hold delay device out of its model's range
+
+An L=20 nfet in the delay of the bias holds failed the model's parameter check at ss, and a long nfet at the hold node bootstrapped it to 2.8 V. The delay is now a short device at the hold node over an L=10 device, and the node peaks at vdd + 0.1 V.
+
+## Print step used as the step limit
+
+Without a step limit, ngspice kept every whole-pixel transient at the 2 ns print step, also through the 10 us of power-down. A 10 ns limit moves a held current by under 0.1 nA and cut a frames run from 86 s to 50 s. The wakeup deck was checked against a 1 ns limit (within 0.03 nA).
+
+## x above the cascode window on large no-pass currents
+
+During the one preset tick after corner B is connected, the first stage can sink only its 13 nA, so a large current into x (I_A - I_B up to 340 nA) lifts x, and the preset captures the raised level. The class-AB stage then holds x near that level, up to 1.44 V at tt (pattern 5), where the memory cascode leaves saturation. The decision is still right, because x rising is a no-pass, and the memory is reset in the next step. This is still open.
+
+## Dummy switched before its switch was off
+
+With two local inverters, each sampling dummy's gate rose while its switch was still on, so the dummy's charge came from x and the compensation failed (+2.6 nA at 25 nA, tt). A third inverter now drives the dummy from the switch's own gate edge, so the dummy always turns on after the switch is off, whatever the line's edge.
+
+## Pass-gate sampling switches split their charge
+
+In each CMOS sampling gate the pfet half turned off first and shed its charge through the nfet half that was still on, so samp2's error moved by about 2 nA at 25 nA across corners. The sampling switches are now nfets with half-width dummies. The samp2 dummy has L=0.17 so that its charge matches the switch's share at high currents.
+
+## samp1 injection into the divider
+
+samp1's half charge on the divider node moved the storage gate by -12 to -16 mV through the divider. A second samp1 dummy on the divider node now takes it.
+
+## Boost glitch and a pfet boost at ff_hot
+
+The inverted plate of the MIM boost pair fell before the other plate rose, which dipped the divider node and spiked the storage current to about 14 uA for a nanosecond. A MOS boost with both devices then doubled its pfet part at ff_hot, because the pfet's channel depends on the level of x. The boost is now one nfet capacitor on the boost line, about 0.6 fC, which varies by about 8% over the corners and loads the fine loop with under 1 fF.
+
+## Leakage into x from idle switches
+
+The threshold leg's thr_en switch (L=0.15) leaked 0.52 to 0.63 nA into x at ff_hot while off, which the memory stored as error. It and the comparator's input switch now have L=0.5.
 
