@@ -10,10 +10,11 @@ Findings on the plan
 #    Failing case                                    Severity  Fix                                            Covered by
 ==== ============================================== ========= ============================================== ==============================================
 1    second sampling step too short at 10 nA, 70 C   critical  samp1 at 200 ns, compensated switches, boost   memory_error prints the stored current at samp1,
-                                                               that follows X and steps by a fixed amount     after the boost and at 450 ns (tt: 16.7, 11.0
-                                                                                                              and 10.4 nA at 10 nA); ss_cold and ff_hot open
+                                                               that follows X and steps by a fixed amount     after the boost and at 450 ns (tt: 15.2, 10.2
+                                                                                                              and 9.9 nA at 10 nA); ff_hot misses at 25 nA
 2    reset starts on the off side                    critical  reset with both switches on to the diode       memory_error prints V(x) after reset and the
-                                                               voltage at I_in plus the reset sink current    photodiode excursion of the sampled corner
+                                                               voltage at I_in plus the reset sink current    photodiode excursion (tt: 0.89 V and 5.3 mV at
+                                                                                                              10 nA; x lands above the 350 nA diode voltage)
 3    comparator output polarity                      critical  e high on a pass                               frames patterns 6 to 9 (no edge at tt) and 10
                                                                                                               (edge low after step 11, high after step 12);
                                                                                                               comparator_threshold (e rises at 22.7 to
@@ -27,10 +28,11 @@ Findings on the plan
                                                                                                               (6 to 14 mV over the ten patterns)
 7    power-down entry loses the edge bit             major     frame_done, edge latch, then pd; pd clamps     frames reads the latched bit after pd rises
                                                                edge
-8    budgets leave out the line buffers              major     buffers on their own supply, share printed     powerdown (ff_hot: 0.004 nA pixel, 0.054 nA
-                                                                                                              buffer share) and active (tt: 0.32 and 0.13 uA)
-9    CI runs more whole-pixel transients than planned major    clock inside d_cosim, per-run time reported,   .ci/run prints each run's analysis time; a
-                                                               10 ns step limit                               frames run takes 50 to 75 s
+8    budgets leave out the line buffers              major     buffers on their own supply, share printed     powerdown (ff_hot: 0.020 nA pixel, 0.055 nA
+                                                                                                              buffer share) and active (tt: 0.34 and 0.13 uA)
+9    CI runs more whole-pixel runs than planned      major    clock inside d_cosim, per-run time reported,   .ci/run prints each run's analysis time; a
+                                                               10 ns step limit                               frames run takes 50 to 75 s alone, 110 to 150 s
+                                                                                                              with eight runs at once (open)
 10   threshold-sigma estimate has no margin          minor     mirror 1.3 nA, comparator 0.3 nA               threshold_sigma (1.09 nA at tt, 30 samples);
                                                                                                               the 300-sample run is open
 11   fast mode phases fall between ticks             minor     own whole-tick fast table                      frames_2mhz (2 of 4 frames wrong at tt);
@@ -52,11 +54,11 @@ R1   bias network self-biased: vcas was mirrored     critical  the threshold pai
      then the second comparator stage never                    bias holds released 5 ns after the header;     (10 of 10 patterns right at tt);
      tripped at the zero-current level of o1                   comparator redrawn with a preset first stage   comparator_threshold
                                                                and a second stage that trips 25 mV above it
-R2   ideal loop-break sources inside the comparator  major     ports o1 and fg, joined in the pixel           comparator_loop (74 and 82 deg at 10 nA, 56 and
-                                                                                                              60 deg at 350 nA, sinking and sourcing)
-R3   memory_error does not see what the pixel sees   major     lines from the sequencer through the           memory_error (worst 1.24 of limit at 25 nA);
+R2   ideal loop-break sources inside the comparator  major     ports o1 and fg, joined in the pixel           comparator_loop (74 and 82 deg at 10 nA, 59 and
+                                                                                                              56 deg at 350 nA, sinking and sourcing)
+R3   memory_error does not see what the pixel sees   major     lines from the sequencer through the           memory_error (worst 0.61 of limit at tt);
                                                                array-edge model; the step before holds the    frames prints the held current of every step
-                                                               opposite extreme with its compare              (worst -5.5 nA at 180 nA, pattern 5)
+                                                               opposite extreme with its compare              (worst -4.0 nA at 180 nA, pattern 5)
 R4   wakeup prints no figure                         major     stored current read positive; bias levels      wakeup (wake_us 1.45 us at tt)
                                                                compared at the same tick of each step
 R5   open list and README differ from CI             major     signoff/pending and the README table written   the last CI run

@@ -8,7 +8,7 @@ Ashlit is an edge-detecting pixel macro for an always-on vision-sensor chip, in 
  nw ne sw se ---> CMOS pass gates) --in--> X <-- memory (pfet storage + cascode,
                        sel1 sel0           |       two-step switches, boost, reset)
                                            +--<-- threshold mirror leg (thr_en)
-                                           +--cmp_en--> comparator (starved inverter,
+                                           +--cmp_en--> comparator (class-AB inverter,
  iref (20 nA) -> threshold mirror -> bias nodes         feedback clamp, preset)
  pd, pd_b -----> power-down stage (gated vddp, bias hold)      | e (high on a pass)
  clk 40 MHz ---> sequencer (array edge) -> phase lines -> pass counter -> edge -> edge latch
@@ -16,17 +16,22 @@ Ashlit is an edge-detecting pixel macro for an always-on vision-sensor chip, in 
 
 ## Results
 
-Figures come from the schematic (xschem netlists with junction areas and estimated wire loads); nothing is drawn yet.
+Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads) in one `signoff run signoff/ashlit.toml` at tt, ss_cold and ff_hot; nothing is drawn yet.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure | Bench |
 |---|---|---|---|
-| stored_current_error | 1 of limit | 0.70 at 10 nA, 0.53 at 25 nA, 0.52 at 60 nA, 0.16 at 150 nA, 0.19 at 350 nA | memory_error, tt, schematic |
-| stored_current_error | 1 of limit | 1.37 at 25 nA (missed) | memory_error, ss_cold, schematic |
-| memory_loop_stability | 45 deg | 86 deg at 10 nA, 84 deg at 350 nA | memory_loop, tt, schematic |
-| powerdown_current | 1 nA | 0.053 nA | powerdown, ff_hot, schematic |
-| main_function_tt | 0 wrong | 1 wrong for pattern 1 (missed) | frames, tt, schematic |
+| stored_current_error | at most 1 of limit | worst 0.61 at tt (25 nA), 0.65 at ss_cold (350 nA), 1.08 at ff_hot (25 nA, missed) | memory_error |
+| memory_loop_stability | at least 45 deg | 82 to 86 deg | memory_loop |
+| comparator_loop_stability | at least 45 deg | 56 deg at tt, 49 deg at ff_hot; no figure at ss_cold and 350 nA (missed) | comparator_loop |
+| main_function_tt | 0 wrong | 0 of 10 | frames, tt |
+| edge_bits | 0 wrong | 0 of 10 at tt and ss_cold, 1 of 10 at ff_hot (pattern 8, missed) | frames |
+| wakeup | at most 2 us | 1.45 us at every corner, 10 and 350 nA | wakeup |
+| powerdown_current | at most 1 nA | 0.074 nA (0.020 nA pixel, 0.055 nA buffer share) | powerdown, ff_hot |
+| active_current | at most 2 uA (stretch 1 uA) | 0.47 uA (0.34 uA pixel, 0.13 uA buffer share) | active, tt |
+| threshold_sigma | at most 2 nA | 1.09 nA over 30 samples | comparator_threshold, tt |
+| edge_bits_2mhz (stretch) | 0 wrong | 2 of 4 at every corner | frames_2mhz |
 
-Every open row is listed with its reason in signoff/pending, which CI prints.
+The model, array and sequencer rows have no bench yet. Every open row and part is listed with its reason in signoff/pending, which CI prints.
 
 ## Set-up
 
@@ -47,7 +52,7 @@ The tests, which CI runs:
 | cells | xschem leaf schematics: switch_unit, memory, comparator, threshold_mirror, power_down, pass_counter |
 | pixel | pixel.spice, the leaves joined with estimated wire loads |
 | rtl | sequencer.sv and its d_cosim wrapper |
-| benches | ngspice decks named after the rows they serve, and their shared parts |
+| benches | ngspice decks named after the rows they serve, their shared parts, and counter_check, a block bench of the pass counter run by hand |
 | scripts | patterns.tcl (pattern table to deck parameters), figures.tcl (figures from bench logs) |
 | tests | tcltest files and their cases |
 | signoff | the configuration, the locked limits and the pending list |
