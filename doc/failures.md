@@ -126,3 +126,11 @@ The inverted plate of the MIM boost pair fell before the other plate rose, which
 
 The threshold leg's thr_en switch (L=0.15) leaked 0.52 to 0.63 nA into x at ff_hot while off, which the memory stored as error. It and the comparator's input switch now have L=0.5.
 
+
+## Open misses at the corners
+
+These rows stand in signoff/pending, with the attempts counted there.
+
+- Stored-current error at ff_hot, 25 nA: 1.08 of limit in the last CI run (memory_error, schematic). The first memory missed at ss_cold (1.37) and ff_hot (3.27), and the memory redrawn with local switch edges, nfet sampling switches and the MOS boost meets tt and ss_cold. At ff_hot the fine step (about 110 ns at 70 C) has not recovered the boost's overshoot by 450 ns.
+- Clamp loop at ss_cold, 350 nA sinking: no figure. With x at the ss_cold trip level (about 0.8 V), the pfet clamp would need its gate below vss to sink 360 nA, so the first stage saturates and the loop is open. A wider or shorter pfet clamp lowers the gate voltage it needs but leaks into x at ff_hot.
+- Edge bits at ff_hot: pattern 8 sets a false edge (1 of 30 frames wrong in the last CI run). Not yet traced.
