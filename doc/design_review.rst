@@ -31,8 +31,8 @@ Findings on the plan
 8    budgets leave out the line buffers              major     buffers on their own supply, share printed     powerdown (ff_hot: 0.020 nA pixel, 0.055 nA
                                                                                                               buffer share) and active (tt: 0.34 and 0.13 uA)
 9    CI runs more whole-pixel runs than planned      major    clock inside d_cosim, per-run time reported,   .ci/run prints each run's analysis time; a
-                                                               10 ns step limit                               frames run takes 50 to 75 s alone, 110 to 150 s
-                                                                                                              with eight runs at once (open)
+                                                               10 ns step limit                               frames run takes 50 to 75 s alone (scratch), 110 to
+                                                                                                              150 s in CI with eight at once (open)
 10   threshold-sigma estimate has no margin          minor     mirror 1.3 nA, comparator 0.3 nA               threshold_sigma (1.09 nA at tt, 30 samples);
                                                                                                               the 300-sample run is open
 11   fast mode phases fall between ticks             minor     own whole-tick fast table                      frames_2mhz (2 of 4 frames wrong at tt);

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a circuit, bench or script that did not work when it was first simulated, with its cause and its fix. Entries that are still open say so.
+Each entry is a circuit, bench or script that did not work when it was first simulated, with its cause and its fix. Entries that are still open say so. Every figure comes from the schematic, at tt unless a corner is named, in the run that each entry names. A scratch deck is a copy of a bench deck or a block on its own, run outside signoff and not committed.
 
 ## Memory divider capacitor wired as an off transistor
 
@@ -40,7 +40,7 @@ At 1.7 V and 0 C neither device of a transmission gate is well on near mid-rail,
 
 ## Comparator second stage never tripped
 
-The first comparator starved both stages from tails of 2 to 10 nA, and the second stage's trip point had no relation to the first stage's zero-current level. With the bias at its operating point, o1 sat at 0.56 to 0.95 V over every step and o2 at 0.01 V, so e was high throughout and patterns 1, 6 and 10 all set the edge. The comparator was redrawn: a preset that diode-connects the first stage so that its input waits at its own trip level, a class-AB first stage whose pull-down gate follows the input through a 32 fF capacitor, and a second stage of two units of the first stage's input device against one unit of its pull-down, so that it trips 25 mV above the preset level and e rests low.
+The first comparator starved both stages from tails of 2 to 10 nA, and the second stage's trip point had no relation to the first stage's zero-current level. With the bias at its operating point, o1 sat at 0.56 to 0.95 V over every step and o2 at 0.01 V, so e was high throughout and patterns 1, 6 and 10 all set the edge (scratch copies of frames with the bias started at its operating point). The comparator was redrawn: a preset that diode-connects the first stage so that its input waits at its own trip level, a class-AB first stage whose pull-down gate follows the input through a 32 fF capacitor, and a second stage of two units of the first stage's input device against one unit of its pull-down, so that it trips 25 mV above the preset level and e rests low.
 
 ## Clamp loop at 10 nA with too little phase margin
 
@@ -48,11 +48,11 @@ With the first stage alone driving the clamp, the loop crossed unity near 5 MHz 
 
 ## Wider devices are not scaled copies
 
-A second-stage pfet drawn as W=4 carried only 1.4 times the current of the W=1 input device at the same gate voltage, and the same device with nf=4 carried 0.2 times, because the kit's models are binned by width. The second stage then tripped 80 mV off its intended level. Ratioed devices in the comparator are now repeated instances of one unit.
+A second-stage pfet drawn as W=4 carried only 1.4 times the current of the W=1 input device at the same gate voltage, and the same device with nf=4 carried 0.2 times, because the kit's models are binned by width (scratch deck of the comparator alone). The second stage then tripped 80 mV off its intended level. Ratioed devices in the comparator are now repeated instances of one unit.
 
 ## Preset switch charge offset the threshold
 
-With equal nfet and pfet widths, the preset transmission gates pulled the coupled gates down by 18 to 26 mV when cpre fell, which moved the comparator's threshold by about 3 nA toward a pass. The pfets of the preset gates were widened to 1.26 um, which leaves a step of about 1 mV on x.
+With equal nfet and pfet widths, the preset transmission gates pulled the coupled gates down by 18 to 26 mV when cpre fell, which moved the comparator's threshold by about 3 nA toward a pass (scratch deck of the comparator alone). The pfets of the preset gates were widened to 1.26 um, which leaves a step of about 1 mV on x.
 
 ## Floating coupled gates in the loop bench
 
@@ -68,15 +68,15 @@ The array-edge leg that sinks iref was a W=1 L=2 nfet pair, whose mismatch alone
 
 ## x unclamped in the guard tick
 
-With cmp_en and thr_en low from tick 39 to the next reset, x had no clamp while corner B was still selected. At 150 and 350 nA x and the photodiode of corner B fell to about -0.14 V before the reset of the next step. The sequencer now holds cmp_en and thr_en until the next step begins, so the reset takes x over directly from the clamp.
+With cmp_en and thr_en low from tick 39 to the next reset, x had no clamp while corner B was still selected. At 150 and 350 nA x and the photodiode of corner B fell to about -0.14 V before the reset of the next step (memory_error). The sequencer now holds cmp_en and thr_en until the next step begins, so the reset takes x over directly from the clamp.
 
 ## Comparator input idled away from x
 
-The comparator's input node idled at 0.34 V while cmp_en was open, and closing cmp_en dragged x from 0.85 V to 0.36 V until the preset restored it. The sequencer now holds cpre high whenever the comparator is not evaluating, so the input waits at the first stage's trip level.
+The comparator's input node idled at 0.34 V while cmp_en was open, and closing cmp_en dragged x from 0.85 V to 0.36 V until the preset restored it (frames, pattern 1). The sequencer now holds cpre high whenever the comparator is not evaluating, so the input waits at the first stage's trip level.
 
 ## Averaging windows on switching edges
 
-The first windows of the new memory_error ended on sequencer edges and caught the switch kick, which reaches the supply current about 0.3 ns before the line crosses mid-rail (stored_at_samp1 read 222 nA for 10 nA). Every window now ends 1 ns before its edge.
+The first windows of the new memory_error ended on sequencer edges and caught the switch kick, which reaches the supply current about 0.3 ns before the line crosses mid-rail (stored_at_samp1 read 222 nA for 10 nA, memory_error). Every window now ends 1 ns before its edge.
 
 ## Active current read from an unsaved vector
 
@@ -84,23 +84,23 @@ The active deck read i(iph), which the run did not save, and subtracted the deli
 
 ## Bias network started 20 to 50 us after release
 
-The reference leg's nfet cascode took its gate from vcas, and vcas came from a leg mirrored off vbp, so each waited for the other and power-down's all-zero state was stable. The first frame after release ran unbiased and the comparator never decided. The threshold pair's gate is now the iref node itself, so no node of the reference leg is copied from it, and the other nodes are derived from it in order.
+The reference leg's nfet cascode took its gate from vcas, and vcas came from a leg mirrored off vbp, so each waited for the other and power-down's all-zero state was stable. The first frame after release ran unbiased and the comparator never decided (frames, and a scratch deck of the threshold mirror and power-down stage alone). The threshold pair's gate is now the iref node itself, so no node of the reference leg is copied from it, and the other nodes are derived from it in order.
 
 ## Bias nodes rode up on vddp at release
 
-Released together with the header, the bias holds let the 1 ns vddp ramp lift vbp and the pair gate above their operating points through the pfet gate capacitance, and they then settled from above at 20 nA. The holds are now released about 5 ns after the header turns on.
+Released together with the header, the bias holds let the 1 ns vddp ramp lift vbp and the pair gate above their operating points through the pfet gate capacitance, and they then settled from above at 20 nA (scratch deck of the threshold mirror and power-down stage alone). The holds are now released about 5 ns after the header turns on.
 
 ## Unheld pair gate and a latching start-up
 
-Left free, the pair gate was kicked to about 1 V at release and vbn became slew-limited (0.6 us). A start-up now holds it at vss until vcas is up. Its first version took its input from vbp, which gave a second stable state with the pair gate at 0.06 V and 6 uA in the threshold leg. The start-up input is now vcas, which makes that feedback negative. Fed from the middle of the vcasp stack, the start-up's pull-up left vcas 1.6 us late at ss_cold, so it is a long pfet from vddp.
+Left free, the pair gate was kicked to about 1 V at release and vbn became slew-limited (0.6 us, same scratch deck). A start-up now holds it at vss until vcas is up. Its first version took its input from vbp, which gave a second stable state with the pair gate at 0.06 V and 6 uA in the threshold leg. The start-up input is now vcas, which makes that feedback negative. Fed from the middle of the vcasp stack, the start-up's pull-up left vcas 1.6 us late at ss_cold, so it is a long pfet from vddp.
 
 ## Hold delay device out of its model's range
 
-An L=20 nfet in the delay of the bias holds failed the model's parameter check at ss, and a long nfet at the hold node bootstrapped it to 2.8 V. The delay is now a short device at the hold node over an L=10 device, and the node peaks at vdd + 0.1 V.
+An L=20 nfet in the delay of the bias holds failed the model's parameter check at ss, and a long nfet at the hold node bootstrapped it to 2.8 V (same scratch deck). The delay is now a short device at the hold node over an L=10 device, and the node peaks at vdd + 0.1 V.
 
 ## Print step used as the step limit
 
-Without a step limit, ngspice kept every whole-pixel transient at the 2 ns print step, also through the 10 us of power-down. A 10 ns limit moves a held current by under 0.1 nA and cut a frames run from 86 s to 50 s. The wakeup deck was checked against a 1 ns limit (within 0.03 nA).
+Without a step limit, ngspice kept every whole-pixel transient at the 2 ns print step, also through the 10 us of power-down. A 10 ns limit moves a held current by under 0.1 nA and cut a frames run of pattern 6 from 86 s to 50 s of analysis time (scratch copies of frames, run alone). The wakeup deck was checked against a 1 ns limit (within 0.03 nA).
 
 ## x above the cascode window on large no-pass currents
 
@@ -108,23 +108,23 @@ During the one preset tick after corner B is connected, the first stage can sink
 
 ## Dummy switched before its switch was off
 
-With two local inverters, each sampling dummy's gate rose while its switch was still on, so the dummy's charge came from x and the compensation failed (+2.6 nA at 25 nA, tt). A third inverter now drives the dummy from the switch's own gate edge, so the dummy always turns on after the switch is off, whatever the line's edge.
+With two local inverters, each sampling dummy's gate rose while its switch was still on, so the dummy's charge came from x and the compensation failed (+2.6 nA at 25 nA, memory_error). A third inverter now drives the dummy from the switch's own gate edge, so the dummy always turns on after the switch is off, whatever the line's edge.
 
 ## Pass-gate sampling switches split their charge
 
-In each CMOS sampling gate the pfet half turned off first and shed its charge through the nfet half that was still on, so samp2's error moved by about 2 nA at 25 nA across corners. The sampling switches are now nfets with half-width dummies. The samp2 dummy has L=0.17 so that its charge matches the switch's share at high currents.
+In each CMOS sampling gate the pfet half turned off first and shed its charge through the nfet half that was still on, so samp2's error moved by about 2 nA at 25 nA across corners (memory_error at tt, ss_cold and ff_hot). The sampling switches are now nfets with half-width dummies. The samp2 dummy has L=0.17 so that its charge matches the switch's share at high currents.
 
 ## samp1 injection into the divider
 
-samp1's half charge on the divider node moved the storage gate by -12 to -16 mV through the divider. A second samp1 dummy on the divider node now takes it.
+samp1's half charge on the divider node moved the storage gate by -12 to -16 mV through the divider (memory_error). A second samp1 dummy on the divider node now takes it.
 
 ## Boost glitch and a pfet boost at ff_hot
 
-The inverted plate of the MIM boost pair fell before the other plate rose, which dipped the divider node and spiked the storage current to about 14 uA for a nanosecond. A MOS boost with both devices then doubled its pfet part at ff_hot, because the pfet's channel depends on the level of x. The boost is now one nfet capacitor on the boost line, about 0.6 fC, which varies by about 8% over the corners and loads the fine loop with under 1 fF.
+The inverted plate of the MIM boost pair fell before the other plate rose, which dipped the divider node and spiked the storage current to about 14 uA for a nanosecond (memory_error). A MOS boost with both devices then doubled its pfet part at ff_hot, because the pfet's channel depends on the level of x. The boost is now one nfet capacitor on the boost line, about 0.6 fC, which varies by about 8% over the corners (memory_error at the three corners) and loads the fine loop with under 1 fF.
 
 ## Leakage into x from idle switches
 
-The threshold leg's thr_en switch (L=0.15) leaked 0.52 to 0.63 nA into x at ff_hot while off, which the memory stored as error. It and the comparator's input switch now have L=0.5.
+The threshold leg's thr_en switch (L=0.15) leaked 0.52 to 0.63 nA into x at ff_hot while off, which the memory stored as error (memory_error, ff_hot). It and the comparator's input switch now have L=0.5.
 
 
 ## Open misses at the corners
@@ -134,3 +134,8 @@ These rows stand in signoff/pending, with the attempts counted there.
 - Stored-current error at ff_hot, 25 nA: 1.08 of limit in the last CI run (memory_error, schematic). The first memory missed at ss_cold (1.37) and ff_hot (3.27), and the memory redrawn with local switch edges, nfet sampling switches and the MOS boost meets tt and ss_cold. At ff_hot the fine step (about 110 ns at 70 C) has not recovered the boost's overshoot by 450 ns.
 - Clamp loop at ss_cold, 350 nA sinking: no figure. With x at the ss_cold trip level (about 0.8 V), the pfet clamp would need its gate below vss to sink 360 nA, so the first stage saturates and the loop is open. A wider or shorter pfet clamp lowers the gate voltage it needs but leaks into x at ff_hot.
 - Edge bits at ff_hot: pattern 8 sets a false edge (1 of 30 frames wrong in the last CI run). Not yet traced.
+
+## Switch drivers dipped vddp as samp2 opened
+
+In the pixel the memory held 333 nA for 350 nA, while memory_error, whose memory sat on its own ideal supply, held 348.6 nA (wakeup and memory_error at 350 nA). The memory's local switch drivers ran on vddp, and their edges dipped it by 40 mV just as samp2 opened, so the storage gate was captured against a low source. A 200 fF decoupling capacitor on vddp only halved the dip (23 mV, 341 nA held). The drivers now run on vdd, and the pixel holds 348.4 nA.
+
