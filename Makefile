@@ -4,9 +4,9 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist kit clean test frame signoff
+.PHONY: all netlist kit clean test frame signoff layout
 
-all: netlist kit sequencer patterns
+all: netlist kit sequencer patterns layout
 
 # measurement scripts and the pattern generator
 test: patterns
@@ -55,4 +55,15 @@ build/sequencer/sequencer_cosim.so: rtl/sequencer_cosim.v rtl/sequencer.sv
 	@rm -rf $(@D)
 	@mkdir -p $(@D)
 	cd $(@D) && ngspice vlnggen $(abspath $^)
+	@test -s $@
+
+# drawn cells: one Magic Tcl script a cell, run from build/layout so that device subcells land there
+MAGICRC := $(KIT)/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+
+layout: $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUTS)))
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@
