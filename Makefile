@@ -67,3 +67,17 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@
+
+# the shortest bench of each block at the crossings of the specification's ranges, outside CI (about 10 minutes on 4 cores)
+CROSSINGS := ss_1v7_0c,ff_1v7_70c,ss_1v9_70c,ff_1v9_0c,tt_rc_high,tt_rc_low
+CROSS_SIM  = signoff sim crossings/crossings.toml --corner $(CROSSINGS) --samples 0 -j 4
+
+.PHONY: crossings
+
+crossings: all
+	$(CROSS_SIM) memory_loop comparator_loop powerdown --out build/crossings/blocks
+	$(CROSS_SIM) memory_error --at iin=2.5e-8 --out build/crossings/memory
+	$(CROSS_SIM) wakeup --at iin=1e-8 --out build/crossings/wakeup
+	$(CROSS_SIM) frames --at pattern=10 --out build/crossings/frames
+	tclsh scripts/crossings.tcl build/crossings > build/crossings/summary.md
+	cat build/crossings/summary.md

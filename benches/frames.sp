@@ -5,8 +5,8 @@ frames: whole pixel on transistors, one frame after power-down release, sequence
 .include $ROOT/pixel/pixel.spice
 .include $ROOT/benches/patterns.spice
 .param pattern_number = {pattern}
-* reltol 1e-3 moves a held current by at most 0.2 nA against 1e-4 and saves a fifth of the time
-.option method=gear reltol=1e-3 abstol=1e-14
+* at reltol 1e-3 one Newton step flipped the pass counter's flag latch with every input still (ff_hot, pattern 8)
+.option method=gear reltol=5e-4 abstol=1e-14
 
 vdd vdd 0 {vdd}
 vbuf vbuf 0 {vdd}

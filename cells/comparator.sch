@@ -101,12 +101,12 @@ C {devices/lab_pin.sym} 1280 700 0 0 {name=l56 lab=fg}
 C {devices/lab_pin.sym} 1320 730 0 1 {name=l57 lab=in}
 C {devices/lab_pin.sym} 1320 700 0 1 {name=l58 lab=vss}
 T {clamp, sources up to 360 nA into x} 1360 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 700 0 0 {name=MF2 L=0.25 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 700 0 0 {name=MF2 L=0.18 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 670 0 1 {name=l59 lab=in}
 C {devices/lab_pin.sym} 1780 700 0 0 {name=l60 lab=fg}
 C {devices/lab_pin.sym} 1820 730 0 1 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 1820 700 0 1 {name=l62 lab=in}
-T {clamp, own well on in; L=0.25 keeps hot leakage off x} 1860 650 0 0 0.2 0.2 {}
+T {clamp, own well on in; L=0.18 sinks 360 nA at ss_cold and leaks 0.13 nA hot} 1860 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 900 0 0 {name=C2 model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 870 0 1 {name=l63 lab=fg}
 C {devices/lab_pin.sym} 300 930 0 1 {name=l64 lab=in}
@@ -163,3 +163,15 @@ C {devices/lab_pin.sym} 780 1300 0 0 {name=l96 lab=o2}
 C {devices/lab_pin.sym} 820 1330 0 1 {name=l97 lab=vss}
 C {devices/lab_pin.sym} 820 1300 0 1 {name=l98 lab=vss}
 T {output} 860 1250 0 0 0.2 0.2 {}
+T {second unit of MF2} 1360 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1300 0 0 {name=MF2B L=0.18 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 1270 0 1 {name=l100 lab=in}
+C {devices/lab_pin.sym} 1280 1300 0 0 {name=l101 lab=fg}
+C {devices/lab_pin.sym} 1320 1330 0 1 {name=l102 lab=vss}
+C {devices/lab_pin.sym} 1320 1300 0 1 {name=l103 lab=in}
+T {resets o2 high in the preset, so e starts every compare low} 1860 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1300 0 0 {name=MP9 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1270 0 1 {name=l104 lab=vddp}
+C {devices/lab_pin.sym} 1780 1300 0 0 {name=l105 lab=cpre_b}
+C {devices/lab_pin.sym} 1820 1330 0 1 {name=l106 lab=o2}
+C {devices/lab_pin.sym} 1820 1300 0 1 {name=l107 lab=vddp}
