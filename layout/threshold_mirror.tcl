@@ -1,6 +1,3 @@
-# threshold_mirror: pfet mirrors and bias diodes in one n-well under vddp,
-# nfet diodes and dividers above the vss rail
-
 # outline
 set cell_w 19.0
 set cell_h 11.46
@@ -107,12 +104,6 @@ proc device {name type size xl yb dir} {
     select clear
 }
 
-# x of a source/drain strip centre: side 0 left, 1 right
-proc sd {xl size side} {
-    lassign $size w l
-    expr {$side ? $xl + $l + 0.435 : $xl + 0.145}
-}
-
 # --- rails and taps
 rect metal1 0 0 $cell_w $rail_h
 rect metal1 0 [expr {$cell_h - $rail_h}] $cell_w $cell_h
@@ -129,7 +120,6 @@ for {set x 0.45} {$x < 18.4} {set x [expr {$x + 0.36}]} {
 rect nwell 0.04 5.4 18.97 11.4
 
 # --- row a: reference and threshold mirrors, dummies at both ends
-set a_x {0.22 4.51 9.36 14.21}
 device XDA1 pfet $size_mr1 0.22 $ya down
 device XMR1 pfet $size_mr1 4.51 $ya down
 device XMT1 pfet $size_mr1 9.36 $ya down
