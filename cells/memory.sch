@@ -62,12 +62,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C1 model=cap_mim_m3_1 W=4 L=4
 C {devices/lab_pin.sym} 1200 -30 0 1 {name=l29 lab=h}
 C {devices/lab_pin.sym} 1200 30 0 1 {name=l30 lab=g}
 T {divider 34 fF, fine loop gain about 0.88} 1270 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 120 0 0 {name=M8 L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 120 0 0 {name=M8 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 90 0 1 {name=l31 lab=h}
 C {devices/lab_pin.sym} 1180 120 0 0 {name=l32 lab=boost}
 C {devices/lab_pin.sym} 1220 150 0 1 {name=l33 lab=h}
 C {devices/lab_pin.sym} 1220 120 0 1 {name=l34 lab=vss}
-T {boost, about 0.6 fC into h} 1270 110 0 0 0.2 0.2 {}
+T {boost, about 0.5 fC into h: at 0.64 um the fine step started 22% low at 25 nA} 1270 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M12 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l35 lab=xs}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l36 lab=mreset}
