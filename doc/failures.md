@@ -127,15 +127,22 @@ The inverted plate of the MIM boost pair fell before the other plate rose, which
 The threshold leg's thr_en switch (L=0.15) leaked 0.52 to 0.63 nA into x at ff_hot while off, which the memory stored as error (memory_error, ff_hot). It and the comparator's input switch now have L=0.5.
 
 
-## Open misses at the corners
-
-These rows stand in signoff/pending, with the attempts counted there.
-
-- Stored-current error at ff_hot, 25 nA: 1.08 of limit in the last CI run (memory_error, schematic). The first memory missed at ss_cold (1.37) and ff_hot (3.27), and the memory redrawn with local switch edges, nfet sampling switches and the MOS boost meets tt and ss_cold. At ff_hot the fine step (about 110 ns at 70 C) has not recovered the boost's overshoot by 450 ns.
-- Clamp loop at ss_cold, 350 nA sinking: no figure. With x at the ss_cold trip level (about 0.8 V), the pfet clamp would need its gate below vss to sink 360 nA, so the first stage saturates and the loop is open. A wider or shorter pfet clamp lowers the gate voltage it needs but leaks into x at ff_hot.
-- Edge bits at ff_hot: pattern 8 sets a false edge (1 of 30 frames wrong in the last CI run). Not yet traced.
-
 ## Switch drivers dipped vddp as samp2 opened
 
 In the pixel the memory held 333 nA for 350 nA, while memory_error, whose memory sat on its own ideal supply, held 348.6 nA (wakeup and memory_error at 350 nA). The memory's local switch drivers ran on vddp, and their edges dipped it by 40 mV just as samp2 opened, so the storage gate was captured against a low source. A 200 fF decoupling capacitor on vddp only halved the dip (23 mV, 341 nA held). The drivers now run on vdd, and the pixel holds 348.4 nA.
 
+## Sinking clamp saturated at ss_cold
+
+At ss_cold the first stage trips near 0.75 V, and the W=4 L=0.25 pfet clamp needed about 0.86 V from source to gate to sink 360 nA. Its gate sat at 8 mV, the first stage was saturated, and the loop gain at 350 nA was 0.31 (comparator_loop, no unity crossing). L=0.15 needs only 0.7 V but leaks 15 nA at ff_hot with its gate at its source. The clamp is now two W=4 L=0.18 units, which leak 0.13 nA each at ff_hot. At ss_cold 350 nA x then sits at 0.83 V, the loop gain is 9.9 and the phase margin 69.9 deg. This was the second recorded attempt on that row. The first was the single L=0.25 unit of the redrawn comparator.
+
+## Second stage carried its decision into the next step
+
+After a pass, o2 recovered only through the net 6 nA of M3A and M3B against M4, about 0.75 V/us, so at ff_hot it was still at 0.67 to 0.85 V when the next compare began and e was high through the preset. In no-pass steps with a large current into x, the first transient of the compare then pulled e up to 1.1 V (frames at ff_hot, pattern 8, with x, the comparator's stages, e and the counter saved). A pfet (W=0.42 L=0.5) now pulls o2 to vddp while cpre is high, so every compare starts with e low.
+
+## Counter flag flipped by one Newton step
+
+At reltol 1e-3 the pass counter's flag latch flipped within one 1.5 ns time step while count was low and every input was still, which set a false edge in pattern 8 at ff_hot (the last CI run, and a copy of that frame with the counter nodes saved). The same deck at reltol 5e-4, at 1e-4, or with a 5 ns or 2 ns step limit kept the flag low. The frame decks now run at reltol 5e-4, which costs about twice the analysis time (86 to 114 s a frame with three running at once).
+
+## Boost too large for the fine step at ff_hot
+
+With the W=0.64 boost, the stored current fell about 20% below the input after the boost at every corner, and at ff_hot the fine step (time constant about 110 ns at 25 nA) left 1.08 of the limit at 25 nA (memory_error, last CI run). This was the third recorded attempt on the row. A W=0.5 boost reads 0.48 of the limit at tt, 0.65 at ss_cold and 0.92 at ff_hot, worst over the five currents (memory_error, schematic). Two lengths of the samp2 dummy were tried with it and dropped: L=0.15 under-compensates at tt (1.25 of the limit at 350 nA), and L=0.16 at ss_cold (1.42 at 350 nA), so the dummy stays at L=0.17.
