@@ -1,0 +1,378 @@
+# device sizes from cells/comparator.sch (w l)
+set size {
+    MI1 {0.42 0.15}  MI2 {0.42 0.15}  MI3 {0.42 0.15}  MI4 {0.42 0.15}
+    MS1 {0.42 0.5}   MS2 {0.42 0.5}
+    M1  {1 1}        M2  {0.42 2}
+    MP1 {0.42 0.15}  MP2 {1.26 0.15}  MP3 {0.42 0.15}  MP4 {1.26 0.15}  MP5 {0.42 1}
+    MP6 {0.42 0.15}  MP7 {1.26 0.15}  MP8 {0.42 1}
+    MF1 {2 0.25}     MF2 {4 0.25}
+    M3A {1 1}        M3B {1 1}        M4  {0.42 2}
+    M5  {0.42 0.5}   M6  {0.42 0.5}
+    C1  {4 4}        C2  {2.2 2.2}    C3  {3 3}
+}
+
+# cell outline
+set width  18.0
+set height 11.0
+set rail   0.48
+
+# row bottoms (diffusion) and routing tracks
+set y_n1   0.9
+set y_n2   3.85
+set y_mf1  2.3
+set y_p    7.6
+set ch1 {cmp_en 2.10 cpre 2.76}
+set band {r1 4.85 r2 5.31 r3 5.77 r4 6.23 r5 6.69}
+set ch3 {cmp_en_b 9.70 cpre_b 10.16}
+
+# device centres
+set x_mf2 1.415
+set x_mf1 2.9
+set x_mi1 4.0
+set x_ms  5.4
+set x_mp1 6.8
+set x_m2  8.5
+set x_mp3 8.1
+set x_mp5 9.75
+set x_m1  8.25
+set x_mp4 9.86
+set x_mi3 11.0
+set x_m4  13.12
+set x_mp6 12.7
+set x_mp8 14.35
+set x_m3a 12.45
+set x_m3b 14.3
+set x_mp7 15.75
+set x_m5  16.95
+
+# capacitor plate corners (lower left)
+set c1_at {5.5 6.6}
+set c2_at {0.3 8.3}
+set c3_at {12.0 0.6}
+
+proc rect {layer x0 y0 x1 y1} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    rect metal2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+    rect via1   [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x-0.185}] [expr {$y-0.14}] [expr {$x+0.185}] [expr {$y+0.14}]
+    rect metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    rect via2   [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    rect metal4 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    rect via3   [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}
+
+proc track {y x0 x1} {
+    rect metal2 $x0 [expr {$y-0.13}] $x1 [expr {$y+0.13}]
+}
+
+proc vline {x0 x1 y0 y1} {
+    rect metal1 $x0 $y0 $x1 $y1
+}
+
+# kit transistor with its diffusion centred on x and starting at y; gate contact on top or bottom
+proc fet {name type x y gate} {
+    global size
+    lassign [dict get $size $name] w l
+    if {$gate eq "top"} {set top 1; set bot 0} else {set top 0; set bot 1}
+    if {$type eq "n"} {
+        set half [expr {$l/2.0 + 0.29}]
+        set below [expr {$top ? 0.13 : 0.44}]
+    } else {
+        set half [expr {$l/2.0 + 0.47}]
+        set below [expr {$top ? 0.31 : 0.5}]
+    }
+    box [expr {$x-$half}]um [expr {$y-$below}]um [expr {$x-$half}]um [expr {$y-$below}]um
+    set inst [magic::gencell_create sky130_fd_pr__${type}fet_01v8 sky130 \
+        [dict create w $w l $l nf 1 guard 0 topc $top botc $bot]]
+    select cell $inst
+    identify $name
+    select clear
+}
+
+# source/drain lane beside a transistor, clear of its gate contact
+proc lane {name x side y0 y1} {
+    global size
+    set l [lindex [dict get $size $name] 1]
+    set inner [expr {max($l/2.0 + 0.13, 0.29)}]
+    set outer [expr {max($l/2.0 + 0.42, $inner + 0.26)}]
+    if {$side eq "left"} {
+        vline [expr {$x-$outer}] [expr {$x-$inner}] $y0 $y1
+        return [expr {$x-($outer+$inner)/2}]
+    }
+    vline [expr {$x+$inner}] [expr {$x+$outer}] $y0 $y1
+    return [expr {$x+($outer+$inner)/2}]
+}
+
+proc mim {name at} {
+    global size
+    lassign [dict get $size $name] w l
+    lassign $at x y
+    box ${x}um ${y}um ${x}um ${y}um
+    set inst [magic::gencell_create sky130_fd_pr__cap_mim_m3_1 sky130 [dict create w $w l $l]]
+    select cell $inst
+    identify $name
+    select clear
+}
+
+proc pin {name layer x0 y0 x1 y1} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    label $name c $layer
+    port make
+}
+
+file delete -force comparator.mag
+load comparator
+snap internal
+drc off
+
+set r1 [dict get $band r1]
+set r2 [dict get $band r2]
+set r3 [dict get $band r3]
+set r4 [dict get $band r4]
+set r5 [dict get $band r5]
+set t_en  [dict get $ch1 cmp_en]
+set t_pre [dict get $ch1 cpre]
+set t_enb [dict get $ch3 cmp_en_b]
+set t_preb [dict get $ch3 cpre_b]
+set w042 0.42
+
+# rails, substrate taps and the vddp well
+rect metal1 0 0 $width $rail
+rect psubdiff 2.4 0.1 [expr {$width-0.3}] 0.38
+rect psubdiffcont 2.55 0.155 [expr {$width-0.45}] 0.325
+rect locali 2.45 0.12 [expr {$width-0.35}] 0.36
+rect viali 2.6 0.155 [expr {$width-0.5}] 0.325
+
+set y_rail [expr {$height-$rail}]
+rect metal1 0 $y_rail $width $height
+rect nwell 3.455 [expr {$y_p-0.5}] 17.67 $height
+rect nsubdiff 3.7 10.52 17.4 10.82
+rect nsubdiffcont 3.85 10.585 17.25 10.755
+rect locali 3.75 10.55 17.35 10.79
+rect viali 3.9 10.585 17.2 10.755
+
+# clamp: MF2 in its own well tied to in, MF1 beside it
+fet MF2 p $x_mf2 $y_n1 top
+fet MF1 n $x_mf1 $y_mf1 top
+set mf2_top [expr {$y_n1+4}]
+rect nwell 0.25 [expr {$y_n1-0.31}] 2.01 [expr {$mf2_top+0.5}]
+rect nsubdiff 0.43 0.95 0.73 4.85
+rect nsubdiffcont 0.495 1.1 0.665 4.7
+rect locali 0.46 1.0 0.70 4.8
+rect viali 0.495 1.1 0.665 4.7
+rect metal1 0.45 1.0 0.71 4.8
+rect metal1 0.45 4.5 1.125 4.8
+set x [lane MF2 $x_mf2 left $y_n1 [expr {$r2+0.16}]]
+via1 $x $r2
+vline 1.57 1.8 $rail [expr {$y_n1+0.1}]
+vline 1.285 1.545 [expr {$mf2_top+0.16}] [expr {$r3+0.16}]
+via1 $x_mf2 $r3
+set x [lane MF1 $x_mf1 left $y_mf1 [expr {$r2+0.16}]]
+via1 $x $r2
+lane MF1 $x_mf1 right $y_mf1 $y_rail
+set mf1_top [expr {$y_mf1+2}]
+vline 2.77 3.03 [expr {$mf1_top+0.16}] [expr {$r3+0.16}]
+via1 $x_mf1 $r3
+
+# cmp_en inverter column
+fet MI2 n $x_mi1 $y_n1 top
+fet MI1 p $x_mi1 $y_p bottom
+vline [expr {$x_mi1-0.335}] [expr {$x_mi1-0.105}] $rail $y_n1
+vline [expr {$x_mi1-0.335}] [expr {$x_mi1-0.105}] $y_p $y_rail
+lane MI2 $x_mi1 right $y_n1 [expr {$y_p+$w042}]
+vline [expr {$x_mi1+0.105}] [expr {$x_mi1+0.335}] $y_p [expr {$t_enb+0.16}]
+via1 [expr {$x_mi1+0.22}] $t_enb
+vline [expr {$x_mi1-0.13}] [expr {$x_mi1+0.13}] [expr {$y_n1+0.58}] [expr {$y_p-0.205}]
+via1 $x_mi1 $t_en
+
+# input switch
+fet MS1 n $x_ms $y_n2 bottom
+fet MS2 p $x_ms $y_p top
+set x [lane MS1 $x_ms left $y_n2 [expr {$y_p+$w042}]]
+via1 $x $r1
+set x [lane MS1 $x_ms right $y_n2 [expr {$y_p+$w042}]]
+via1 $x $r2
+vline [expr {$x_ms-0.13}] [expr {$x_ms+0.13}] $t_en [expr {$y_n2-0.16}]
+via1 $x_ms $t_en
+vline [expr {$x_ms-0.13}] [expr {$x_ms+0.13}] [expr {$y_p+$w042+0.205}] [expr {$t_enb+0.16}]
+via1 $x_ms $t_enb
+
+# preset of in and o1
+fet MP1 n $x_mp1 $y_n2 bottom
+fet MP2 p $x_mp1 $y_p top
+set x [lane MP1 $x_mp1 left $y_n2 [expr {$y_p+1.26}]]
+via1 $x $r2
+set x [lane MP1 $x_mp1 right $y_n2 [expr {$y_p+1.26}]]
+via1 $x $r5
+vline [expr {$x_mp1-0.13}] [expr {$x_mp1+0.13}] [expr {$t_pre-0.16}] [expr {$y_n2-0.16}]
+via1 $x_mp1 $t_pre
+vline [expr {$x_mp1-0.13}] [expr {$x_mp1+0.13}] [expr {$y_p+1.26+0.205}] [expr {$t_preb+0.16}]
+via1 $x_mp1 $t_preb
+
+# first stage
+fet M2 n $x_m2 $y_n1 top
+fet M1 p $x_m1 $y_p bottom
+vline [expr {$x_m2+1.03}] [expr {$x_m2+1.26}] $rail $y_n1
+vline 7.09 [expr {$x_m2-1.13}] $y_n1 $y_n2
+vline 7.55 7.81 [expr {$y_n1+0.58}] $y_n2
+vline [expr {$x_m1-0.76}] [expr {$x_m1-0.53}] $y_p $y_rail
+set x [lane M1 $x_m1 right [expr {$r5-0.16}] [expr {$y_p+0.3}]]
+via1 $x $r5
+vline 7.95 8.25 [expr {$r2-0.16}] [expr {$y_p-0.205}]
+via1 8.1 $r2
+
+# g2 preset and bias
+fet MP3 n $x_mp3 $y_n2 bottom
+fet MP5 n $x_mp5 $y_n2 bottom
+fet MP4 p $x_mp4 $y_p top
+set x [lane MP3 $x_mp3 left $y_n2 [expr {$r3+0.16}]]
+via1 $x $r3
+set x [lane MP3 $x_mp3 right $y_n2 [expr {$r1+0.16}]]
+via1 $x $r1
+vline [expr {$x_mp3-0.13}] [expr {$x_mp3+0.13}] [expr {$t_pre-0.16}] [expr {$y_n2-0.16}]
+via1 $x_mp3 $t_pre
+set x [lane MP5 $x_mp5 left $y_n2 [expr {$r1+0.16}]]
+via1 $x $r1
+rect metal1 [expr {$x_mp5-0.92}] [expr {$y_n2-0.39}] [expr {$x_mp5-0.4}] $y_n2
+lane MP5 $x_mp5 right $y_n2 7.3
+rect metal1 [expr {$x_mp4+0.29}] 4.27 [expr {$x_mp5+0.92}] 7.3
+set x [lane MP4 $x_mp4 right 7.3 [expr {$y_p+1.26}]]
+via1 [expr {$x_mp5+0.775}] $r3
+set x [lane MP4 $x_mp4 left $r1 [expr {$y_p+1.26}]]
+via1 $x $r1
+vline [expr {$x_mp4-0.13}] [expr {$x_mp4+0.13}] [expr {$y_p+1.26+0.205}] [expr {$t_preb+0.16}]
+via1 $x_mp4 $t_preb
+
+# cpre inverter column
+fet MI4 n $x_mi3 $y_n1 top
+fet MI3 p $x_mi3 $y_p bottom
+vline [expr {$x_mi3-0.335}] [expr {$x_mi3-0.105}] $rail $y_n1
+vline [expr {$x_mi3-0.335}] [expr {$x_mi3-0.105}] $y_p $y_rail
+lane MI4 $x_mi3 right $y_n1 [expr {$y_p+$w042}]
+vline [expr {$x_mi3+0.105}] [expr {$x_mi3+0.335}] $y_p [expr {$t_preb+0.16}]
+via1 [expr {$x_mi3+0.22}] $t_preb
+vline [expr {$x_mi3-0.13}] [expr {$x_mi3+0.13}] [expr {$y_n1+0.58}] [expr {$y_p-0.205}]
+via1 $x_mi3 $t_pre
+
+# second stage, M3A and M3B side by side
+fet M4 n $x_m4 $y_n1 top
+fet M3A p $x_m3a $y_p bottom
+fet M3B p $x_m3b $y_p bottom
+vline [expr {$x_m4+1.03}] [expr {$x_m4+1.26}] $rail $y_n1
+vline [expr {$x_m4-1.42}] [expr {$x_m4-1.13}] $y_n1 [expr {$r4+0.16}]
+via1 [expr {$x_m4-1.275}] $r4
+vline [expr {$x_m3a-0.76}] [expr {$x_m3a-0.53}] $y_p $y_rail
+vline [expr {$x_m3b+0.53}] [expr {$x_m3b+0.76}] $y_p $y_rail
+rect metal1 [expr {$x_m3a+0.53}] $y_p [expr {$x_m3b-0.53}] [expr {$y_p+1}]
+vline 13.07 13.68 [expr {$r4-0.16}] [expr {$y_p+0.2}]
+via1 13.375 $r4
+vline 12.57 12.83 [expr {$r5-0.16}] [expr {$y_p-0.205}]
+via1 12.7 $r5
+vline 14.2 14.46 [expr {$r5-0.16}] [expr {$y_p-0.205}]
+via1 14.33 $r5
+
+# g4 preset and bias
+fet MP6 n $x_mp6 $y_n2 bottom
+fet MP8 n $x_mp8 $y_n2 bottom
+fet MP7 p $x_mp7 $y_p top
+set x [lane MP6 $x_mp6 left [expr {$y_n1+0.58}] [expr {$r2+0.16}]]
+via1 $x $r2
+set x [lane MP6 $x_mp6 right $y_n2 [expr {$r1+0.16}]]
+via1 $x $r1
+vline [expr {$x_mp6-0.13}] [expr {$x_mp6+0.13}] [expr {$t_pre-0.16}] [expr {$y_n2-0.16}]
+via1 $x_mp6 $t_pre
+set x [lane MP8 $x_mp8 left $y_n2 [expr {$r1+0.16}]]
+via1 $x $r1
+rect metal1 [expr {$x_mp8-0.92}] [expr {$y_n2-0.39}] [expr {$x_mp8-0.4}] $y_n2
+lane MP8 $x_mp8 right $y_n2 7.3
+rect metal1 [expr {$x_mp8+0.63}] 4.27 [expr {$x_mp7-0.29}] 7.3
+lane MP7 $x_mp7 left 7.3 [expr {$y_p+1.26}]
+via1 15.22 $r2
+set x [lane MP7 $x_mp7 right $r1 [expr {$y_p+1.26}]]
+via1 $x $r1
+vline [expr {$x_mp7-0.13}] [expr {$x_mp7+0.13}] [expr {$y_p+1.26+0.205}] [expr {$t_preb+0.16}]
+via1 $x_mp7 $t_preb
+
+# output inverter column
+fet M6 n $x_m5 $y_n1 top
+fet M5 p $x_m5 $y_p bottom
+vline [expr {$x_m5-0.51}] [expr {$x_m5-0.28}] $rail $y_n1
+vline [expr {$x_m5-0.51}] [expr {$x_m5-0.28}] $y_p $y_rail
+lane M6 $x_m5 right $y_n1 [expr {$y_p+$w042}]
+via1 [expr {$x_m5+0.525}] $r5
+vline [expr {$x_m5-0.13}] [expr {$x_m5+0.13}] [expr {$y_n1+0.58}] [expr {$y_p-0.205}]
+via1 $x_m5 $r4
+
+# routing tracks
+track $t_en 3.85 $width
+track $t_pre 6.55 $width
+track $r1 0 5.15
+track $r1 8.35 $width
+track $r2 0.8 8.3
+track $r2 12.0 15.9
+track $r3 0 3.2
+track $r3 7.5 10.7
+track $r4 11.6 17.1
+track $r5 0 14.5
+track $r5 17.2 $width
+track $t_enb 4.0 5.6
+track $t_preb 6.6 15.95
+
+# capacitors over the transistors
+mim C1 $c1_at
+mim C2 $c2_at
+mim C3 $c3_at
+
+# C1 top (in) onto the C2 bottom strip, C2 bottom tab to the in track
+rect metal4 4.0 9.3 6.2 9.8
+rect metal3 3.4 5.06 3.9 8.4
+via2 3.65 $r2
+# C2 top (fg) down to an island on the fg track
+rect metal4 0.7 5.52 1.2 8.9
+rect metal3 0.7 5.52 1.2 6.55
+via3 0.95 6.3
+via2 0.95 $r3
+# C1 bottom (g2) tab
+rect metal3 9.6 5.52 10.1 6.7
+via2 9.85 $r3
+# C3 top (o1) up to an island on the o1 track
+rect metal4 12.75 3.5 13.25 6.94
+rect metal3 12.75 6.1 13.25 6.94
+via3 13.0 6.35
+via2 13.0 $r5
+# C3 bottom (g4) tab
+rect metal3 15.4 3.9 15.9 5.56
+via2 15.65 $r2
+
+# pins
+pin vss metal1 0 0 $width $rail
+pin vddp metal1 0 $y_rail $width $height
+pin x metal2 0 [expr {$r1-0.13}] 0.3 [expr {$r1+0.13}]
+pin fg metal2 0 [expr {$r3-0.13}] 0.3 [expr {$r3+0.13}]
+pin o1 metal2 0 [expr {$r5-0.13}] 0.3 [expr {$r5+0.13}]
+pin cmp_en metal2 [expr {$width-0.3}] [expr {$t_en-0.13}] $width [expr {$t_en+0.13}]
+pin cpre metal2 [expr {$width-0.3}] [expr {$t_pre-0.13}] $width [expr {$t_pre+0.13}]
+pin vbn metal2 [expr {$width-0.3}] [expr {$r1-0.13}] $width [expr {$r1+0.13}]
+pin e metal2 [expr {$width-0.3}] [expr {$r5-0.13}] $width [expr {$r5+0.13}]
+
+select top cell
+box 0 0 ${width}um ${height}um
+drc on
+drc check
+drc catchup
+puts "drc total: [drc count total]"
+writeall force
+gds write comparator.gds
+quit -noprompt
