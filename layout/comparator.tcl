@@ -1,4 +1,4 @@
-# device sizes from cells/comparator.sch (w l)
+# device sizes as in the schematic (w l)
 set size {
     MI1 {0.42 0.15}  MI2 {0.42 0.15}  MI3 {0.42 0.15}  MI4 {0.42 0.15}
     MS1 {0.42 0.5}   MS2 {0.42 0.5}
@@ -12,7 +12,7 @@ set size {
 }
 
 # cell outline
-set width  18.0
+set width  18.35
 set height 11.0
 set rail   0.48
 
@@ -36,19 +36,19 @@ set x_mp3 8.1
 set x_mp5 9.75
 set x_m1  8.25
 set x_mp4 9.86
-set x_mi3 11.0
-set x_m4  13.12
-set x_mp6 12.7
-set x_mp8 14.35
-set x_m3a 12.45
-set x_m3b 14.3
-set x_mp7 15.75
-set x_m5  16.95
+set x_mi3 11.35
+set x_m4  13.47
+set x_mp6 13.05
+set x_mp8 14.7
+set x_m3a 12.8
+set x_m3b 14.65
+set x_mp7 16.1
+set x_m5  17.3
 
 # capacitor plate corners (lower left)
 set c1_at {5.5 6.6}
 set c2_at {0.3 8.3}
-set c3_at {12.0 0.6}
+set c3_at {13.45 0.6}
 
 proc rect {layer x0 y0 x1 y1} {
     box ${x0}um ${y0}um ${x1}um ${y1}um
@@ -150,18 +150,18 @@ set w042 0.42
 
 # rails, substrate taps and the vddp well
 rect metal1 0 0 $width $rail
-rect psubdiff 2.4 0.1 [expr {$width-0.3}] 0.38
-rect psubdiffcont 2.55 0.155 [expr {$width-0.45}] 0.325
-rect locali 2.45 0.12 [expr {$width-0.35}] 0.36
-rect viali 2.6 0.155 [expr {$width-0.5}] 0.325
+rect psubdiff 2.4 0.13 [expr {$width-0.3}] 0.41
+rect psubdiffcont 2.55 0.185 [expr {$width-0.45}] 0.355
+rect locali 2.45 0.15 [expr {$width-0.35}] 0.39
+rect viali 2.6 0.185 [expr {$width-0.5}] 0.355
 
 set y_rail [expr {$height-$rail}]
 rect metal1 0 $y_rail $width $height
-rect nwell 3.455 [expr {$y_p-0.5}] 17.67 $height
-rect nsubdiff 3.7 10.52 17.4 10.82
-rect nsubdiffcont 3.85 10.585 17.25 10.755
-rect locali 3.75 10.55 17.35 10.79
-rect viali 3.9 10.585 17.2 10.755
+rect nwell 3.455 [expr {$y_p-0.5}] 18.02 $height
+rect nsubdiff 3.7 10.52 17.75 10.82
+rect nsubdiffcont 3.85 10.585 17.6 10.755
+rect locali 3.75 10.55 17.7 10.79
+rect viali 3.9 10.585 17.55 10.755
 
 # clamp: MF2 in its own well tied to in, MF1 beside it
 fet MF2 p $x_mf2 $y_n1 top
@@ -248,7 +248,7 @@ via1 $x $r1
 rect metal1 [expr {$x_mp5-0.92}] [expr {$y_n2-0.39}] [expr {$x_mp5-0.4}] $y_n2
 lane MP5 $x_mp5 right $y_n2 7.3
 rect metal1 [expr {$x_mp4+0.29}] 4.27 [expr {$x_mp5+0.92}] 7.3
-set x [lane MP4 $x_mp4 right 7.3 [expr {$y_p+1.26}]]
+lane MP4 $x_mp4 right 7.3 [expr {$y_p+1.26}]
 via1 [expr {$x_mp5+0.775}] $r3
 set x [lane MP4 $x_mp4 left $r1 [expr {$y_p+1.26}]]
 via1 $x $r1
@@ -276,12 +276,12 @@ via1 [expr {$x_m4-1.275}] $r4
 vline [expr {$x_m3a-0.76}] [expr {$x_m3a-0.53}] $y_p $y_rail
 vline [expr {$x_m3b+0.53}] [expr {$x_m3b+0.76}] $y_p $y_rail
 rect metal1 [expr {$x_m3a+0.53}] $y_p [expr {$x_m3b-0.53}] [expr {$y_p+1}]
-vline 13.07 13.68 [expr {$r4-0.16}] [expr {$y_p+0.2}]
-via1 13.375 $r4
-vline 12.57 12.83 [expr {$r5-0.16}] [expr {$y_p-0.205}]
-via1 12.7 $r5
-vline 14.2 14.46 [expr {$r5-0.16}] [expr {$y_p-0.205}]
-via1 14.33 $r5
+vline 13.42 14.03 [expr {$r4-0.16}] [expr {$y_p+0.2}]
+via1 13.725 $r4
+vline 12.92 13.18 [expr {$r5-0.16}] [expr {$y_p-0.205}]
+via1 13.05 $r5
+vline 14.55 14.81 [expr {$r5-0.16}] [expr {$y_p-0.205}]
+via1 14.68 $r5
 
 # g4 preset and bias
 fet MP6 n $x_mp6 $y_n2 bottom
@@ -299,7 +299,7 @@ rect metal1 [expr {$x_mp8-0.92}] [expr {$y_n2-0.39}] [expr {$x_mp8-0.4}] $y_n2
 lane MP8 $x_mp8 right $y_n2 7.3
 rect metal1 [expr {$x_mp8+0.63}] 4.27 [expr {$x_mp7-0.29}] 7.3
 lane MP7 $x_mp7 left 7.3 [expr {$y_p+1.26}]
-via1 15.22 $r2
+via1 15.57 $r2
 set x [lane MP7 $x_mp7 right $r1 [expr {$y_p+1.26}]]
 via1 $x $r1
 vline [expr {$x_mp7-0.13}] [expr {$x_mp7+0.13}] [expr {$y_p+1.26+0.205}] [expr {$t_preb+0.16}]
@@ -316,19 +316,19 @@ vline [expr {$x_m5-0.13}] [expr {$x_m5+0.13}] [expr {$y_n1+0.58}] [expr {$y_p-0.
 via1 $x_m5 $r4
 
 # routing tracks
-track $t_en 3.85 $width
-track $t_pre 6.55 $width
+track $t_en 0 5.6
+track $t_pre 0 13.25
 track $r1 0 5.15
 track $r1 8.35 $width
 track $r2 0.8 8.3
-track $r2 12.0 15.9
+track $r2 12.35 16.25
 track $r3 0 3.2
 track $r3 7.5 10.7
-track $r4 11.6 17.1
-track $r5 0 14.5
-track $r5 17.2 $width
+track $r4 11.95 17.45
+track $r5 0 14.85
+track $r5 17.55 $width
 track $t_enb 4.0 5.6
-track $t_preb 6.6 15.95
+track $t_preb 6.6 16.3
 
 # capacitors over the transistors
 mim C1 $c1_at
@@ -348,13 +348,13 @@ via2 0.95 $r3
 rect metal3 9.6 5.52 10.1 6.7
 via2 9.85 $r3
 # C3 top (o1) up to an island on the o1 track
-rect metal4 12.75 3.5 13.25 6.94
-rect metal3 12.75 6.1 13.25 6.94
-via3 13.0 6.35
-via2 13.0 $r5
+rect metal4 13.95 3.5 14.45 6.94
+rect metal3 13.95 6.1 14.45 6.94
+via3 14.2 6.35
+via2 14.2 $r5
 # C3 bottom (g4) tab
-rect metal3 15.4 3.9 15.9 5.56
-via2 15.65 $r2
+rect metal3 15.75 3.9 16.25 5.56
+via2 16.0 $r2
 
 # pins
 pin vss metal1 0 0 $width $rail
@@ -362,8 +362,8 @@ pin vddp metal1 0 $y_rail $width $height
 pin x metal2 0 [expr {$r1-0.13}] 0.3 [expr {$r1+0.13}]
 pin fg metal2 0 [expr {$r3-0.13}] 0.3 [expr {$r3+0.13}]
 pin o1 metal2 0 [expr {$r5-0.13}] 0.3 [expr {$r5+0.13}]
-pin cmp_en metal2 [expr {$width-0.3}] [expr {$t_en-0.13}] $width [expr {$t_en+0.13}]
-pin cpre metal2 [expr {$width-0.3}] [expr {$t_pre-0.13}] $width [expr {$t_pre+0.13}]
+pin cmp_en metal2 0 [expr {$t_en-0.13}] 0.3 [expr {$t_en+0.13}]
+pin cpre metal2 0 [expr {$t_pre-0.13}] 0.3 [expr {$t_pre+0.13}]
 pin vbn metal2 [expr {$width-0.3}] [expr {$r1-0.13}] $width [expr {$r1+0.13}]
 pin e metal2 [expr {$width-0.3}] [expr {$r5-0.13}] $width [expr {$r5+0.13}]
 
