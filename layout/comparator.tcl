@@ -5,9 +5,9 @@ set size {
     M1  {1 1}        M2  {0.42 2}
     MP1 {0.42 0.15}  MP2 {1.26 0.15}  MP3 {0.42 0.15}  MP4 {1.26 0.15}  MP5 {0.42 1}
     MP6 {0.42 0.15}  MP7 {1.26 0.15}  MP8 {0.42 1}
-    MF1 {2 0.25}     MF2 {4 0.25}
+    MF1 {2 0.25}     MF2 {4 0.18}     MF2B {4 0.18}
     M3A {1 1}        M3B {1 1}        M4  {0.42 2}
-    M5  {0.42 0.5}   M6  {0.42 0.5}
+    M5  {0.42 0.5}   M6  {0.42 0.5}   MP9 {0.42 0.5}
     C1  {4 4}        C2  {2.2 2.2}    C3  {3 3}
 }
 
@@ -26,7 +26,8 @@ set band {r1 4.85 r2 5.31 r3 5.77 r4 6.23 r5 6.69}
 set ch3 {cmp_en_b 9.70 cpre_b 10.16}
 
 # device centres
-set x_mf2 1.415
+set x_mf2 0.85
+set x_mf2b 1.32
 set x_mf1 2.9
 set x_mi1 4.0
 set x_ms  5.4
@@ -42,6 +43,8 @@ set x_mp6 13.05
 set x_mp8 14.7
 set x_m3a 12.8
 set x_m3b 14.65
+set x_mp9 13.725
+set y_mp9 9.0
 set x_mp7 16.1
 set x_m5  17.3
 
@@ -163,22 +166,29 @@ rect nsubdiffcont 3.85 10.585 17.6 10.755
 rect locali 3.75 10.55 17.7 10.79
 rect viali 3.9 10.585 17.55 10.755
 
-# clamp: MF2 in its own well tied to in, MF1 beside it
+# clamp: MF2 and MF2B share their vss column, in a well of their own tied to in
 fet MF2 p $x_mf2 $y_n1 top
+fet MF2B p $x_mf2b $y_n1 top
 fet MF1 n $x_mf1 $y_mf1 top
 set mf2_top [expr {$y_n1+4}]
-rect nwell 0.25 [expr {$y_n1-0.31}] 2.01 [expr {$mf2_top+0.5}]
-rect nsubdiff 0.43 0.95 0.73 4.85
-rect nsubdiffcont 0.495 1.1 0.665 4.7
-rect locali 0.46 1.0 0.70 4.8
-rect viali 0.495 1.1 0.665 4.7
-rect metal1 0.45 1.0 0.71 4.8
-rect metal1 0.45 4.5 1.125 4.8
-set x [lane MF2 $x_mf2 left $y_n1 [expr {$r2+0.16}]]
+set x_vss [expr {($x_mf2+$x_mf2b)/2}]
+rect nwell 0.25 [expr {$y_n1-0.31}] 1.9 6.62
+rect nsubdiff 0.43 6.1 1.72 6.44
+rect nsubdiffcont 0.56 6.185 1.6 6.355
+rect locali 0.47 6.15 1.69 6.39
+rect viali 0.56 6.185 1.6 6.355
+rect metal1 0.3 6.12 1.87 6.42
+set x [lane MF2 $x_mf2 left $y_n1 6.2]
 via1 $x $r2
-vline 1.57 1.8 $rail [expr {$y_n1+0.1}]
-vline 1.285 1.545 [expr {$mf2_top+0.16}] [expr {$r3+0.16}]
-via1 $x_mf2 $r3
+set x [lane MF2B $x_mf2b right $y_n1 6.2]
+via1 $x $r2
+vline [expr {$x_vss-0.115}] [expr {$x_vss+0.115}] $rail [expr {$y_n1+0.1}]
+# the two gate contacts sit closer than poly spacing, so they are drawn as one
+rect poly [expr {$x_mf2-0.165}] [expr {$mf2_top+0.155}] [expr {$x_mf2b+0.165}] [expr {$mf2_top+0.485}]
+rect locali [expr {$x_mf2-0.165}] [expr {$mf2_top+0.235}] [expr {$x_mf2b+0.165}] [expr {$mf2_top+0.405}]
+rect metal1 [expr {$x_mf2-0.145}] [expr {$mf2_top+0.205}] [expr {$x_mf2b+0.145}] [expr {$mf2_top+0.435}]
+vline [expr {$x_vss-0.13}] [expr {$x_vss+0.13}] [expr {$mf2_top+0.16}] [expr {$r3+0.16}]
+via1 $x_vss $r3
 set x [lane MF1 $x_mf1 left $y_mf1 [expr {$r2+0.16}]]
 via1 $x $r2
 lane MF1 $x_mf1 right $y_mf1 $y_rail
@@ -283,6 +293,13 @@ via1 13.05 $r5
 vline 14.55 14.81 [expr {$r5-0.16}] [expr {$y_p-0.205}]
 via1 14.68 $r5
 
+# o2 reset, above the M3A/M3B drain strap
+fet MP9 p $x_mp9 $y_mp9 top
+rect metal1 [expr {$x_mp9-0.51}] [expr {$y_p+0.9}] [expr {$x_mp9-0.28}] [expr {$y_mp9+0.3}]
+lane MP9 $x_mp9 right $y_mp9 $y_rail
+vline [expr {$x_mp9-0.13}] [expr {$x_mp9+0.13}] [expr {$y_mp9+0.42+0.205}] [expr {$t_preb+0.16}]
+via1 $x_mp9 $t_preb
+
 # g4 preset and bias
 fet MP6 n $x_mp6 $y_n2 bottom
 fet MP8 n $x_mp8 $y_n2 bottom
@@ -320,7 +337,7 @@ track $t_en 0 5.6
 track $t_pre 0 13.25
 track $r1 0 5.15
 track $r1 8.35 $width
-track $r2 0.8 8.3
+track $r2 0.27 8.3
 track $r2 12.35 16.25
 track $r3 0 3.2
 track $r3 7.5 10.7
