@@ -229,7 +229,6 @@ via1 $x $r5
 vline [expr {$x_mp1-0.13}] [expr {$x_mp1+0.13}] [expr {$t_pre-0.16}] [expr {$y_n2-0.16}]
 via1 $x_mp1 $t_pre
 vline [expr {$x_mp1-0.13}] [expr {$x_mp1+0.13}] [expr {$y_p+1.26+0.205}] [expr {$t_preb+0.16}]
-via1 $x_mp1 $t_preb
 
 # first stage
 fet M2 n $x_m2 $y_n1 top
@@ -263,7 +262,6 @@ via1 [expr {$x_mp5+0.775}] $r3
 set x [lane MP4 $x_mp4 left $r1 [expr {$y_p+1.26}]]
 via1 $x $r1
 vline [expr {$x_mp4-0.13}] [expr {$x_mp4+0.13}] [expr {$y_p+1.26+0.205}] [expr {$t_preb+0.16}]
-via1 $x_mp4 $t_preb
 
 # cpre inverter column
 fet MI4 n $x_mi3 $y_n1 top
@@ -345,7 +343,19 @@ track $r4 11.95 17.45
 track $r5 0 14.85
 track $r5 17.55 $width
 track $t_enb 4.0 5.6
-track $t_preb 6.6 16.3
+
+# cpre_b crosses under C1, whose bottom plate is g2, on metal1 to keep that coupling down,
+# and hops over the M1 and MI3 vddp lanes on metal2
+set hop1 [expr {$x_m1-1.05}]
+set hop2 [expr {$x_m1-0.25}]
+set hop3 [expr {$x_mi3-0.63}]
+rect metal1 [expr {$x_mp1-0.13}] [expr {$t_preb-0.07}] $hop1 [expr {$t_preb+0.07}]
+rect metal1 $hop2 [expr {$t_preb-0.07}] $hop3 [expr {$t_preb+0.07}]
+via1 $hop1 $t_preb
+via1 $hop2 $t_preb
+via1 $hop3 $t_preb
+track $t_preb [expr {$hop1-0.16}] [expr {$hop2+0.16}]
+track $t_preb [expr {$hop3-0.16}] 16.3
 
 # capacitors over the transistors
 mim C1 $c1_at
