@@ -41,6 +41,10 @@ set sw_pitch 1.5
 set sw_gate  7.55
 set sw_yb    8.2
 set bus      {9.2 9.44}
+
+# how far a switch's g or h side runs on below the row, and the finger beside
+# its gate contact; set so that switch and dummy couple equally to g and h in
+# the extracted netlist
 set trim     0.35
 set foot     0.3
 
@@ -305,7 +309,7 @@ tap_strip ntap [expr {$x1 - 0.78}] [expr {$x1 + 0.78}] $st_tap
 lassign [terminal $x1 $size(m1) -1] v1 v2
 rect metal1 $v1 $st_y $v2 $st_tap
 
-# x and vcasp leave on metal1 under the shield
+# x and vcasp leave on metal1 under the capacitor
 lassign [terminal $x2 $size(m2) 1] o1 o2
 rect metal1 $o1 [expr {$x_y - 0.15}] [expr {$exit_x + 0.16}] [expr {$x_y + 0.15}]
 rect metal1 $x2 [expr {$vcasp_y - 0.1}] [expr {$exit_x + 0.16}] [expr {$vcasp_y + 0.1}]
