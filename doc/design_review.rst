@@ -64,9 +64,12 @@ R4   wakeup prints no figure                         major     stored current re
 R5   open list and README differ from CI             major     signoff/pending and the README table written   the last CI run
                                                                from the CI run; active reads its own          
                                                                photocurrent from a 0 V source                 
-R6   boost overshoots, fine step not recovered       major     open                                           memory_error at every corner
-R7   photodiodes forward biased in power-down at     major     open                                           wakeup at ss_cold
-     ss_cold
+R6   boost overshoots, fine step not recovered       major     each switch and its dummy driven from one      memory_error at every corner (worst 0.48 of
+                                                               local edge, nfet sampling switches, one nfet   limit at tt, 0.65 at ss_cold, 0.92 at ff_hot)
+                                                               boost capacitor of W=0.5
+R7   photodiodes forward biased in power-down at     major     accepted: no pixel is active in power-down,    wakeup at ss_cold and 350 nA (photodiode at
+     ss_cold                                                   and the reset step drives every photodiode     -0.50 V at release, first sample 355.0 nA,
+                                                               from release                                   within its 7 nA limit)
 R8   comparator input idles at 0.34 V                minor     cpre held high whenever the comparator is not  frames (x at 0.89 to 1.05 V when cmp_en closes)
                                                                evaluating
 R9   x leaves its window in compare and the          critical  class-AB first stage and clamp; cmp_en and     frames prints x over each compare and each

@@ -8,7 +8,7 @@ set size(m4)  {0.42 0.17}
 set size(m5)  {0.84 0.15}
 set size(m6)  {0.42 0.15}
 set size(m7)  {0.42 0.15}
-set size(m8)  {0.64 0.15}
+set size(m8)  {0.5 0.15}
 set size(m12) {0.42 0.5}
 set size(m13) {1 1}
 set size(inv) {0.42 0.5}
