@@ -81,3 +81,6 @@ crossings: all
 	$(CROSS_SIM) frames --at pattern=10 --out build/crossings/frames
 	tclsh scripts/crossings.tcl build/crossings > build/crossings/summary.md
 	cat build/crossings/summary.md
+
+# the pixel places the leaves as the leaf scripts wrote them
+build/layout/pixel.gds: $(addprefix build/layout/,$(addsuffix .gds,$(filter-out pixel,$(LAYOUTS))))

@@ -1,0 +1,351 @@
+# leaves drawn so far; add a name here once its script is in layout/
+set present {switch_unit threshold_mirror comparator}
+
+# outline
+set width   40.3
+set margin  0.6
+set rail    0.48
+set row1_h  11.46
+set row2_y  13.7
+set gap_y   0.3
+
+# sequencer tracks in metal4 over the switch and threshold row, bottom up
+set track_y0    0.8
+set track_pitch 0.63
+set track_w     0.3
+set tracks {
+    sel1_b sel0 pd pd_b frame_rst count count_b thr_en boost
+    sel0_b sel1 iref samp2 samp1 mreset cpre cmp_en
+}
+set vdd_rail {11.35 11.85}
+
+# mini channel rows (metal2) between the first and second rows
+set rows {x 11.75 vcas 12.13 vreset 12.51 vcasp 12.89 vbp 13.27}
+
+# vertical lanes (metal3): channel beside the switch, right margin, gap
+set lane_photo  15.45
+set lane_x      16.12
+set lane_thr    16.79
+set lane_vcas   17.46
+set lane_bias   {vreset 37.35 vcasp 38.0 vcas 38.65 vbp 39.3 vbn 39.95}
+set lane_cpre   19.0
+set lane_xgap   19.65
+set lane_cmp    20.3
+set lane_left   0.3
+set lane_w      0.33
+
+# power straps (metal1)
+set vddp_x      17.6
+set vddp_gap_x  20.8
+set vddp_jog_y  11.8
+set vss_right_x 39.65
+set vss_left_x  0.15
+set strap_w     0.3
+
+# placement: lower-left corner and orientation ("h" mirrors left to right)
+set threshold_x 18.0
+set right_gap   0.95
+set placement [dict create \
+    switch_unit      [list $margin 0 0] \
+    threshold_mirror [list $threshold_x 0 h] \
+    comparator       [list right $row2_y 0] \
+    memory           [list $margin $row2_y 0] \
+    power_down       [list $margin top 0] \
+    pass_counter     [list right top 0]]
+
+set port_names {
+    switch_unit      {photo nw ne sw se x sel1 sel1_b sel0 sel0_b vcas vddp vss}
+    threshold_mirror {iref x thr_en vcas vcasp vreset vbn vbp vddp vss}
+    comparator       {x cmp_en cpre e o1 fg vbn vddp vss}
+    memory           {x xs mreset samp1 samp2 boost vcasp vreset vddp vdd vss}
+    power_down       {pd pd_b vdd vddp vbp vcasp vbn vcas vreset edge vss}
+    pass_counter     {e count count_b frame_rst edge vddp vss}
+}
+
+snap internal
+set unit [cif scale out]
+
+proc um {value} {
+    global unit
+    expr {$value * $unit}
+}
+
+# --- leaf sizes and port rectangles, read from each leaf's labels
+proc read_leaf {cell names} {
+    global size label
+    load $cell -silent
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    set size($cell) [list [um [expr {$x2 - $x1}]] [um [expr {$y2 - $y1}]]]
+    foreach name $names {
+        findlabel $name
+        set label($cell,$name) [lmap v [box values] {um $v}]
+    }
+}
+
+foreach cell $present {
+    read_leaf $cell [dict get $port_names $cell]
+}
+
+load pixel -silent
+box values -1000um -1000um 1000um 1000um
+select area
+delete
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 w} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $h}] [expr {max($x1, $x2)}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 w} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2)}] [expr {$x + $h}] [expr {max($y1, $y2)}]
+}
+
+# metal2 pad stretched along x, where stubs and rows arrive
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# metal3 pad stretched along the lane
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.19}] [expr {$x + 0.165}] [expr {$y + 0.19}]
+    rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc mcon_via1 {x y} {
+    rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# --- placement
+proc place {cell} {
+    global placement size width margin gap_y right_gap
+    lassign [dict get $placement $cell] x y orient
+    lassign $size($cell) w h
+    if {$x eq "right"} {
+        set x [expr {$width - $right_gap - $w}]
+    }
+    if {$y eq "top"} {
+        set below [expr {$cell eq "power_down" ? "memory" : "comparator"}]
+        lassign [origin $below] -> y_below
+        set y [expr {$y_below + [lindex $size($below) 1] + $gap_y}]
+    }
+    set anchor_x [expr {$orient eq "h" ? $x + $w : $x}]
+    box values 0 0 0 0
+    set inst [getcell $cell $orient child 0 0 parent ${anchor_x}um ${y}um]
+    select cell $inst
+    identify x$cell
+    select clear
+    global at
+    set at($cell) [list $x $y $orient]
+}
+
+proc origin {cell} {
+    global at
+    lrange $at($cell) 0 1
+}
+
+# port in pixel coordinates: side, edge x, centre y, stub height
+proc terminal {cell name} {
+    global at size label
+    lassign $at($cell) px py orient
+    lassign $size($cell) w h
+    lassign $label($cell,$name) x1 y1 x2 y2
+    if {$orient eq "h"} {
+        lassign [list [expr {$w - $x2}] [expr {$w - $x1}]] x1 x2
+    }
+    set left [expr {$x1 < $w / 2.0}]
+    set edge [expr {$left ? $px : $px + $w}]
+    list [expr {$left ? "left" : "right"}] $edge \
+        [expr {$py + ($y1 + $y2) / 2.0}] [expr {$y2 - $y1}]
+}
+
+proc port_y {cell name} {
+    lindex [terminal $cell $name] 2
+}
+
+proc rail {cell name} {
+    global at label
+    lassign $at($cell) px py
+    lassign $label($cell,$name) x1 y1 x2 y2
+    list [expr {$py + $y1}] [expr {$py + $y2}]
+}
+
+# stub from a leaf port out to a lane, with the via onto the lane
+proc stub {cell name lane_x} {
+    lassign [terminal $cell $name] side edge y h
+    set inside [expr {$side eq "left" ? $edge + 0.1 : $edge - 0.1}]
+    hwire metal2 $y $inside $lane_x $h
+    via2 $lane_x $y
+    return $y
+}
+
+# metal3 lane, at least long enough for the minimum area
+proc lane {x y1 y2} {
+    global lane_w
+    set low [expr {min($y1, $y2) - 0.19}]
+    set high [expr {max($y1, $y2) + 0.19}]
+    set short [expr {0.75 - ($high - $low)}]
+    if {$short > 0} {
+        set low [expr {$low - $short / 2.0}]
+        set high [expr {$high + $short / 2.0}]
+    }
+    vwire metal3 $x $low $high $lane_w
+}
+
+# lane from a point down or up to a sequencer track
+proc to_track {net x y} {
+    global track_y
+    set ty $track_y($net)
+    lane $x $y $ty
+    via3 $x $ty
+}
+
+# metal2 row in the mini channel, joining two lanes
+proc row {net x1 x2} {
+    global rows
+    set y [dict get $rows $net]
+    hwire metal2 $y $x1 $x2 0.14
+    via2 $x1 $y
+    via2 $x2 $y
+    return $y
+}
+
+foreach cell $present {
+    if {$cell in {memory power_down pass_counter}} continue
+    place $cell
+}
+foreach cell {memory power_down pass_counter} {
+    if {$cell in $present} {
+        place $cell
+    }
+}
+
+set i 0
+foreach net $tracks {
+    set track_y($net) [expr {$track_y0 + $i * $track_pitch}]
+    incr i
+}
+
+# --- rails: vss along the bottom, vdd in metal4 over the tracks
+rect metal1 0 0 $width $rail
+lassign $vdd_rail vdd_y1 vdd_y2
+rect metal4 0 $vdd_y1 $width $vdd_y2
+
+# --- sequencer tracks
+foreach net $tracks {
+    hwire metal4 $track_y($net) 0 $width $track_w
+}
+
+# --- switch unit: diagonals and photo to the pixel edges, selects onto tracks
+foreach net {nw ne se sw} {
+    lassign [terminal switch_unit $net] side edge y h
+    hwire metal2 $y 0 [expr {$edge + 0.1}] $h
+}
+set photo_y [stub switch_unit photo $lane_photo]
+vwire metal3 $lane_photo 0 $photo_y $lane_w
+
+to_track sel0 $lane_left [stub switch_unit sel0 $lane_left]
+to_track sel0_b $lane_left [stub switch_unit sel0_b $lane_left]
+to_track sel1_b $lane_x [stub switch_unit sel1_b $lane_x]
+to_track sel1 $lane_photo [stub switch_unit sel1 $lane_photo]
+
+# --- threshold mirror: enable and reference onto tracks
+to_track thr_en $lane_thr [stub threshold_mirror thr_en $lane_thr]
+to_track iref $lane_thr [stub threshold_mirror iref $lane_thr]
+
+# --- x: switch and mirror in the channel, then across to the comparator
+set x_low [stub switch_unit x $lane_x]
+stub threshold_mirror x $lane_x
+set x_row [row x $lane_x $lane_xgap]
+lane $lane_x $x_low $x_row
+set x_high [stub comparator x $lane_xgap]
+lane $lane_xgap $x_row $x_high
+
+# --- bias lines from the mirror, up the right margin
+foreach {net lane} $lane_bias {
+    set bias_y($net) [stub threshold_mirror $net $lane]
+}
+foreach net {vreset vcasp vcas vbp} {
+    set lane [dict get $lane_bias $net]
+    lane $lane $bias_y($net) [dict get $rows $net]
+}
+
+# vcas back down the channel to the switch
+set vcas_row [row vcas $lane_vcas [dict get $lane_bias vcas]]
+set vcas_low [stub switch_unit vcas $lane_vcas]
+lane $lane_vcas $vcas_low $vcas_row
+
+# vbn to the comparator tail
+set vbn_lane [dict get $lane_bias vbn]
+set vbn_high [stub comparator vbn $vbn_lane]
+lane $vbn_lane $bias_y(vbn) $vbn_high
+
+# --- comparator controls down the gap onto the top tracks, and the clamp
+to_track cmp_en $lane_cmp [stub comparator cmp_en $lane_cmp]
+to_track cpre $lane_cpre [stub comparator cpre $lane_cpre]
+set clamp_o1 [stub comparator o1 $lane_cmp]
+set clamp_fg [stub comparator fg $lane_cmp]
+lane $lane_cmp $clamp_fg $clamp_o1
+
+# --- vddp strap: switch and mirror in the channel, comparator in the gap
+proc bridge {cell name side x} {
+    global at size
+    lassign [rail $cell $name] y1 y2
+    set px [lindex $at($cell) 0]
+    set w [lindex $size($cell) 0]
+    set inside [expr {$side eq "left" ? $px + 0.1 : $px + $w - 0.1}]
+    rect metal1 [expr {min($inside, $x)}] $y1 [expr {max($inside, $x)}] $y2
+    return [list $y1 $y2]
+}
+set half [expr {$strap_w / 2.0}]
+lassign [bridge switch_unit vddp right $vddp_x] vddp_low
+bridge threshold_mirror vddp left $vddp_x
+vwire metal1 $vddp_x $vddp_low $vddp_jog_y $strap_w
+hwire metal1 $vddp_jog_y [expr {$vddp_x - $half}] [expr {$vddp_gap_x + $half}] $strap_w
+lassign [bridge comparator vddp left $vddp_gap_x] -> vddp_high
+vwire metal1 $vddp_gap_x $vddp_jog_y $vddp_high $strap_w
+
+# --- vss strap on the right for the second row
+lassign [bridge comparator vss right $vss_right_x] -> vss_high
+vwire metal1 $vss_right_x 0 $vss_high $strap_w
+
+# --- pins
+proc pin {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make
+}
+foreach net $tracks {
+    set y $track_y($net)
+    pin $net metal4 0 [expr {$y - 0.15}] 0.3 [expr {$y + 0.15}]
+}
+pin vdd metal4 0 $vdd_y1 0.3 $vdd_y2
+pin vss metal1 0 0 0.3 $rail
+foreach net {nw ne se sw} {
+    lassign [terminal switch_unit $net] side edge y h
+    pin $net metal2 0 [expr {$y - $h / 2.0}] 0.3 [expr {$y + $h / 2.0}]
+}
+pin photo metal3 [expr {$lane_photo - 0.15}] 0 [expr {$lane_photo + 0.15}] 0.3
+
+set height 0
+foreach cell $present {
+    set top [expr {[lindex [origin $cell] 1] + [lindex $size($cell) 1]}]
+    set height [expr {max($height, $top + $gap_y)}]
+}
+puts [format "pixel size %.2f x %.2f um" $width $height]
+
+select top cell
+writeall force
+gds write pixel.gds
+quit -noprompt
