@@ -36,7 +36,7 @@ set lane_w      0.33
 
 # power straps (metal1)
 set vddp_x      17.6
-set vddp_gap_x  20.8
+set vddp_gap_x  20.6
 set vddp_jog_y  11.8
 set vss_right_x 39.65
 set vss_left_x  0.15
@@ -345,7 +345,8 @@ foreach cell $present {
 }
 puts [format "pixel size %.2f x %.2f um" $width $height]
 
+# save the pixel alone: writing all cells again would rewrite the leaves' device cells
 select top cell
-writeall force
+save pixel
 gds write pixel.gds
 quit -noprompt
