@@ -1,5 +1,5 @@
 # leaves drawn so far; add a name here once its script is in layout/
-set present {switch_unit threshold_mirror comparator}
+set present {switch_unit threshold_mirror comparator pass_counter}
 
 # outline
 set width   40.3
@@ -8,16 +8,24 @@ set rail    0.48
 set row1_h  11.46
 set row2_y  13.7
 set gap_y   0.3
+# the e run and lanes above the comparator keep 1.34 um from its MIM (capm.11)
+set top_gap 1.4
 
-# sequencer tracks in metal4 over the switch and threshold row, bottom up
-set track_y0    0.8
+# sequencer tracks in metal4, bottom up: over the switch and threshold row,
+# and over the top row for the counter and power-down lines
+set track_y0    3.95
 set track_pitch 0.63
 set track_w     0.3
 set tracks {
-    sel1_b sel0 pd pd_b frame_rst count count_b thr_en boost
-    sel0_b sel1 iref samp2 samp1 mreset cpre cmp_en
+    sel1_b sel0 thr_en boost sel0_b sel1 iref samp2 samp1 mreset cpre cmp_en
 }
-set vdd_rail {11.35 11.85}
+set upper_y0     28.3
+set upper_tracks {frame_rst count_b count pd pd_b}
+set vdd_rail     {31.4 31.9}
+
+# metal4 runs for e over the comparator top and edge over the top row
+set e_run_y    26.0
+set edge_run_x 20.05
 
 # mini channel rows (metal2) between the first and second rows
 set rows {x 11.75 vcas 12.13 vreset 12.51 vcasp 12.89 vbp 13.27}
@@ -32,7 +40,13 @@ set lane_cpre   19.0
 set lane_xgap   19.65
 set lane_cmp    20.3
 set lane_left   0.3
+set lane_right  39.95
 set lane_w      0.33
+
+# lanes left of the counter
+set lane_e      21.35
+set lane_count  20.7
+set lane_frame  20.05
 
 # power straps (metal1)
 set vddp_x      17.6
@@ -129,7 +143,7 @@ proc mcon_via1 {x y} {
 
 # --- placement
 proc place {cell} {
-    global placement size width margin gap_y right_gap
+    global placement size width margin top_gap right_gap
     lassign [dict get $placement $cell] x y orient
     lassign $size($cell) w h
     if {$x eq "right"} {
@@ -138,7 +152,7 @@ proc place {cell} {
     if {$y eq "top"} {
         set below [expr {$cell eq "power_down" ? "memory" : "comparator"}]
         lassign [origin $below] -> y_below
-        set y [expr {$y_below + [lindex $size($below) 1] + $gap_y}]
+        set y [expr {$y_below + [lindex $size($below) 1] + $top_gap}]
     }
     set anchor_x [expr {$orient eq "h" ? $x + $w : $x}]
     box values 0 0 0 0
@@ -231,13 +245,16 @@ foreach cell {memory power_down pass_counter} {
     }
 }
 
-set i 0
-foreach net $tracks {
-    set track_y($net) [expr {$track_y0 + $i * $track_pitch}]
-    incr i
+foreach {band y0} [list $tracks $track_y0 $upper_tracks $upper_y0] {
+    set i 0
+    foreach net $band {
+        set track_y($net) [expr {$y0 + $i * $track_pitch}]
+        incr i
+    }
 }
+set tracks [concat $tracks $upper_tracks]
 
-# --- rails: vss along the bottom, vdd in metal4 over the tracks
+# --- rails: vss along the bottom, vdd in metal4 over the top row
 rect metal1 0 0 $width $rail
 lassign $vdd_rail vdd_y1 vdd_y2
 rect metal4 0 $vdd_y1 $width $vdd_y2
@@ -257,7 +274,7 @@ vwire metal3 $lane_photo 0 $photo_y $lane_w
 
 to_track sel0 $lane_left [stub switch_unit sel0 $lane_left]
 to_track sel0_b $lane_left [stub switch_unit sel0_b $lane_left]
-to_track sel1_b $lane_x [stub switch_unit sel1_b $lane_x]
+to_track sel1_b $lane_thr [stub switch_unit sel1_b $lane_thr]
 to_track sel1 $lane_photo [stub switch_unit sel1 $lane_photo]
 
 # --- threshold mirror: enable and reference onto tracks
@@ -298,6 +315,31 @@ set clamp_o1 [stub comparator o1 $lane_cmp]
 set clamp_fg [stub comparator fg $lane_cmp]
 lane $lane_cmp $clamp_fg $clamp_o1
 
+# --- pass counter: e over the comparator top, controls onto the upper tracks
+proc drawn {cell} {
+    global present
+    expr {$cell in $present}
+}
+
+if {[drawn pass_counter]} {
+    set e_low [stub comparator e $lane_right]
+    lane $lane_right $e_low $e_run_y
+    via3 $lane_right $e_run_y
+    hwire metal4 $e_run_y $lane_e $lane_right $track_w
+    via3 $lane_e $e_run_y
+    lane $lane_e $e_run_y [stub pass_counter e $lane_e]
+
+    to_track frame_rst $lane_frame [stub pass_counter frame_rst $lane_frame]
+    to_track count_b $lane_count [stub pass_counter count_b $lane_count]
+    to_track count $lane_right [stub pass_counter count $lane_right]
+
+    # edge leaves on the right and comes back over the top row
+    set edge_y [stub pass_counter edge $lane_right]
+    lane $lane_right $edge_y $edge_y
+    via3 $lane_right $edge_y
+    hwire metal4 $edge_y $edge_run_x $lane_right $track_w
+}
+
 # --- vddp strap: switch and mirror in the channel, comparator in the gap
 proc bridge {cell name side x} {
     global at size
@@ -316,8 +358,13 @@ hwire metal1 $vddp_jog_y [expr {$vddp_x - $half}] [expr {$vddp_gap_x + $half}] $
 lassign [bridge comparator vddp left $vddp_gap_x] -> vddp_high
 vwire metal1 $vddp_gap_x $vddp_jog_y $vddp_high $strap_w
 
-# --- vss strap on the right for the second row
+# --- vss strap on the right for the upper rows
 lassign [bridge comparator vss right $vss_right_x] -> vss_high
+if {[drawn pass_counter]} {
+    lassign [bridge pass_counter vss right $vss_right_x] -> vss_high
+    lassign [bridge pass_counter vddp left $vddp_gap_x] -> vddp_top
+    vwire metal1 $vddp_gap_x $vddp_high $vddp_top $strap_w
+}
 vwire metal1 $vss_right_x 0 $vss_high $strap_w
 
 # --- pins
@@ -335,6 +382,9 @@ pin vss metal1 0 0 0.3 $rail
 foreach net {nw ne se sw} {
     lassign [terminal switch_unit $net] side edge y h
     pin $net metal2 0 [expr {$y - $h / 2.0}] 0.3 [expr {$y + $h / 2.0}]
+}
+if {[drawn pass_counter]} {
+    pin edge metal4 $edge_run_x [expr {$edge_y - 0.15}] [expr {$edge_run_x + 0.3}] [expr {$edge_y + 0.15}]
 }
 pin photo metal3 [expr {$lane_photo - 0.15}] 0 [expr {$lane_photo + 0.15}] 0.3
 
