@@ -1,5 +1,5 @@
 # leaves drawn so far; add a name here once its script is in layout/
-set present {switch_unit threshold_mirror comparator pass_counter}
+set present {switch_unit threshold_mirror comparator pass_counter memory}
 
 # outline
 set width   40.3
@@ -19,9 +19,9 @@ set track_w     0.3
 set tracks {
     sel1_b sel0 thr_en boost sel0_b sel1 iref samp2 samp1 mreset cpre cmp_en
 }
-set upper_y0     28.3
+set upper_y0     28.8
 set upper_tracks {frame_rst count_b count pd pd_b}
-set vdd_rail     {31.4 31.9}
+set vdd_rail     {27.8 28.3}
 
 # metal4 runs for e over the comparator top and edge over the top row
 set e_run_y    26.0
@@ -43,6 +43,12 @@ set lane_left   0.3
 set lane_right  39.95
 set lane_w      0.33
 
+# lanes left of the memory; boost drops onto its track beside the switch's metal3
+set lane_samp1  0.95
+set lane_boost  1.6
+set boost_jog   {7.9 7.5}
+set vdd_tap_x   11.5
+
 # lanes left of the counter
 set lane_e      21.35
 set lane_count  20.7
@@ -63,7 +69,7 @@ set placement [dict create \
     switch_unit      [list $margin 0 0] \
     threshold_mirror [list $threshold_x 0 h] \
     comparator       [list right $row2_y 0] \
-    memory           [list $margin $row2_y 0] \
+    memory           [list 2.2 $row2_y 0] \
     power_down       [list $margin top 0] \
     pass_counter     [list right top 0]]
 
@@ -139,6 +145,11 @@ proc mcon_via1 {x y} {
     rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc drawn {cell} {
+    global present
+    expr {$cell in $present}
 }
 
 # --- placement
@@ -225,14 +236,17 @@ proc to_track {net x y} {
     via3 $x $ty
 }
 
-# metal2 row in the mini channel, joining two lanes
-proc row {net x1 x2} {
-    global rows
-    set y [dict get $rows $net]
+# metal2 link between two lanes
+proc link {y x1 x2} {
     hwire metal2 $y $x1 $x2 0.14
     via2 $x1 $y
     via2 $x2 $y
     return $y
+}
+
+proc row {net x1 x2} {
+    global rows
+    link [dict get $rows $net] $x1 $x2
 }
 
 foreach cell $present {
@@ -287,6 +301,10 @@ stub threshold_mirror x $lane_x
 set x_row [row x $lane_x $lane_xgap]
 lane $lane_x $x_low $x_row
 set x_high [stub comparator x $lane_xgap]
+if {[drawn memory]} {
+    stub memory xs $lane_xgap
+    set x_high [expr {max($x_high, [stub memory x $lane_xgap])}]
+}
 lane $lane_xgap $x_row $x_high
 
 # --- bias lines from the mirror, up the right margin
@@ -316,11 +334,6 @@ set clamp_fg [stub comparator fg $lane_cmp]
 lane $lane_cmp $clamp_fg $clamp_o1
 
 # --- pass counter: e over the comparator top, controls onto the upper tracks
-proc drawn {cell} {
-    global present
-    expr {$cell in $present}
-}
-
 if {[drawn pass_counter]} {
     set e_low [stub comparator e $lane_right]
     lane $lane_right $e_low $e_run_y
@@ -338,6 +351,31 @@ if {[drawn pass_counter]} {
     lane $lane_right $edge_y $edge_y
     via3 $lane_right $edge_y
     hwire metal4 $edge_y $edge_run_x $lane_right $track_w
+}
+
+# --- memory: sampling lines down the left side, reset and bias lines down the right
+if {[drawn memory]} {
+    to_track samp2 $lane_left [stub memory samp2 $lane_left]
+    to_track samp1 $lane_samp1 [stub memory samp1 $lane_samp1]
+    lassign $boost_jog jog_y jog_x
+    lane $lane_boost $jog_y [stub memory boost $lane_boost]
+    link $jog_y $lane_boost $jog_x
+    to_track boost $jog_x $jog_y
+
+    to_track mreset $lane_photo [stub memory mreset $lane_photo]
+    lane $lane_thr [stub memory vreset $lane_thr] \
+        [row vreset $lane_thr [dict get $lane_bias vreset]]
+    lane $lane_vcas [stub memory vcasp $lane_vcas] \
+        [row vcasp $lane_vcas [dict get $lane_bias vcasp]]
+
+    # vdd from the memory rail up to the metal4 rail
+    lassign [rail memory vdd] y1 y2
+    set tap_x [expr {[lindex [origin memory] 0] + $vdd_tap_x}]
+    set tap_y [expr {($y1 + $y2) / 2.0}]
+    mcon_via1 $tap_x $tap_y
+    via2 $tap_x $tap_y
+    lane $tap_x $tap_y [expr {($vdd_y1 + $vdd_y2) / 2.0}]
+    via3 $tap_x [expr {($vdd_y1 + $vdd_y2) / 2.0}]
 }
 
 # --- vddp strap: switch and mirror in the channel, comparator in the gap
@@ -358,14 +396,27 @@ hwire metal1 $vddp_jog_y [expr {$vddp_x - $half}] [expr {$vddp_gap_x + $half}] $
 lassign [bridge comparator vddp left $vddp_gap_x] -> vddp_high
 vwire metal1 $vddp_gap_x $vddp_jog_y $vddp_high $strap_w
 
-# --- vss strap on the right for the upper rows
+set vddp_top $vddp_high
+if {[drawn memory]} {
+    lassign [bridge memory vddp right $vddp_gap_x] -> top
+    set vddp_top [expr {max($vddp_top, $top)}]
+}
+if {[drawn pass_counter]} {
+    lassign [bridge pass_counter vddp left $vddp_gap_x] -> top
+    set vddp_top [expr {max($vddp_top, $top)}]
+}
+vwire metal1 $vddp_gap_x $vddp_high $vddp_top $strap_w
+
+# --- vss straps on both sides for the upper rows
 lassign [bridge comparator vss right $vss_right_x] -> vss_high
 if {[drawn pass_counter]} {
     lassign [bridge pass_counter vss right $vss_right_x] -> vss_high
-    lassign [bridge pass_counter vddp left $vddp_gap_x] -> vddp_top
-    vwire metal1 $vddp_gap_x $vddp_high $vddp_top $strap_w
 }
 vwire metal1 $vss_right_x 0 $vss_high $strap_w
+if {[drawn memory]} {
+    lassign [bridge memory vss left $vss_left_x] -> vss_high
+    vwire metal1 $vss_left_x 0 $vss_high $strap_w
+}
 
 # --- pins
 proc pin {name layer x1 y1 x2 y2} {
