@@ -1,5 +1,5 @@
 # leaves drawn so far; add a name here once its script is in layout/
-set present {switch_unit threshold_mirror comparator pass_counter memory}
+set present {switch_unit threshold_mirror comparator pass_counter memory power_down}
 
 # outline
 set width   40.3
@@ -25,6 +25,7 @@ set vdd_rail     {27.8 28.3}
 
 # metal4 runs for e over the comparator top and edge over the top row
 set e_run_y    26.0
+set edge_run_y 32.6
 set edge_run_x 20.05
 
 # mini channel rows (metal2) between the first and second rows
@@ -47,7 +48,13 @@ set lane_w      0.33
 set lane_samp1  0.95
 set lane_boost  1.6
 set boost_jog   {7.9 7.5}
-set vdd_tap_x   11.5
+set vdd_tap_x   12.15
+
+# power-down stage: lanes (x) that pick its stubs up from above, and the
+# metal4 runs (y) that bring vbn and vcas across the mini channel
+set lane_vbp    18.23
+set pd_lanes    {vcas 11.6 vbn 13.6 pd_b 10.0 pd 3.0 edge 4.5 vdd 15.45}
+set bias_runs   {vbn 11.9 vcas 12.6}
 
 # lanes left of the counter
 set lane_e      21.35
@@ -70,7 +77,7 @@ set placement [dict create \
     threshold_mirror [list $threshold_x 0 h] \
     comparator       [list right $row2_y 0] \
     memory           [list 2.2 $row2_y 0] \
-    power_down       [list $margin top 0] \
+    power_down       [list $margin top h] \
     pass_counter     [list right top 0]]
 
 set port_names {
@@ -193,6 +200,37 @@ proc terminal {cell name} {
     set edge [expr {$left ? $px : $px + $w}]
     list [expr {$left ? "left" : "right"}] $edge \
         [expr {$py + ($y1 + $y2) / 2.0}] [expr {$y2 - $y1}]
+}
+
+# via onto a leaf's own port stub, for leaves with no metal3 over them
+proc pickup {cell name x} {
+    global at size label
+    lassign $at($cell) px py orient
+    lassign $size($cell) w h
+    lassign $label($cell,$name) x1 y1 x2 y2
+    if {$orient eq "h"} {
+        lassign [list [expr {$w - $x2}] [expr {$w - $x1}]] x1 x2
+    }
+    set x1 [expr {$px + $x1}]
+    set x2 [expr {$px + $x2}]
+    if {$x < $x1 + 0.185 || $x > $x2 - 0.185} {
+        error "$cell $name: x $x is off its stub ($x1 to $x2)"
+    }
+    set y [expr {$py + ($y1 + $y2) / 2.0}]
+    via2 $x $y
+    return $y
+}
+
+# vdd from a leaf's rail up or down to the metal4 rail
+proc vdd_drop {cell x} {
+    global vdd_y1 vdd_y2
+    lassign [rail $cell vdd] y1 y2
+    set y [expr {($y1 + $y2) / 2.0}]
+    set rail_y [expr {($vdd_y1 + $vdd_y2) / 2.0}]
+    mcon_via1 $x $y
+    via2 $x $y
+    lane $x $y $rail_y
+    via3 $x $rail_y
 }
 
 proc port_y {cell name} {
@@ -345,12 +383,12 @@ if {[drawn pass_counter]} {
     to_track frame_rst $lane_frame [stub pass_counter frame_rst $lane_frame]
     to_track count_b $lane_count [stub pass_counter count_b $lane_count]
     to_track count $lane_right [stub pass_counter count $lane_right]
+}
 
-    # edge leaves on the right and comes back over the top row
-    set edge_y [stub pass_counter edge $lane_right]
-    lane $lane_right $edge_y $edge_y
-    via3 $lane_right $edge_y
-    hwire metal4 $edge_y $edge_run_x $lane_right $track_w
+# --- bias rows for the memory and the power-down stage
+if {[drawn memory] || [drawn power_down]} {
+    set vreset_row [row vreset $lane_thr [dict get $lane_bias vreset]]
+    set vcasp_row [row vcasp $lane_vcas [dict get $lane_bias vcasp]]
 }
 
 # --- memory: sampling lines down the left side, reset and bias lines down the right
@@ -363,20 +401,53 @@ if {[drawn memory]} {
     to_track boost $jog_x $jog_y
 
     to_track mreset $lane_photo [stub memory mreset $lane_photo]
-    lane $lane_thr [stub memory vreset $lane_thr] \
-        [row vreset $lane_thr [dict get $lane_bias vreset]]
-    lane $lane_vcas [stub memory vcasp $lane_vcas] \
-        [row vcasp $lane_vcas [dict get $lane_bias vcasp]]
-
-    # vdd from the memory rail up to the metal4 rail
-    lassign [rail memory vdd] y1 y2
-    set tap_x [expr {[lindex [origin memory] 0] + $vdd_tap_x}]
-    set tap_y [expr {($y1 + $y2) / 2.0}]
-    mcon_via1 $tap_x $tap_y
-    via2 $tap_x $tap_y
-    lane $tap_x $tap_y [expr {($vdd_y1 + $vdd_y2) / 2.0}]
-    via3 $tap_x [expr {($vdd_y1 + $vdd_y2) / 2.0}]
+    lane $lane_thr [stub memory vreset $lane_thr] $vreset_row
+    lane $lane_vcas [stub memory vcasp $lane_vcas] $vcasp_row
+    vdd_drop memory [expr {[lindex [origin memory] 0] + $vdd_tap_x}]
 }
+
+# --- power-down stage: bias lines climb past the memory onto its stubs
+if {[drawn power_down]} {
+    lane $lane_thr $vreset_row [pickup power_down vreset $lane_thr]
+    lane $lane_vcas $vcasp_row [pickup power_down vcasp $lane_vcas]
+    set vbp_row [row vbp $lane_vbp [dict get $lane_bias vbp]]
+    lane $lane_vbp $vbp_row [pickup power_down vbp $lane_vbp]
+
+    foreach net {vbn vcas} {
+        set y [dict get $bias_runs $net]
+        set from [dict get $lane_bias $net]
+        set to [dict get $pd_lanes $net]
+        lane $from $bias_y($net) $y
+        via3 $from $y
+        hwire metal4 $y $to $from $track_w
+        via3 $to $y
+        lane $to $y [pickup power_down $net $to]
+    }
+
+    foreach net {pd pd_b} {
+        set x [dict get $pd_lanes $net]
+        to_track $net $x [pickup power_down $net $x]
+    }
+    vdd_drop power_down [dict get $pd_lanes vdd]
+}
+
+# --- edge: counter and power-down stage joined by a metal4 run over the top row
+set edge_ends {}
+if {[drawn pass_counter]} {
+    lane $lane_right [stub pass_counter edge $lane_right] $edge_run_y
+    via3 $lane_right $edge_run_y
+    lappend edge_ends $lane_right
+}
+if {[drawn power_down]} {
+    set x [dict get $pd_lanes edge]
+    lane $x [pickup power_down edge $x] $edge_run_y
+    via3 $x $edge_run_y
+    lappend edge_ends $x
+} else {
+    lappend edge_ends $edge_run_x
+}
+set edge_x1 [tcl::mathfunc::min {*}$edge_ends]
+hwire metal4 $edge_run_y $edge_x1 [tcl::mathfunc::max {*}$edge_ends] $track_w
 
 # --- vddp strap: switch and mirror in the channel, comparator in the gap
 proc bridge {cell name side x} {
@@ -401,6 +472,10 @@ if {[drawn memory]} {
     lassign [bridge memory vddp right $vddp_gap_x] -> top
     set vddp_top [expr {max($vddp_top, $top)}]
 }
+if {[drawn power_down]} {
+    lassign [bridge power_down vddp right $vddp_gap_x] -> top
+    set vddp_top [expr {max($vddp_top, $top)}]
+}
 if {[drawn pass_counter]} {
     lassign [bridge pass_counter vddp left $vddp_gap_x] -> top
     set vddp_top [expr {max($vddp_top, $top)}]
@@ -413,8 +488,14 @@ if {[drawn pass_counter]} {
     lassign [bridge pass_counter vss right $vss_right_x] -> vss_high
 }
 vwire metal1 $vss_right_x 0 $vss_high $strap_w
-if {[drawn memory]} {
-    lassign [bridge memory vss left $vss_left_x] -> vss_high
+set vss_high 0
+foreach cell {memory power_down} {
+    if {[drawn $cell]} {
+        lassign [bridge $cell vss left $vss_left_x] -> top
+        set vss_high [expr {max($vss_high, $top)}]
+    }
+}
+if {$vss_high > 0} {
     vwire metal1 $vss_left_x 0 $vss_high $strap_w
 }
 
@@ -434,9 +515,7 @@ foreach net {nw ne se sw} {
     lassign [terminal switch_unit $net] side edge y h
     pin $net metal2 0 [expr {$y - $h / 2.0}] 0.3 [expr {$y + $h / 2.0}]
 }
-if {[drawn pass_counter]} {
-    pin edge metal4 $edge_run_x [expr {$edge_y - 0.15}] [expr {$edge_run_x + 0.3}] [expr {$edge_y + 0.15}]
-}
+pin edge metal4 $edge_x1 [expr {$edge_run_y - 0.15}] [expr {$edge_x1 + 0.3}] [expr {$edge_run_y + 0.15}]
 pin photo metal3 [expr {$lane_photo - 0.15}] 0 [expr {$lane_photo + 0.15}] 0.3
 
 set height 0
