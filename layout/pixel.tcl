@@ -25,7 +25,7 @@ set vdd_rail     {27.8 28.3}
 
 # metal4 runs for e over the comparator top and edge over the top row
 set e_run_y    26.0
-set edge_run_y 32.6
+set edge_run_y 32.0
 set edge_run_x 20.05
 
 # mini channel rows (metal2) between the first and second rows
@@ -50,11 +50,11 @@ set lane_boost  1.6
 set boost_jog   {7.9 7.5}
 set vdd_tap_x   12.15
 
-# power-down stage: lanes (x) that pick its stubs up from above, and the
-# metal4 runs (y) that bring vbn and vcas across the mini channel
-set lane_vbp    18.23
-set pd_lanes    {vcas 11.6 vbn 13.6 pd_b 10.0 pd 3.0 edge 4.5 vdd 15.45}
-set bias_runs   {vbn 11.9 vcas 12.6}
+# power-down stage: bias lanes over the memory's right part, ordered so that
+# their metal3 jogs across the stage to its left stubs never cross; vbn
+# reaches its lane on a metal4 run across the mini channel
+set pd_lanes    {vcasp 11.55 vreset 12.2 vbn 12.85 vcas 13.5 vbp 18.23 edge 20.05 pd 20.7 pd_b 21.35 vdd 14.35}
+set vbn_run_y   11.9
 
 # lanes left of the counter
 set lane_e      21.35
@@ -203,7 +203,7 @@ proc terminal {cell name} {
 }
 
 # via onto a leaf's own port stub, for leaves with no metal3 over them
-proc pickup {cell name x} {
+proc pickup {cell name} {
     global at size label
     lassign $at($cell) px py orient
     lassign $size($cell) w h
@@ -211,14 +211,21 @@ proc pickup {cell name x} {
     if {$orient eq "h"} {
         lassign [list [expr {$w - $x2}] [expr {$w - $x1}]] x1 x2
     }
-    set x1 [expr {$px + $x1}]
-    set x2 [expr {$px + $x2}]
-    if {$x < $x1 + 0.185 || $x > $x2 - 0.185} {
-        error "$cell $name: x $x is off its stub ($x1 to $x2)"
-    }
+    set x [expr {$px + ($x1 + $x2) / 2.0}]
     set y [expr {$py + ($y1 + $y2) / 2.0}]
     via2 $x $y
-    return $y
+    list $x $y
+}
+
+# metal3 lane up from (x, y) that turns across to a via at (x2, y2); the lane
+# stops at the turn so that it keeps its spacing to the next jog above
+proc corner {x y x2 y2} {
+    global lane_w
+    set half [expr {$lane_w / 2.0}]
+    vwire metal3 $x [expr {$y - 0.19}] [expr {$y2 + 0.15}] $lane_w
+    set left [expr {min($x - $half, $x2)}]
+    set right [expr {max($x + $half, $x2)}]
+    hwire metal3 $y2 $left $right 0.3
 }
 
 # vdd from a leaf's rail up or down to the metal4 rail
@@ -406,27 +413,35 @@ if {[drawn memory]} {
     vdd_drop memory [expr {[lindex [origin memory] 0] + $vdd_tap_x}]
 }
 
-# --- power-down stage: bias lines climb past the memory onto its stubs
+# --- power-down stage: bias lines climb past the memory and cross the stage in metal3
 if {[drawn power_down]} {
-    lane $lane_thr $vreset_row [pickup power_down vreset $lane_thr]
-    lane $lane_vcas $vcasp_row [pickup power_down vcasp $lane_vcas]
-    set vbp_row [row vbp $lane_vbp [dict get $lane_bias vbp]]
-    lane $lane_vbp $vbp_row [pickup power_down vbp $lane_vbp]
-
-    foreach net {vbn vcas} {
-        set y [dict get $bias_runs $net]
-        set from [dict get $lane_bias $net]
-        set to [dict get $pd_lanes $net]
-        lane $from $bias_y($net) $y
-        via3 $from $y
-        hwire metal4 $y $to $from $track_w
-        via3 $to $y
-        lane $to $y [pickup power_down $net $to]
+    foreach net {vcasp vreset vbn vcas} {
+        set x [dict get $pd_lanes $net]
+        if {$net eq "vbn"} {
+            set from [dict get $lane_bias vbn]
+            set y $vbn_run_y
+            via3 $from $y
+            hwire metal4 $y $x $from $track_w
+            via3 $x $y
+        } else {
+            set y [row $net $x [dict get $lane_bias $net]]
+        }
+        if {$net eq "vbn"} {
+            set stub_x $lane_left
+            set stub_y [stub power_down vbn $lane_left]
+        } else {
+            lassign [pickup power_down $net] stub_x stub_y
+        }
+        corner $x $y $stub_x $stub_y
     }
+
+    set x [dict get $pd_lanes vbp]
+    set y [row vbp $x [dict get $lane_bias vbp]]
+    corner $x $y {*}[pickup power_down vbp]
 
     foreach net {pd pd_b} {
         set x [dict get $pd_lanes $net]
-        to_track $net $x [pickup power_down $net $x]
+        to_track $net $x [stub power_down $net $x]
     }
     vdd_drop power_down [dict get $pd_lanes vdd]
 }
@@ -440,7 +455,7 @@ if {[drawn pass_counter]} {
 }
 if {[drawn power_down]} {
     set x [dict get $pd_lanes edge]
-    lane $x [pickup power_down edge $x] $edge_run_y
+    lane $x [stub power_down edge $x] $edge_run_y
     via3 $x $edge_run_y
     lappend edge_ends $x
 } else {
