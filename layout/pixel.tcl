@@ -1,11 +1,10 @@
-# leaves drawn so far; add a name here once its script is in layout/
+# leaves placed; a leaf left out of this list is skipped with its routes
 set present {switch_unit threshold_mirror comparator pass_counter memory power_down}
 
 # outline
 set width   40.3
 set margin  0.6
 set rail    0.48
-set row1_h  11.46
 set row2_y  13.7
 set gap_y   0.3
 # the e run and lanes above the comparator keep 1.34 um from its MIM (capm.11)
@@ -53,7 +52,10 @@ set vdd_tap_x   12.15
 # power-down stage: bias lanes over the memory's right part, ordered so that
 # their metal3 jogs across the stage to its left stubs never cross; vbn
 # reaches its lane on a metal4 run across the mini channel
-set pd_lanes    {vcasp 11.55 vreset 12.2 vbn 12.85 vcas 13.5 vbp 18.23 edge 20.05 pd 20.7 pd_b 21.35 vdd 14.35}
+set pd_lanes {
+    vcasp 11.55 vreset 12.2 vbn 12.85 vcas 13.5 vdd 14.35
+    vbp 18.23 edge 20.05 pd 20.7 pd_b 21.35
+}
 set vbn_run_y   11.9
 
 # lanes left of the counter
@@ -71,12 +73,13 @@ set strap_w     0.3
 
 # placement: lower-left corner and orientation ("h" mirrors left to right)
 set threshold_x 18.0
+set memory_x    2.2
 set right_gap   0.95
 set placement [dict create \
     switch_unit      [list $margin 0 0] \
     threshold_mirror [list $threshold_x 0 h] \
     comparator       [list right $row2_y 0] \
-    memory           [list 2.2 $row2_y 0] \
+    memory           [list $memory_x $row2_y 0] \
     power_down       [list $margin top h] \
     pass_counter     [list right top 0]]
 
