@@ -52,13 +52,21 @@ vlevel_ne level_ne 0 {ine}
 vlevel_sw level_sw 0 {isw}
 vlevel_se level_se 0 {ise}
 
+* replica of the storage pfet outside the pixel: its gate, source and drain follow the pixel's nodes,
+* so the current in vreplica is the held current, on the schematic and on the drawn pixel alike
+ereplica_g replica_g 0 xdut.xmemory.g 0 1
+ereplica_s replica_s 0 xdut.vddp 0 1
+ereplica_d replica_d 0 xdut.xmemory.d1 0 1
+vreplica replica_s replica_source 0
+xreplica replica_d replica_g replica_source replica_source sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * the step limit of 10 ns (ngspice otherwise takes the 2 ns print step) moves a held current by under 0.1 nA
 .tran 2n 24u 0 10n
 .control
 set num_threads=1
 save v(edge) v(edge_latched) v(frame_done) v(pd) v(expected) v(photo_nw) v(photo_ne) v(photo_sw) v(photo_se)
 + v(xdut.x) v(samp2) v(level_nw) v(level_ne) v(level_sw) v(level_se)
-+ @m.xdut.xmemory.xm1.msky130_fd_pr__pfet_01v8[id]
++ i(vreplica)
 run
 meas tran t_done when v(frame_done)=0.9 rise=1
 meas tran t_pd when v(pd)=0.9 rise=2
@@ -79,7 +87,7 @@ foreach corner nw ne sw se
 end
 
 * held current after samp2 opens, and x over the compare window, every step
-let stored = abs(@m.xdut.xmemory.xm1.msky130_fd_pr__pfet_01v8[id])
+let stored = i(vreplica)
 foreach step 1 2 3 4 5 6 7 8 9 10 11 12
   meas tran t_open when v(samp2)=0.9 fall=$step
   let held_from = t_open + 5n

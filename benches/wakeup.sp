@@ -45,24 +45,24 @@ xl10 far_se1 vcasp_stub vreset_stub vdd 0 load_stub
 xl11 far_se2 vcasp_stub vreset_stub vdd 0 load_stub
 xl12 far_se3 vcasp_stub vreset_stub vdd 0 load_stub
 
-* sign reference for the storage current: a pfet like the storage device, read by its own source
-vsign sign_drain 0 0.9
-vsign_gate sign_gate 0 {vdd-0.8}
-xsign sign_drain sign_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* replica of the storage pfet outside the pixel: its gate, source and drain follow the pixel's nodes,
+* so the current in vreplica is the held current, on the schematic and on the drawn pixel alike
+ereplica_g replica_g 0 xdut.xmemory.g 0 1
+ereplica_s replica_s 0 xdut.vddp 0 1
+ereplica_d replica_d 0 xdut.xmemory.d1 0 1
+vreplica replica_s replica_source 0
+xreplica replica_d replica_g replica_source replica_source sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * a 10 ns step limit keeps the stored current within 0.03 nA of a 1 ns limit at a third of the cost
 .tran 2n 15.85u 0 10n
 .control
 set num_threads=1
-save v(pd) v(input_level) v(photo_nw) @m.xdut.xmemory.xm1.msky130_fd_pr__pfet_01v8[id]
-+ @m.xsign.msky130_fd_pr__pfet_01v8[id] i(vsign)
+save v(pd) v(input_level) v(photo_nw) i(vreplica)
 + v(xdut.vbp) v(xdut.vbn) v(xdut.vcas) v(xdut.vcasp) v(xdut.vreset)
 run
 meas tran t_release when v(pd)=0.9 fall=1
 
-* stored current, signed by the reference pfet whose drain current is known to be positive
-let sign_ratio = mean(i(vsign)) / mean(@m.xsign.msky130_fd_pr__pfet_01v8[id])
-let stored = sign_ratio * @m.xdut.xmemory.xm1.msky130_fd_pr__pfet_01v8[id]
+let stored = i(vreplica)
 let from1 = t_release + 1.46u
 let to1 = t_release + 1.49u
 meas tran stored_first avg stored from=from1 to=to1
@@ -72,12 +72,8 @@ meas tran stored_second avg stored from=from2 to=to2
 meas tran photo_at_release find v(photo_nw) at=t_release
 meas tran input_value avg v(input_level) from=0 to=1u
 echo "iin = $&input_value"
-if abs(abs(sign_ratio) - 1) gt 1m
-  echo "error: the sign reference reads $&sign_ratio, not 1 or -1"
-else
-  echo "stored_1 = $&stored_first"
-  echo "stored_2 = $&stored_second"
-end
+echo "stored_1 = $&stored_first"
+echo "stored_2 = $&stored_second"
 echo "sample_end_us_1 = 1.45"
 echo "sample_end_us_2 = 2.45"
 echo "photo_nw_at_release_v = $&photo_at_release"
