@@ -13,7 +13,7 @@ set size {
 
 # cell outline
 set width  18.35
-set height 11.0
+set height 11.5
 set rail   0.48
 
 # row bottoms (diffusion) and routing tracks
@@ -45,13 +45,15 @@ set x_m3a 12.8
 set x_m3b 14.65
 set x_mp9 13.725
 set y_mp9 9.0
+set y_o2  9.3
 set x_mp7 16.1
 set x_m5  17.3
 
 # capacitor plate corners (lower left)
-set c1_at {5.5 6.6}
+set c1_at {5.5 7.1}
 set c2_at {0.3 8.3}
 set c3_at {13.45 0.6}
+set y_g4via 4.15
 
 proc rect {layer x0 y0 x1 y1} {
     box ${x0}um ${y0}um ${x1}um ${y1}um
@@ -74,6 +76,12 @@ proc via3 {x y} {
     rect metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
     rect metal4 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
     rect via3   [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}
+
+# metal1 to a capacitor bottom plate, just outside its capm
+proc plate_via {x y} {
+    via1 $x $y
+    via2 $x $y
 }
 
 proc track {y x0 x1} {
@@ -161,10 +169,10 @@ rect viali 2.6 0.185 [expr {$width-0.5}] 0.355
 set y_rail [expr {$height-$rail}]
 rect metal1 0 $y_rail $width $height
 rect nwell 3.455 [expr {$y_p-0.5}] 18.02 $height
-rect nsubdiff 3.7 10.52 17.75 10.82
-rect nsubdiffcont 3.85 10.585 17.6 10.755
-rect locali 3.75 10.55 17.7 10.79
-rect viali 3.9 10.585 17.55 10.755
+rect nsubdiff 3.7 [expr {$height-0.48}] 17.75 [expr {$height-0.18}]
+rect nsubdiffcont 3.85 [expr {$height-0.415}] 17.6 [expr {$height-0.245}]
+rect locali 3.75 [expr {$height-0.45}] 17.7 [expr {$height-0.21}]
+rect viali 3.9 [expr {$height-0.415}] 17.55 [expr {$height-0.245}]
 
 # clamp: MF2 and MF2B share their vss column, in a well of their own tied to in
 fet MF2 p $x_mf2 $y_n1 top
@@ -235,7 +243,6 @@ fet M2 n $x_m2 $y_n1 top
 fet M1 p $x_m1 $y_p bottom
 vline [expr {$x_m2+1.03}] [expr {$x_m2+1.26}] $rail $y_n1
 vline 7.09 [expr {$x_m2-1.13}] $y_n1 $y_n2
-vline 7.55 7.81 [expr {$y_n1+0.58}] $y_n2
 vline [expr {$x_m1-0.76}] [expr {$x_m1-0.53}] $y_p $y_rail
 set x [lane M1 $x_m1 right [expr {$r5-0.16}] [expr {$y_p+0.3}]]
 via1 $x $r5
@@ -246,10 +253,11 @@ via1 8.1 $r2
 fet MP3 n $x_mp3 $y_n2 bottom
 fet MP5 n $x_mp5 $y_n2 bottom
 fet MP4 p $x_mp4 $y_p top
-set x [lane MP3 $x_mp3 left $y_n2 [expr {$r3+0.16}]]
-via1 $x $r3
-set x [lane MP3 $x_mp3 right $y_n2 [expr {$r1+0.16}]]
+# vbn takes the side next to the M2 drain, so that g2 keeps clear of o1
+set x [lane MP3 $x_mp3 left $y_n2 [expr {$r1+0.16}]]
 via1 $x $r1
+set x [lane MP3 $x_mp3 right [expr {$y_n1+0.58}] [expr {$r3+0.16}]]
+via1 $x $r3
 vline [expr {$x_mp3-0.13}] [expr {$x_mp3+0.13}] [expr {$t_pre-0.16}] [expr {$y_n2-0.16}]
 via1 $x_mp3 $t_pre
 set x [lane MP5 $x_mp5 left $y_n2 [expr {$r1+0.16}]]
@@ -295,6 +303,7 @@ via1 14.68 $r5
 fet MP9 p $x_mp9 $y_mp9 top
 rect metal1 [expr {$x_mp9-0.51}] [expr {$y_p+0.9}] [expr {$x_mp9-0.28}] [expr {$y_mp9+0.3}]
 lane MP9 $x_mp9 right $y_mp9 $y_rail
+via1 [expr {$x_mp9-0.395}] $y_o2
 vline [expr {$x_mp9-0.13}] [expr {$x_mp9+0.13}] [expr {$y_mp9+0.42+0.205}] [expr {$t_preb+0.16}]
 via1 $x_mp9 $t_preb
 
@@ -302,19 +311,22 @@ via1 $x_mp9 $t_preb
 fet MP6 n $x_mp6 $y_n2 bottom
 fet MP8 n $x_mp8 $y_n2 bottom
 fet MP7 p $x_mp7 $y_p top
-set x [lane MP6 $x_mp6 left [expr {$y_n1+0.58}] [expr {$r2+0.16}]]
-via1 $x $r2
-set x [lane MP6 $x_mp6 right $y_n2 [expr {$r1+0.16}]]
+# likewise vbn next to the M4 drain; g4 drops straight into the C3 bottom plate
+set x [lane MP6 $x_mp6 left $y_n2 [expr {$r1+0.16}]]
 via1 $x $r1
+set x [lane MP6 $x_mp6 right [expr {$y_n1+0.58}] [expr {$y_n2+$w042}]]
+plate_via $x $y_g4via
+# a narrower pad leaves a metal3 notch at the capm corner
+rect metal3 [expr {$x-0.25}] [expr {$y_g4via-0.25}] [expr {$x+0.7}] [expr {$y_g4via+0.25}]
 vline [expr {$x_mp6-0.13}] [expr {$x_mp6+0.13}] [expr {$t_pre-0.16}] [expr {$y_n2-0.16}]
 via1 $x_mp6 $t_pre
 set x [lane MP8 $x_mp8 left $y_n2 [expr {$r1+0.16}]]
 via1 $x $r1
 rect metal1 [expr {$x_mp8-0.92}] [expr {$y_n2-0.39}] [expr {$x_mp8-0.4}] $y_n2
 lane MP8 $x_mp8 right $y_n2 7.3
-rect metal1 [expr {$x_mp8+0.63}] 4.27 [expr {$x_mp7-0.29}] 7.3
+rect metal1 [expr {$x_mp8+0.63}] 7.04 [expr {$x_mp7-0.29}] 7.3
 lane MP7 $x_mp7 left 7.3 [expr {$y_p+1.26}]
-via1 15.57 $r2
+plate_via [expr {$x_mp8+0.87}] $y_g4via
 set x [lane MP7 $x_mp7 right $r1 [expr {$y_p+1.26}]]
 via1 $x $r1
 vline [expr {$x_mp7-0.13}] [expr {$x_mp7+0.13}] [expr {$y_p+1.26+0.205}] [expr {$t_preb+0.16}]
@@ -327,19 +339,20 @@ vline [expr {$x_m5-0.51}] [expr {$x_m5-0.28}] $rail $y_n1
 vline [expr {$x_m5-0.51}] [expr {$x_m5-0.28}] $y_p $y_rail
 lane M6 $x_m5 right $y_n1 [expr {$y_p+$w042}]
 via1 [expr {$x_m5+0.525}] $r5
-vline [expr {$x_m5-0.13}] [expr {$x_m5+0.13}] [expr {$y_n1+0.58}] [expr {$y_p-0.205}]
-via1 $x_m5 $r4
+vline [expr {$x_m5-0.13}] [expr {$x_m5+0.13}] [expr {$y_n1+0.58}] [expr {$y_o2+0.16}]
+via1 $x_m5 $y_o2
 
 # routing tracks
+# o2 reaches the output inverter above MP7, so that it never crosses a g4 wire
+track $y_o2 [expr {$x_mp9-0.555}] [expr {$x_m5+0.16}]
 track $t_en 0 5.6
 track $t_pre 0 13.25
 track $r1 0 5.15
-track $r1 8.35 $width
+track $r1 7.45 $width
 track $r2 0.27 8.3
-track $r2 12.35 16.25
 track $r3 0 3.2
-track $r3 7.5 10.7
-track $r4 11.95 17.45
+track $r3 8.35 10.7
+track $r4 11.95 14.0
 track $r5 0 14.85
 track $r5 17.55 $width
 track $t_enb 4.0 5.6
@@ -372,16 +385,22 @@ rect metal3 0.7 5.52 1.2 6.55
 via3 0.95 6.3
 via2 0.95 $r3
 # C1 bottom (g2) tab
-rect metal3 9.6 5.52 10.1 6.7
+rect metal3 9.6 5.52 10.1 7.3
 via2 9.85 $r3
 # C3 top (o1) up to an island on the o1 track
 rect metal4 13.95 3.5 14.45 6.94
 rect metal3 13.95 6.1 14.45 6.94
 via3 14.2 6.35
 via2 14.2 $r5
-# C3 bottom (g4) tab
-rect metal3 15.75 3.9 16.25 5.56
-via2 16.0 $r2
+
+# o1 drains and track under the C1 bottom plate, screened by a vddp sheet
+rect metal2 6.75 6.96 9.4 9.0
+rect metal2 5.5 6.96 11.36 7.4
+via1 [expr {$x_m1-0.645}] 9.1
+
+# o2 gate line under the C3 bottom plate, screened by a vss strip
+rect metal2 [expr {$x_m5-0.35}] 0.08 [expr {$x_m5+0.35}] 4.1
+via1 $x_m5 0.24
 
 # pins
 pin vss metal1 0 0 $width $rail
