@@ -146,3 +146,15 @@ At reltol 1e-3 the pass counter's flag latch flipped within one 1.5 ns time step
 ## Boost too large for the fine step at ff_hot
 
 With the W=0.64 boost, the stored current fell about 20% below the input after the boost at every corner, and at ff_hot the fine step (time constant about 110 ns at 25 nA) left 1.08 of the limit at 25 nA (memory_error, last CI run). This was the third recorded attempt on the row. A W=0.5 boost reads 0.48 of the limit at tt, 0.65 at ss_cold and 0.92 at ff_hot, worst over the five currents (memory_error, schematic). Two lengths of the samp2 dummy were tried with it and dropped: L=0.15 under-compensates at tt (1.25 of the limit at 350 nA), and L=0.16 at ss_cold (1.42 at 350 nA), so the dummy stays at L=0.17.
+
+## Floating comparator gates coupled to the stage outputs
+
+In the first drawing of the comparator, g4 (the second stage's class-AB gate, which floats during a compare) ran 1.0 fF beside o2 and took 0.28 fF from cpre against 0.06 fF from cpre_b, and g2 took 1.39 fF from o1. On the extracted comparator comparator_threshold read 35.9 nA at tt against 25.8 nA on the schematic. Removing single capacitors from the extracted netlist gave 32.1 nA without g4 to o2 and 30.0 nA without that and cpre to g4 (copies of comparator_threshold at tt). The redrawn comparator keeps o1 and o2 wiring off the floating gates (g4 to o2 0.31 fF, g2 to o1 0.54 fF) and reads 34.7 nA with the other drawn cells extracted.
+
+## Switch unit nets coupled in one routing channel
+
+The first switch unit ran its internal current nets and the four diagonal lines as eight adjacent metal2 tracks (out_low to sw 1.34 fF, in_low to ne and se 1.0 fF each). memory_error at ss_cold with the memory and the switch unit extracted stored 18.3 nA at samp1 for 25 nA and missed at 2.33 of the limit, against 0.28 with the memory alone extracted. Without the switch unit's capacitors between signal nets the same copy stored 24.7 nA.
+
+## Sequencer tracks over the bias and input nets
+
+The first drawn pixel ran the sequencer lines as metal4 tracks over the threshold mirror and past x. cmp_en coupled 2.1 fF into vbn, cpre 0.82 fF and cmp_en 0.58 fF into x, thr_en 0.73 fF into vcas, and count 2.06 fF into e (extracted pixel). At tt pattern 10 then gave no edge: in each passing step x fell too slowly for the first stage to trip within the compare. A copy of that frame without the pixel's capacitors to the sequencer lines set the edge, and so did the leaves extracted but joined without pixel wiring (frames, tt, pattern 10).
