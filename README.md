@@ -35,7 +35,7 @@ The model, array and sequencer rows have no bench yet. Every open row and part i
 
 ## Set-up
 
-The project needs the SKY130 kit under $PDK_ROOT, xschem, ngspice 45 with Verilator, Tcl 8.6, and `signoff`, the project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failure stands in signoff/pending.
+The project needs the SKY130 kit under $PDK_ROOT, xschem, ngspice 45 with Verilator, Magic, Tcl 8.6, and `signoff`, the project's sign-off tool (which brings its own KLayout and netgen runs). Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failure stands in signoff/pending.
 
 One whole-pixel frame at the typical corner, printing the edge bit (PATTERN from 1 to 10):
 
@@ -45,15 +45,25 @@ The tests, which CI runs:
 
     make test
 
+The drawn cells, written to build/layout by one Magic Tcl script a cell (`make all` runs it too):
+
+    make layout
+
+The crossings of the specification's ranges, outside CI (about 10 minutes on four cores; doc/crossings.md holds the last results):
+
+    make crossings
+
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | cells | xschem leaf schematics: switch_unit, memory, comparator, threshold_mirror, power_down, pass_counter |
-| pixel | pixel.spice, the leaves joined with estimated wire loads |
+| pixel | pixel.spice, the leaves joined (the drawn pixel replaces the wire-load estimates) |
+| layout | Magic Tcl scripts, one a leaf cell, and pixel.tcl, which places and wires the leaves |
+| crossings | the configuration that adds the crossing corners to the signed-off one |
 | rtl | sequencer.sv and its d_cosim wrapper |
 | benches | ngspice decks named after the rows they serve, their shared parts, and counter_check, a block bench of the pass counter run by hand |
-| scripts | patterns.tcl (pattern table to deck parameters), figures.tcl (figures from bench logs) |
-| tests | tcltest files and their cases |
-| signoff | the configuration, the locked limits and the pending list |
-| doc | design review table and design failures |
+| scripts | patterns.tcl (pattern table to deck parameters), figures.tcl (figures from bench logs), crossings.tcl (crossing table), layout_png.py (the pixel's picture, rendered by KLayout) |
+| tests | tcltest files and their cases, and the planted faults under tests/faults |
+| signoff | ashlit.toml (every row of the specification), pixel.toml (DRC, LVS and the drawn pixel's own row), the locked limits and the pending list |
+| doc | design review table, design failures, crossings, and the pixel's layout picture |
