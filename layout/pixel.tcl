@@ -9,6 +9,7 @@ set row2_y  13.7
 set gap_y   0.3
 # the e run and lanes above the comparator keep 1.34 um from its MIM (capm.11)
 set top_gap 1.4
+set e_run_gap 1.3
 
 # sequencer tracks in metal4, bottom up: over the switch and threshold row,
 # and over the top row for the counter and power-down lines
@@ -18,13 +19,12 @@ set track_w     0.3
 set tracks {
     sel1_b sel0 thr_en boost sel0_b sel1 iref samp2 samp1 mreset cpre cmp_en
 }
-set upper_y0     28.8
 set upper_tracks {frame_rst count_b count pd pd_b}
-set vdd_rail     {27.8 28.3}
 
-# metal4 runs for e over the comparator top and edge over the top row
-set e_run_y    26.0
-set edge_run_y 32.0
+# metal4 vdd rail just over the memory, whose own metal4 ends 0.26 um below its top
+set vdd_gap    0.1
+set vdd_w      0.5
+set upper_gap  0.5
 set edge_run_x 20.05
 
 # mini channel rows (metal2) between the first and second rows
@@ -59,7 +59,6 @@ set pd_lanes {
 set vbn_run_y   11.9
 
 # lanes left of the counter
-set lane_e      21.35
 set lane_count  20.7
 set lane_frame  20.05
 
@@ -307,6 +306,18 @@ foreach cell {memory power_down pass_counter} {
     }
 }
 
+proc top_edge {cell} {
+    global at size
+    expr {[lindex $at($cell) 1] + [lindex $size($cell) 1]}
+}
+
+# rows over the second row follow the leaves below them
+set e_run_y [expr {[top_edge comparator] + $e_run_gap}]
+set below [expr {[drawn memory] ? "memory" : "comparator"}]
+set vdd_y1 [expr {max([top_edge $below] + $vdd_gap, $e_run_y + $track_w / 2.0 + 0.3)}]
+set vdd_y2 [expr {$vdd_y1 + $vdd_w}]
+set upper_y0 [expr {$vdd_y2 + $upper_gap}]
+
 foreach {band y0} [list $tracks $track_y0 $upper_tracks $upper_y0] {
     set i 0
     foreach net $band {
@@ -315,10 +326,10 @@ foreach {band y0} [list $tracks $track_y0 $upper_tracks $upper_y0] {
     }
 }
 set tracks [concat $tracks $upper_tracks]
+set edge_run_y [expr {$track_y([lindex $upper_tracks end]) + $track_pitch}]
 
 # --- rails: vss along the bottom, vdd in metal4 over the top row
 rect metal1 0 0 $width $rail
-lassign $vdd_rail vdd_y1 vdd_y2
 rect metal4 0 $vdd_y1 $width $vdd_y2
 
 # --- sequencer tracks
@@ -386,9 +397,11 @@ if {[drawn pass_counter]} {
     set e_low [stub comparator e $lane_right]
     lane $lane_right $e_low $e_run_y
     via3 $lane_right $e_run_y
-    hwire metal4 $e_run_y $lane_e $lane_right $track_w
-    via3 $lane_e $e_run_y
-    lane $lane_e $e_run_y [stub pass_counter e $lane_e]
+    # e drops onto the counter's own stub, so that the lane beside the counter stays free for pd_b
+    lassign [pickup pass_counter e] e_x e_high
+    hwire metal4 $e_run_y $e_x $lane_right $track_w
+    via3 $e_x $e_run_y
+    lane $e_x $e_run_y $e_high
 
     to_track frame_rst $lane_frame [stub pass_counter frame_rst $lane_frame]
     to_track count_b $lane_count [stub pass_counter count_b $lane_count]
