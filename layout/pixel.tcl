@@ -36,8 +36,7 @@ set lane_x      16.12
 set lane_thr    16.79
 set lane_vcas   17.46
 set lane_bias   {vreset 37.35 vcasp 38.0 vcas 38.65 vbp 39.3 vbn 39.95}
-set lane_cpre   19.0
-set lane_xgap   19.65
+set lane_xgap   19.0
 set lane_cmp    20.3
 set lane_left   0.3
 set lane_right  39.95
@@ -385,9 +384,11 @@ set vbn_lane [dict get $lane_bias vbn]
 set vbn_high [stub comparator vbn $vbn_lane]
 lane $vbn_lane $bias_y(vbn) $vbn_high
 
-# --- comparator controls down the gap onto the top tracks, and the clamp
+# --- comparator controls onto the top tracks, and the clamp
+# cpre drops from the comparator's own stub, so that x keeps a free lane on
+# its side towards the controls
 to_track cmp_en $lane_cmp [stub comparator cmp_en $lane_cmp]
-to_track cpre $lane_cpre [stub comparator cpre $lane_cpre]
+to_track cpre {*}[pickup comparator cpre]
 set clamp_o1 [stub comparator o1 $lane_cmp]
 set clamp_fg [stub comparator fg $lane_cmp]
 lane $lane_cmp $clamp_fg $clamp_o1
