@@ -1,9 +1,9 @@
 # leaves placed; a leaf left out of this list is skipped with its routes
 set present {switch_unit threshold_mirror comparator pass_counter memory power_down}
 
-# outline
-set width   40.3
+# outline; the width follows the first row, with the bias lanes beside the mirror
 set margin  0.6
+set right_margin 3.3
 set rail    0.48
 set row2_y  13.7
 set gap_y   0.3
@@ -25,21 +25,22 @@ set upper_tracks {frame_rst count_b count pd pd_b}
 set vdd_gap    0.1
 set vdd_w      0.5
 set upper_gap  0.5
-set edge_run_x 20.05
 
 # mini channel rows (metal2) between the first and second rows
 set rows {x 11.75 vcas 12.13 vreset 12.51 vcasp 12.89 vbp 13.27}
 
-# vertical lanes (metal3): channel beside the switch, right margin, gap
-set lane_photo  15.45
-set lane_x      16.12
-set lane_thr    16.79
-set lane_vcas   17.46
-set lane_bias   {vreset 37.35 vcasp 38.0 vcas 38.65 vbp 39.3 vbn 39.95}
-set lane_xgap   19.0
-set lane_cmp    20.3
+# vertical lanes (metal3): channel beside the switch, gap, right margin;
+# those right of the switch unit are given from its right edge, and those
+# in the margin from the mirror's right edge
+set lane_photo  0.35
+set lane_x      1.02
+set lane_thr    1.69
+set lane_vcas   2.36
+set lane_xgap   3.9
+set lane_cmp    5.2
+set lane_bias   {vreset 0.35 vcasp 1.0 vcas 1.65 vbp 2.3 vbn 2.95}
+set lane_right  2.95
 set lane_left   0.3
-set lane_right  39.95
 set lane_w      0.33
 
 # lanes left of the memory; boost drops onto its track beside the switch's metal3
@@ -51,35 +52,27 @@ set vdd_tap_x   12.15
 # power-down stage: bias lanes over the memory's right part, ordered so that
 # their metal3 jogs across the stage to its left stubs never cross; vbn
 # reaches its lane on a metal4 run across the mini channel
-set pd_lanes {
-    vcasp 11.55 vreset 12.2 vbn 12.85 vcas 13.5 vdd 14.35
-    vbp 18.23 edge 20.05 pd 20.7 pd_b 21.35
-}
+set pd_lanes {vcasp 11.55 vreset 12.2 vbn 12.85 vcas 13.5 vdd 14.35}
 set vbn_run_y   11.9
 
-# lanes left of the counter
-set lane_count  20.7
-set lane_frame  20.05
+# lanes between the power-down stage and the counter, from the switch unit's edge
+set gap_lanes {vbp 3.13 edge 4.95 pd 5.6 pd_b 6.25}
+set lane_count  5.6
+set lane_frame  4.95
+set edge_run_x  4.95
 
-# power straps (metal1)
-set vddp_x      17.6
-set vddp_gap_x  20.6
+# power straps (metal1): channel and gap from the switch unit's edge, right from the mirror's
+set vddp_x      2.5
+set vddp_gap_x  5.5
 set vddp_jog_y  11.8
-set vss_right_x 39.65
+set vss_right_x 2.65
 set vss_left_x  0.15
 set strap_w     0.3
 
 # placement: lower-left corner and orientation ("h" mirrors left to right)
-set threshold_x 18.0
+set threshold_x 2.9
 set memory_x    2.2
 set right_gap   0.95
-set placement [dict create \
-    switch_unit      [list $margin 0 0] \
-    threshold_mirror [list $threshold_x 0 h] \
-    comparator       [list right $row2_y 0] \
-    memory           [list $memory_x $row2_y 0] \
-    power_down       [list $margin top h] \
-    pass_counter     [list right top 0]]
 
 set port_names {
     switch_unit      {photo nw ne sw se x sel1 sel1_b sel0 sel0_b vcas vddp vss}
@@ -114,6 +107,32 @@ proc read_leaf {cell names} {
 foreach cell $present {
     read_leaf $cell [dict get $port_names $cell]
 }
+
+# x positions from the first row's leaves
+set channel [expr {$margin + [lindex $size(switch_unit) 0]}]
+foreach name {lane_photo lane_x lane_thr lane_vcas lane_xgap lane_cmp
+        lane_count lane_frame edge_run_x vddp_x vddp_gap_x threshold_x} {
+    set $name [expr {$channel + [set $name]}]
+}
+dict for {net x} $gap_lanes {
+    dict set pd_lanes $net [expr {$channel + $x}]
+}
+set mirror_edge [expr {$threshold_x + [lindex $size(threshold_mirror) 0]}]
+foreach name {lane_right vss_right_x} {
+    set $name [expr {$mirror_edge + [set $name]}]
+}
+dict for {net x} $lane_bias {
+    dict set lane_bias $net [expr {$mirror_edge + $x}]
+}
+set width [expr {$mirror_edge + $right_margin}]
+
+set placement [dict create \
+    switch_unit      [list $margin 0 0] \
+    threshold_mirror [list $threshold_x 0 h] \
+    comparator       [list right $row2_y 0] \
+    memory           [list $memory_x $row2_y 0] \
+    power_down       [list $margin top h] \
+    pass_counter     [list right top 0]]
 
 load pixel -silent
 box values -1000um -1000um 1000um 1000um
