@@ -43,10 +43,12 @@ set lane_right  2.95
 set lane_left   0.3
 set lane_w      0.33
 
-# lanes left of the memory; boost drops onto its track beside the switch's metal3
+# lanes left of the memory; boost jogs over the switch unit's top and drops
+# onto its track beside the switch's metal3
 set lane_samp1  0.95
 set lane_boost  1.6
-set boost_jog   {7.9 7.5}
+set boost_rise  0.9
+set boost_x     7.5
 set vdd_tap_x   12.15
 
 # power-down stage: bias lanes over the memory's right part, ordered so that
@@ -92,16 +94,18 @@ proc um {value} {
 }
 
 # --- leaf sizes and port rectangles, read from each leaf's labels
+# The size is taken from the vddp rail, which spans the cell's top edge,
+# because a leaf's bounding box may hold metal beyond its outline.
 proc read_leaf {cell names} {
     global size label
     load $cell -silent
     select top cell
-    lassign [box values] x1 y1 x2 y2
-    set size($cell) [list [um [expr {$x2 - $x1}]] [um [expr {$y2 - $y1}]]]
     foreach name $names {
         findlabel $name
         set label($cell,$name) [lmap v [box values] {um $v}]
     }
+    lassign $label($cell,vddp) x1 y1 x2 y2
+    set size($cell) [list $x2 $y2]
 }
 
 foreach cell $present {
@@ -438,10 +442,10 @@ if {[drawn memory] || [drawn power_down]} {
 if {[drawn memory]} {
     to_track samp2 $lane_left [stub memory samp2 $lane_left]
     to_track samp1 $lane_samp1 [stub memory samp1 $lane_samp1]
-    lassign $boost_jog jog_y jog_x
+    set jog_y [expr {[top_edge switch_unit] + $boost_rise}]
     lane $lane_boost $jog_y [stub memory boost $lane_boost]
-    link $jog_y $lane_boost $jog_x
-    to_track boost $jog_x $jog_y
+    link $jog_y $lane_boost $boost_x
+    to_track boost $boost_x $jog_y
 
     to_track mreset $lane_photo [stub memory mreset $lane_photo]
     lane $lane_thr [stub memory vreset $lane_thr] $vreset_row
