@@ -1,14 +1,15 @@
 # leaves placed; a leaf left out of this list is skipped with its routes
 set present {switch_unit threshold_mirror comparator pass_counter memory power_down}
 
-# outline
-set width   40.3
+# outline; the width follows the first row, with the bias lanes beside the mirror
 set margin  0.6
+set right_margin 3.3
 set rail    0.48
 set row2_y  13.7
 set gap_y   0.3
 # the e run and lanes above the comparator keep 1.34 um from its MIM (capm.11)
 set top_gap 1.4
+set e_run_gap 1.3
 
 # sequencer tracks in metal4, bottom up: over the switch and threshold row,
 # and over the top row for the counter and power-down lines
@@ -18,70 +19,62 @@ set track_w     0.3
 set tracks {
     sel1_b sel0 thr_en boost sel0_b sel1 iref samp2 samp1 mreset cpre cmp_en
 }
-set upper_y0     28.8
 set upper_tracks {frame_rst count_b count pd pd_b}
-set vdd_rail     {27.8 28.3}
 
-# metal4 runs for e over the comparator top and edge over the top row
-set e_run_y    26.0
-set edge_run_y 32.0
-set edge_run_x 20.05
+# metal4 vdd rail just over the memory, whose own metal4 ends 0.26 um below its top
+set vdd_gap    0.1
+set vdd_w      0.5
+set upper_gap  0.5
 
 # mini channel rows (metal2) between the first and second rows
 set rows {x 11.75 vcas 12.13 vreset 12.51 vcasp 12.89 vbp 13.27}
 
-# vertical lanes (metal3): channel beside the switch, right margin, gap
-set lane_photo  15.45
-set lane_x      16.12
-set lane_thr    16.79
-set lane_vcas   17.46
-set lane_bias   {vreset 37.35 vcasp 38.0 vcas 38.65 vbp 39.3 vbn 39.95}
-set lane_cpre   19.0
-set lane_xgap   19.65
-set lane_cmp    20.3
+# vertical lanes (metal3): channel beside the switch, gap, right margin;
+# those right of the switch unit are given from its right edge, and those
+# in the margin from the mirror's right edge
+set lane_photo  0.35
+set lane_x      1.02
+set lane_thr    1.69
+set lane_vcas   2.36
+set lane_xgap   3.9
+set lane_cmp    5.2
+set lane_bias   {vreset 0.35 vcasp 1.0 vcas 1.65 vbp 2.3 vbn 2.95}
+set lane_right  2.95
 set lane_left   0.3
-set lane_right  39.95
 set lane_w      0.33
 
-# lanes left of the memory; boost drops onto its track beside the switch's metal3
+# lanes left of the memory; boost jogs over the switch unit's top and drops
+# onto its track beside the switch's metal3
 set lane_samp1  0.95
 set lane_boost  1.6
-set boost_jog   {7.9 7.5}
+set boost_rise  0.9
+set boost_x     7.5
 set vdd_tap_x   12.15
 
 # power-down stage: bias lanes over the memory's right part, ordered so that
 # their metal3 jogs across the stage to its left stubs never cross; vbn
 # reaches its lane on a metal4 run across the mini channel
-set pd_lanes {
-    vcasp 11.55 vreset 12.2 vbn 12.85 vcas 13.5 vdd 14.35
-    vbp 18.23 edge 20.05 pd 20.7 pd_b 21.35
-}
+set pd_lanes {vcasp 11.55 vreset 12.2 vbn 12.85 vcas 13.5 vdd 14.35}
 set vbn_run_y   11.9
 
-# lanes left of the counter
-set lane_e      21.35
-set lane_count  20.7
-set lane_frame  20.05
+# lanes between the power-down stage and the counter, from the switch unit's edge
+set gap_lanes {vbp 3.13 edge 4.95 pd 5.6 pd_b 6.25}
+set lane_count  5.6
+set lane_frame  4.95
+set edge_run_x  4.95
 
-# power straps (metal1)
-set vddp_x      17.6
-set vddp_gap_x  20.6
+# power straps (metal1): channel and gap from the switch unit's edge, right from the mirror's
+set vddp_x      2.5
+set vddp_gap_x  5.5
 set vddp_jog_y  11.8
-set vss_right_x 39.65
+set vss_right_x 2.65
 set vss_left_x  0.15
 set strap_w     0.3
 
 # placement: lower-left corner and orientation ("h" mirrors left to right)
-set threshold_x 18.0
+set threshold_x 2.9
 set memory_x    2.2
 set right_gap   0.95
-set placement [dict create \
-    switch_unit      [list $margin 0 0] \
-    threshold_mirror [list $threshold_x 0 h] \
-    comparator       [list right $row2_y 0] \
-    memory           [list $memory_x $row2_y 0] \
-    power_down       [list $margin top h] \
-    pass_counter     [list right top 0]]
 
 set port_names {
     switch_unit      {photo nw ne sw se x sel1 sel1_b sel0 sel0_b vcas vddp vss}
@@ -101,21 +94,49 @@ proc um {value} {
 }
 
 # --- leaf sizes and port rectangles, read from each leaf's labels
+# The size is taken from the vddp rail, which spans the cell's top edge,
+# because a leaf's bounding box may hold metal beyond its outline.
 proc read_leaf {cell names} {
     global size label
     load $cell -silent
     select top cell
-    lassign [box values] x1 y1 x2 y2
-    set size($cell) [list [um [expr {$x2 - $x1}]] [um [expr {$y2 - $y1}]]]
     foreach name $names {
         findlabel $name
         set label($cell,$name) [lmap v [box values] {um $v}]
     }
+    lassign $label($cell,vddp) x1 y1 x2 y2
+    set size($cell) [list $x2 $y2]
 }
 
 foreach cell $present {
     read_leaf $cell [dict get $port_names $cell]
 }
+
+# x positions from the first row's leaves
+set channel [expr {$margin + [lindex $size(switch_unit) 0]}]
+foreach name {lane_photo lane_x lane_thr lane_vcas lane_xgap lane_cmp
+        lane_count lane_frame edge_run_x vddp_x vddp_gap_x threshold_x} {
+    set $name [expr {$channel + [set $name]}]
+}
+dict for {net x} $gap_lanes {
+    dict set pd_lanes $net [expr {$channel + $x}]
+}
+set mirror_edge [expr {$threshold_x + [lindex $size(threshold_mirror) 0]}]
+foreach name {lane_right vss_right_x} {
+    set $name [expr {$mirror_edge + [set $name]}]
+}
+dict for {net x} $lane_bias {
+    dict set lane_bias $net [expr {$mirror_edge + $x}]
+}
+set width [expr {$mirror_edge + $right_margin}]
+
+set placement [dict create \
+    switch_unit      [list $margin 0 0] \
+    threshold_mirror [list $threshold_x 0 h] \
+    comparator       [list right $row2_y 0] \
+    memory           [list $memory_x $row2_y 0] \
+    power_down       [list $margin top h] \
+    pass_counter     [list right top 0]]
 
 load pixel -silent
 box values -1000um -1000um 1000um 1000um
@@ -307,6 +328,18 @@ foreach cell {memory power_down pass_counter} {
     }
 }
 
+proc top_edge {cell} {
+    global at size
+    expr {[lindex $at($cell) 1] + [lindex $size($cell) 1]}
+}
+
+# rows over the second row follow the leaves below them
+set e_run_y [expr {[top_edge comparator] + $e_run_gap}]
+set below [expr {[drawn memory] ? "memory" : "comparator"}]
+set vdd_y1 [expr {max([top_edge $below] + $vdd_gap, $e_run_y + $track_w / 2.0 + 0.3)}]
+set vdd_y2 [expr {$vdd_y1 + $vdd_w}]
+set upper_y0 [expr {$vdd_y2 + $upper_gap}]
+
 foreach {band y0} [list $tracks $track_y0 $upper_tracks $upper_y0] {
     set i 0
     foreach net $band {
@@ -315,10 +348,10 @@ foreach {band y0} [list $tracks $track_y0 $upper_tracks $upper_y0] {
     }
 }
 set tracks [concat $tracks $upper_tracks]
+set edge_run_y [expr {$track_y([lindex $upper_tracks end]) + $track_pitch}]
 
 # --- rails: vss along the bottom, vdd in metal4 over the top row
 rect metal1 0 0 $width $rail
-lassign $vdd_rail vdd_y1 vdd_y2
 rect metal4 0 $vdd_y1 $width $vdd_y2
 
 # --- sequencer tracks
@@ -374,9 +407,11 @@ set vbn_lane [dict get $lane_bias vbn]
 set vbn_high [stub comparator vbn $vbn_lane]
 lane $vbn_lane $bias_y(vbn) $vbn_high
 
-# --- comparator controls down the gap onto the top tracks, and the clamp
+# --- comparator controls onto the top tracks, and the clamp
+# cpre drops from the comparator's own stub, so that x keeps a free lane on
+# its side towards the controls
 to_track cmp_en $lane_cmp [stub comparator cmp_en $lane_cmp]
-to_track cpre $lane_cpre [stub comparator cpre $lane_cpre]
+to_track cpre {*}[pickup comparator cpre]
 set clamp_o1 [stub comparator o1 $lane_cmp]
 set clamp_fg [stub comparator fg $lane_cmp]
 lane $lane_cmp $clamp_fg $clamp_o1
@@ -386,9 +421,11 @@ if {[drawn pass_counter]} {
     set e_low [stub comparator e $lane_right]
     lane $lane_right $e_low $e_run_y
     via3 $lane_right $e_run_y
-    hwire metal4 $e_run_y $lane_e $lane_right $track_w
-    via3 $lane_e $e_run_y
-    lane $lane_e $e_run_y [stub pass_counter e $lane_e]
+    # e drops onto the counter's own stub, so that the lane beside the counter stays free for pd_b
+    lassign [pickup pass_counter e] e_x e_high
+    hwire metal4 $e_run_y $e_x $lane_right $track_w
+    via3 $e_x $e_run_y
+    lane $e_x $e_run_y $e_high
 
     to_track frame_rst $lane_frame [stub pass_counter frame_rst $lane_frame]
     to_track count_b $lane_count [stub pass_counter count_b $lane_count]
@@ -405,10 +442,10 @@ if {[drawn memory] || [drawn power_down]} {
 if {[drawn memory]} {
     to_track samp2 $lane_left [stub memory samp2 $lane_left]
     to_track samp1 $lane_samp1 [stub memory samp1 $lane_samp1]
-    lassign $boost_jog jog_y jog_x
+    set jog_y [expr {[top_edge switch_unit] + $boost_rise}]
     lane $lane_boost $jog_y [stub memory boost $lane_boost]
-    link $jog_y $lane_boost $jog_x
-    to_track boost $jog_x $jog_y
+    link $jog_y $lane_boost $boost_x
+    to_track boost $boost_x $jog_y
 
     to_track mreset $lane_photo [stub memory mreset $lane_photo]
     lane $lane_thr [stub memory vreset $lane_thr] $vreset_row
