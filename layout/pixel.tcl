@@ -5,74 +5,90 @@ set present {switch_unit threshold_mirror comparator pass_counter memory power_d
 set margin  0.6
 set right_margin 3.3
 set rail    0.48
-set row2_y  13.7
 set gap_y   0.3
 # the e run and lanes above the comparator keep 1.34 um from its MIM (capm.11)
 set top_gap 1.4
 set e_run_gap 1.3
 
-# sequencer tracks in metal4, bottom up: over the switch and threshold row,
-# and over the top row for the counter and power-down lines
-set track_y0    3.95
+# sequencer tracks in metal4, bottom up: a band over the top of the first
+# row, clear of the mirror's metal3 below 7.7 um, and a band under the
+# power-down stage for the counter and power-down lines
+set track_y0    8.55
 set track_pitch 0.63
 set track_w     0.3
 set tracks {
-    sel1_b sel0 thr_en boost sel0_b sel1 iref samp2 samp1 mreset cpre cmp_en
+    iref sel1_b sel0 thr_en sel0_b sel1 boost samp2 samp1 mreset cpre cmp_en
 }
 set upper_tracks {frame_rst count_b count pd pd_b}
+
+# vss metal3 under each band, and the metal2 bar that ties it down; the
+# shields keep 1.34 um from the MIM plates (capm.11) and 0.4 um from other
+# metal3, since they are wider than 3 um (m3.3d)
+set shield_low  8.2
+set shield_over 0.3
+set shield_gap  0.4
+set shield_min  0.33
+set bar_y       14.45
+set shield_split 13.6
+set bar_w       0.3
+set bar_gap     0.5
+set row2_gap    0.65
+set stage_gap   0.45
 
 # metal4 vdd rail just over the memory, whose own metal4 ends 0.26 um below its top
 set vdd_gap    0.1
 set vdd_w      0.5
-set upper_gap  0.5
+set upper_gap  0.8
 
-# mini channel rows (metal2) between the first and second rows
-set rows {x 11.75 vcas 12.13 vreset 12.51 vcasp 12.89 vbp 13.27}
+# bias rows (metal2) under the lower band, above the mirror
+set rows {x 11.75 vcas 12.13 vreset 12.51 vcasp 12.89 vbp 13.27 vbn 13.65}
 
 # vertical lanes (metal3): channel beside the switch, gap, right margin;
 # those right of the switch unit are given from its right edge, and those
-# in the margin from the mirror's right edge
-set lane_photo  0.35
-set lane_x      1.02
-set lane_thr    1.69
-set lane_vcas   2.36
-set lane_xgap   3.9
-set lane_cmp    5.2
+# in the margin from the mirror's right edge.  Sequencer lanes keep to the
+# switch side of the channel, behind a vss lane, and every sensitive lane
+# rises on the mirror side.
+set lane_sel1_b 0.5
+set lane_photo  1.17
+set lane_thr    1.17
+set lane_guard  1.84
+set lane_x      2.51
+set lane_vcas   3.18
+set lane_xgap   4.57
+set lane_cmp_guard 5.22
+set lane_cmp    5.87
+set lane_mreset -3.9
 set lane_bias   {vreset 0.35 vcasp 1.0 vcas 1.65 vbp 2.3 vbn 2.95}
 set lane_right  2.95
 set lane_left   0.3
 set lane_w      0.33
 
-# lanes left of the memory; boost jogs over the switch unit's top and drops
-# onto its track beside the switch's metal3
+# lanes left of the memory
 set lane_samp1  0.95
 set lane_boost  1.6
-set boost_rise  0.9
-set boost_x     7.5
 set vdd_tap_x   12.15
 
 # power-down stage: bias lanes over the memory's right part, ordered so that
-# their metal3 jogs across the stage to its left stubs never cross; vbn
-# reaches its lane on a metal4 run across the mini channel
+# their metal3 jogs across the stage to its left stubs never cross
 set pd_lanes {vcasp 11.55 vreset 12.2 vbn 12.85 vcas 13.5 vdd 14.35}
-set vbn_run_y   11.9
+set vcas_drop   0.45
 
 # lanes between the power-down stage and the counter, from the switch unit's edge
-set gap_lanes {vbp 3.13 edge 4.95 pd 5.6 pd_b 6.25}
+set gap_lanes {vbp 3.9 edge 4.95 pd 0.5 pd_b 1.17}
 set lane_count  5.6
 set lane_frame  4.95
 set edge_run_x  4.95
 
 # power straps (metal1): channel and gap from the switch unit's edge, right from the mirror's
 set vddp_x      2.5
-set vddp_gap_x  5.5
+set vddp_gap_x  6.35
 set vddp_jog_y  11.8
 set vss_right_x 2.65
 set vss_left_x  0.15
 set strap_w     0.3
 
 # placement: lower-left corner and orientation ("h" mirrors left to right)
-set threshold_x 2.9
+set threshold_x 3.75
 set memory_x    2.2
 set right_gap   0.95
 
@@ -114,7 +130,8 @@ foreach cell $present {
 
 # x positions from the first row's leaves
 set channel [expr {$margin + [lindex $size(switch_unit) 0]}]
-foreach name {lane_photo lane_x lane_thr lane_vcas lane_xgap lane_cmp
+foreach name {lane_sel1_b lane_photo lane_x lane_thr lane_guard lane_vcas
+        lane_xgap lane_cmp_guard lane_cmp lane_mreset
         lane_count lane_frame edge_run_x vddp_x vddp_gap_x threshold_x} {
     set $name [expr {$channel + [set $name]}]
 }
@@ -130,12 +147,17 @@ dict for {net x} $lane_bias {
 }
 set width [expr {$mirror_edge + $right_margin}]
 
+# the second row sits over the lower band and its shield
+set lower_top [expr {$track_y0 + ([llength $tracks] - 1) * $track_pitch + $track_w / 2.0}]
+set shield_high [expr {$lower_top + $shield_over}]
+set row2_y [expr {$shield_high + $row2_gap}]
+
 set placement [dict create \
     switch_unit      [list $margin 0 0] \
     threshold_mirror [list $threshold_x 0 h] \
     comparator       [list right $row2_y 0] \
     memory           [list $memory_x $row2_y 0] \
-    power_down       [list $margin top h] \
+    power_down       [list $margin stage h] \
     pass_counter     [list right top 0]]
 
 load pixel -silent
@@ -143,9 +165,82 @@ box values -1000um -1000um 1000um 1000um
 select area
 delete
 
+# metal3 is logged so that the shields can be laid around it
+set metal3_log {}
 proc rect {layer x1 y1 x2 y2} {
+    global metal3_log
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
+    if {$layer eq "metal3"} {
+        lappend metal3_log [list $x1 $y1 $x2 $y2]
+    }
+}
+
+# vss metal3 lane; left out of the log, so that a shield merges with it
+proc guard {x y1 y2} {
+    global lane_w
+    set h [expr {$lane_w / 2.0}]
+    box values [expr {$x - $h}]um ${y1}um [expr {$x + $h}]um ${y2}um
+    paint metal3
+}
+
+# spans of x1..x2 free of logged metal3 between y1 and y2
+proc free_spans {y1 y2 x1 x2} {
+    global metal3_log shield_gap shield_min
+    set blocked {}
+    foreach r $metal3_log {
+        lassign $r a b c d
+        if {$d + $shield_gap > $y1 && $b - $shield_gap < $y2} {
+            lappend blocked [list [expr {$a - $shield_gap}] [expr {$c + $shield_gap}]]
+        }
+    }
+    set free {}
+    set x $x1
+    foreach span [lsort -real -index 0 $blocked] {
+        lassign $span a c
+        if {$a - $x >= $shield_min} {
+            lappend free [list $x [expr {min($a, $x2)}]]
+        }
+        set x [expr {max($x, $c)}]
+    }
+    if {$x2 - $x >= $shield_min} {
+        lappend free [list $x $x2]
+    }
+    lmap span $free {
+        lassign $span a c
+        if {$c - $a < $shield_min} continue
+        set span
+    }
+}
+
+# vss metal3 between y1 and y2 in the free spans of x1..x2, each span tied
+# by a via to the metal2 bar at bar_y.  Below split, where lanes that end
+# higher up leave more room, a span is laid only where it meets a span above.
+proc shield {y1 y2 x1 x2 bar_y {split ""}} {
+    global shield_min
+    set y_top [expr {$split eq "" ? $y1 : $split}]
+    set upper [free_spans $y_top $y2 $x1 $x2]
+    foreach span $upper {
+        lassign $span a c
+        box values ${a}um ${y_top}um ${c}um ${y2}um
+        paint metal3
+        set mid [expr {($a + $c) / 2.0}]
+        rect metal2 [expr {$mid - 0.185}] [expr {$bar_y - 0.14}] [expr {$mid + 0.185}] [expr {$bar_y + 0.14}]
+        box values [expr {$mid - 0.14}]um [expr {$bar_y - 0.14}]um [expr {$mid + 0.14}]um [expr {$bar_y + 0.14}]um
+        paint via2
+    }
+    if {$split eq ""} return
+    foreach span [free_spans $y1 $split $x1 $x2] {
+        lassign $span a c
+        foreach above $upper {
+            lassign $above a2 c2
+            if {min($c, $c2) - max($a, $a2) >= $shield_min} {
+                box values ${a}um ${y1}um ${c}um ${split}um
+                paint metal3
+                break
+            }
+        }
+    }
 }
 
 proc hwire {layer y x1 x2 w} {
@@ -185,16 +280,17 @@ proc drawn {cell} {
 
 # --- placement
 proc place {cell} {
-    global placement size width margin top_gap right_gap
+    global placement size width margin top_gap right_gap stage_y
     lassign [dict get $placement $cell] x y orient
     lassign $size($cell) w h
     if {$x eq "right"} {
         set x [expr {$width - $right_gap - $w}]
     }
     if {$y eq "top"} {
-        set below [expr {$cell eq "power_down" ? "memory" : "comparator"}]
-        lassign [origin $below] -> y_below
-        set y [expr {$y_below + [lindex $size($below) 1] + $top_gap}]
+        lassign [origin comparator] -> y_below
+        set y [expr {$y_below + [lindex $size(comparator) 1] + $top_gap}]
+    } elseif {$y eq "stage"} {
+        set y $stage_y
     }
     set anchor_x [expr {$orient eq "h" ? $x + $w : $x}]
     box values 0 0 0 0
@@ -241,15 +337,34 @@ proc pickup {cell name} {
     list $x $y
 }
 
+# point on a leaf's port label, where the leaf has metal3 of its own
+proc riser {cell name} {
+    global at size label
+    lassign $at($cell) px py orient
+    lassign $size($cell) w h
+    lassign $label($cell,$name) x1 y1 x2 y2
+    if {$orient eq "h"} {
+        lassign [list [expr {$w - $x2}] [expr {$w - $x1}]] x1 x2
+    }
+    list [expr {$px + ($x1 + $x2) / 2.0}] [expr {$py + ($y1 + $y2) / 2.0}]
+}
+
 # metal3 lane up from (x, y) that turns across to a via at (x2, y2); the lane
-# stops at the turn so that it keeps its spacing to the next jog above
-proc corner {x y x2 y2} {
+# stops at the turn so that it keeps its spacing to the next jog above.  A
+# jog below y2 climbs the last part beside the via.
+proc corner {x y x2 y2 {jog ""}} {
     global lane_w
+    if {$jog eq ""} {
+        set jog $y2
+    }
     set half [expr {$lane_w / 2.0}]
-    vwire metal3 $x [expr {$y - 0.19}] [expr {$y2 + 0.15}] $lane_w
+    vwire metal3 $x [expr {$y - 0.19}] [expr {$jog + 0.15}] $lane_w
     set left [expr {min($x - $half, $x2)}]
     set right [expr {max($x + $half, $x2)}]
-    hwire metal3 $y2 $left $right 0.3
+    hwire metal3 $jog $left $right 0.3
+    if {$jog != $y2} {
+        vwire metal3 $x2 [expr {$jog - 0.15}] $y2 $lane_w
+    }
 }
 
 # vdd from a leaf's rail up or down to the metal4 rail
@@ -322,7 +437,7 @@ foreach cell $present {
     if {$cell in {memory power_down pass_counter}} continue
     place $cell
 }
-foreach cell {memory power_down pass_counter} {
+foreach cell {memory pass_counter} {
     if {$cell in $present} {
         place $cell
     }
@@ -347,10 +462,18 @@ foreach {band y0} [list $tracks $track_y0 $upper_tracks $upper_y0] {
         incr i
     }
 }
+set upper_top [expr {$track_y([lindex $upper_tracks end]) + $track_w / 2.0}]
 set tracks [concat $tracks $upper_tracks]
 set edge_run_y [expr {$track_y([lindex $upper_tracks end]) + $track_pitch}]
 
-# --- rails: vss along the bottom, vdd in metal4 over the top row
+# the power-down stage goes over the upper band, so that its bias stubs
+# and their jogs stay clear of the tracks
+set stage_y [expr {$upper_top + $stage_gap}]
+if {[drawn power_down]} {
+    place power_down
+}
+
+# --- rails: vss along the bottom, vdd in metal4 over the memory
 rect metal1 0 0 $width $rail
 rect metal4 0 $vdd_y1 $width $vdd_y2
 
@@ -368,13 +491,21 @@ set photo_y [stub switch_unit photo $lane_photo]
 vwire metal3 $lane_photo 0 $photo_y $lane_w
 
 to_track sel0 $lane_left [stub switch_unit sel0 $lane_left]
-to_track sel0_b $lane_left [stub switch_unit sel0_b $lane_left]
-to_track sel1_b $lane_thr [stub switch_unit sel1_b $lane_thr]
-to_track sel1 $lane_photo [stub switch_unit sel1 $lane_photo]
+to_track sel1_b $lane_sel1_b [stub switch_unit sel1_b $lane_sel1_b]
 
-# --- threshold mirror: enable and reference onto tracks
+# sel0_b, sel1 and iref rise from the leaves' own metal3 at their stubs,
+# which holds a via2 of its own
+to_track sel0_b $lane_samp1 [port_y switch_unit sel0_b]
+to_track sel1 {*}[riser switch_unit sel1]
+to_track iref {*}[riser threshold_mirror iref]
+
+# --- threshold mirror: enable onto its track
 to_track thr_en $lane_thr [stub threshold_mirror thr_en $lane_thr]
-to_track iref $lane_thr [stub threshold_mirror iref $lane_thr]
+
+# vss lane between the sequencer lanes and x, tied to the bottom rail
+guard $lane_guard 0 $shield_high
+mcon_via1 $lane_guard [expr {$rail / 2.0}]
+via2 $lane_guard [expr {$rail / 2.0}]
 
 # --- x: switch and mirror in the channel, then across to the comparator
 set x_low [stub switch_unit x $lane_x]
@@ -411,6 +542,8 @@ lane $vbn_lane $bias_y(vbn) $vbn_high
 # cpre drops from the comparator's own stub, so that x keeps a free lane on
 # its side towards the controls
 to_track cmp_en $lane_cmp [stub comparator cmp_en $lane_cmp]
+guard $lane_cmp_guard [expr {$bar_y - 0.2}] [expr {[port_y comparator cmp_en] + 0.3}]
+via2 $lane_cmp_guard $bar_y
 to_track cpre {*}[pickup comparator cpre]
 set clamp_o1 [stub comparator o1 $lane_cmp]
 set clamp_fg [stub comparator fg $lane_cmp]
@@ -434,7 +567,7 @@ if {[drawn pass_counter]} {
 
 # --- bias rows for the memory and the power-down stage
 if {[drawn memory] || [drawn power_down]} {
-    set vreset_row [row vreset $lane_thr [dict get $lane_bias vreset]]
+    set vreset_row [row vreset $lane_x [dict get $lane_bias vreset]]
     set vcasp_row [row vcasp $lane_vcas [dict get $lane_bias vcasp]]
 }
 
@@ -442,13 +575,10 @@ if {[drawn memory] || [drawn power_down]} {
 if {[drawn memory]} {
     to_track samp2 $lane_left [stub memory samp2 $lane_left]
     to_track samp1 $lane_samp1 [stub memory samp1 $lane_samp1]
-    set jog_y [expr {[top_edge switch_unit] + $boost_rise}]
-    lane $lane_boost $jog_y [stub memory boost $lane_boost]
-    link $jog_y $lane_boost $boost_x
-    to_track boost $boost_x $jog_y
+    to_track boost $lane_boost [stub memory boost $lane_boost]
 
-    to_track mreset $lane_photo [stub memory mreset $lane_photo]
-    lane $lane_thr [stub memory vreset $lane_thr] $vreset_row
+    to_track mreset $lane_mreset [stub memory mreset $lane_mreset]
+    lane $lane_x [stub memory vreset $lane_x] $vreset_row
     lane $lane_vcas [stub memory vcasp $lane_vcas] $vcasp_row
     vdd_drop memory [expr {[lindex [origin memory] 0] + $vdd_tap_x}]
 }
@@ -457,22 +587,19 @@ if {[drawn memory]} {
 if {[drawn power_down]} {
     foreach net {vcasp vreset vbn vcas} {
         set x [dict get $pd_lanes $net]
-        if {$net eq "vbn"} {
-            set from [dict get $lane_bias vbn]
-            set y $vbn_run_y
-            via3 $from $y
-            hwire metal4 $y $x $from $track_w
-            via3 $x $y
-        } else {
-            set y [row $net $x [dict get $lane_bias $net]]
-        }
+        set y [row $net $x [dict get $lane_bias $net]]
         if {$net eq "vbn"} {
             set stub_x $lane_left
             set stub_y [stub power_down vbn $lane_left]
         } else {
             lassign [pickup power_down $net] stub_x stub_y
         }
-        corner $x $y $stub_x $stub_y
+        # vcas turns under the stage's pd_b gate line, not beside it
+        if {$net eq "vcas"} {
+            corner $x $y $stub_x $stub_y [expr {$stub_y - $vcas_drop}]
+        } else {
+            corner $x $y $stub_x $stub_y
+        }
     }
 
     set x [dict get $pd_lanes vbp]
@@ -552,6 +679,21 @@ foreach cell {memory power_down} {
 }
 if {$vss_high > 0} {
     vwire metal1 $vss_left_x 0 $vss_high $strap_w
+}
+
+# --- shields under the bands: metal2 bars onto the vss straps at both sides
+hwire metal2 $bar_y $vss_left_x $vss_right_x $bar_w
+mcon_via1 [expr {$vss_left_x + 0.05}] $bar_y
+mcon_via1 $vss_right_x $bar_y
+shield $shield_low $shield_high $lane_w [expr {$width - $lane_w}] $bar_y $shield_split
+
+if {[drawn power_down]} {
+    set upper_low [expr {$vdd_y2 + $bar_gap}]
+    set upper_bar [expr {$upper_low + 0.25}]
+    set upper_right [expr {$channel + [dict get $gap_lanes vbp] - 0.6}]
+    hwire metal2 $upper_bar $vss_left_x $upper_right $bar_w
+    mcon_via1 [expr {$vss_left_x + 0.05}] $upper_bar
+    shield $upper_low [expr {$upper_top + $shield_over}] $lane_w $upper_right $upper_bar
 }
 
 # --- pins

@@ -157,4 +157,4 @@ The first switch unit ran its internal current nets and the four diagonal lines 
 
 ## Sequencer tracks over the bias and input nets
 
-The first drawn pixel ran the sequencer lines as metal4 tracks over the threshold mirror and past x. cmp_en coupled 2.1 fF into vbn, cpre 0.82 fF and cmp_en 0.58 fF into x, thr_en 0.73 fF into vcas, and count 2.06 fF into e (extracted pixel). At tt pattern 10 then gave no edge: in each passing step x fell too slowly for the first stage to trip within the compare. A copy of that frame without the pixel's capacitors to the sequencer lines set the edge, and so did the leaves extracted but joined without pixel wiring (frames, tt, pattern 10).
+The first drawn pixel ran the sequencer lines as metal4 tracks over the threshold mirror and past x. cmp_en coupled 2.1 fF into vbn, cpre 0.82 fF and cmp_en 0.58 fF into x, thr_en 0.73 fF into vcas, and count 2.06 fF into e (extracted pixel). At tt pattern 10 then gave no edge: in each passing step x fell too slowly for the first stage to trip within the compare. A copy of that frame without the pixel's capacitors to the sequencer lines set the edge, and so did the leaves extracted but joined without pixel wiring (frames, tt, pattern 10). The redrawn pixel runs the lower tracks over the top of the first row, above the mirror's metal3, on a vss metal3 shield that also covers the bias rows, keeps the sequencer lanes of the channel behind a vss lane, and places the power-down stage over the upper tracks. There cmp_en couples 0.11 fF into vbn, cmp_en 0.14 fF and cpre 0.18 fF into x, and thr_en 0.16 fF into vcas. count to e stays at 2.0 fF, almost all of it inside the pass counter. The edge bit is right at tt for patterns 5, 7 and 10.
