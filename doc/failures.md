@@ -158,3 +158,9 @@ The first switch unit ran its internal current nets and the four diagonal lines 
 ## Sequencer tracks over the bias and input nets
 
 The first drawn pixel ran the sequencer lines as metal4 tracks over the threshold mirror and past x. cmp_en coupled 2.1 fF into vbn, cpre 0.82 fF and cmp_en 0.58 fF into x, thr_en 0.73 fF into vcas, and count 2.06 fF into e (extracted pixel). At tt pattern 10 then gave no edge: in each passing step x fell too slowly for the first stage to trip within the compare. A copy of that frame without the pixel's capacitors to the sequencer lines set the edge, and so did the leaves extracted but joined without pixel wiring (frames, tt, pattern 10). The redrawn pixel runs the lower tracks over the top of the first row, above the mirror's metal3, on a vss metal3 shield that also covers the bias rows, keeps the sequencer lanes of the channel behind a vss lane, and places the power-down stage over the upper tracks. There cmp_en couples 0.11 fF into vbn, cmp_en 0.14 fF and cpre 0.18 fF into x, and thr_en 0.16 fF into vcas. count to e stays at 2.0 fF, almost all of it inside the pass counter. The edge bit is right at tt for patterns 5, 7 and 10.
+
+The redrawn switch unit (out_low to sw now 0.51 fF, pairs not joined by a device at most 0.14 fF) brought memory_error at ss_cold and 25 nA from 6.03 to 3.59 of the limit with every drawn leaf extracted, but not under 1. Copies of that run with only the capacitors to vss removed, or with every capacitance on the current path scaled to a quarter, stored 24.0 and 23.6 nA, so the remaining miss is the total node capacitance on the path at 10 to 25 nA rather than coupling. This stays open.
+
+## Comparator threshold set by the compare time
+
+With its threshold leg at 20.7 nA, the schematic comparator trips at 25.8 nA of drawn current at tt when e is read 400 ns after the preset releases, as the counter reads it, and at 21.9 nA when it is read 900 ns after (copies of comparator_threshold). The trip hardly moves with M4 at two or three halves of its width, with M2 doubled, with C1 at 6 by 6 um, with the input switch at W=1, or with MP2 at 0.84 or 1.68 um (25.4 to 26.1 nA). The offset comes from how far x must move within the compare, so it grows with the drawn capacitance on x and in, to about 35 nA with the comparator drawn. On the extracted pixel at tt, pattern 2 (40 nA steps, with 10 nA held as 12 to 14 nA) still gives no edge. Moving count 25 ns later in the step did not change that frame (frames, tt, pattern 2, scratch copy of the sequencer). This stays open.
