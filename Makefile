@@ -59,11 +59,11 @@ build/sequencer/sequencer_cosim.so: rtl/sequencer_cosim.v rtl/sequencer.sv
 
 # drawn cells: one Magic Tcl script a cell, run from build/layout so that device subcells land there
 MAGICRC := $(KIT)/libs.tech/magic/sky130A.magicrc
-LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUTS := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 
 layout: $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUTS)))
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@

@@ -55,16 +55,7 @@ set c2_at {0.3 8.3}
 set c3_at {13.45 0.6}
 set y_g4via 4.15
 
-proc rect {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect metal1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-    rect metal2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
-    rect via1   [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc via2 {x y} {
     rect metal2 [expr {$x-0.185}] [expr {$y-0.14}] [expr {$x+0.185}] [expr {$y+0.14}]
@@ -84,48 +75,6 @@ proc plate_via {x y} {
     via2 $x $y
 }
 
-proc track {y x0 x1} {
-    rect metal2 $x0 [expr {$y-0.13}] $x1 [expr {$y+0.13}]
-}
-
-proc vline {x0 x1 y0 y1} {
-    rect metal1 $x0 $y0 $x1 $y1
-}
-
-# kit transistor with its diffusion centred on x and starting at y; gate contact on top or bottom
-proc fet {name type x y gate} {
-    global size
-    lassign [dict get $size $name] w l
-    if {$gate eq "top"} {set top 1; set bot 0} else {set top 0; set bot 1}
-    if {$type eq "n"} {
-        set half [expr {$l/2.0 + 0.29}]
-        set below [expr {$top ? 0.13 : 0.44}]
-    } else {
-        set half [expr {$l/2.0 + 0.47}]
-        set below [expr {$top ? 0.31 : 0.5}]
-    }
-    box [expr {$x-$half}]um [expr {$y-$below}]um [expr {$x-$half}]um [expr {$y-$below}]um
-    set inst [magic::gencell_create sky130_fd_pr__${type}fet_01v8 sky130 \
-        [dict create w $w l $l nf 1 guard 0 topc $top botc $bot]]
-    select cell $inst
-    identify $name
-    select clear
-}
-
-# source/drain lane beside a transistor, clear of its gate contact
-proc lane {name x side y0 y1} {
-    global size
-    set l [lindex [dict get $size $name] 1]
-    set inner [expr {max($l/2.0 + 0.13, 0.29)}]
-    set outer [expr {max($l/2.0 + 0.42, $inner + 0.26)}]
-    if {$side eq "left"} {
-        vline [expr {$x-$outer}] [expr {$x-$inner}] $y0 $y1
-        return [expr {$x-($outer+$inner)/2}]
-    }
-    vline [expr {$x+$inner}] [expr {$x+$outer}] $y0 $y1
-    return [expr {$x+($outer+$inner)/2}]
-}
-
 proc mim {name at} {
     global size
     lassign [dict get $size $name] w l
@@ -135,12 +84,6 @@ proc mim {name at} {
     select cell $inst
     identify $name
     select clear
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name c $layer
-    port make
 }
 
 file delete -force comparator.mag

@@ -52,16 +52,7 @@ set link {refresh_n 1.1 count_b 1.8 sum_old 2.5 sum 3.4 sum_n 5.1 sum_old_n 5.9
           carry 8.9 carry_old 9.6 carry_n 10.3 flag 13.4 flag_n 14.2 edge 17.0}
 set vss_drop {4.4 12.5}
 
-proc rect {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect metal1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-    rect metal2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
-    rect via1   [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc via2 {x y} {
     rect metal2 [expr {$x-0.185}] [expr {$y-0.14}] [expr {$x+0.185}] [expr {$y+0.14}]
@@ -69,73 +60,10 @@ proc via2 {x y} {
     rect via2   [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
 }
 
-proc track {y x0 x1} {
-    rect metal2 $x0 [expr {$y-0.13}] $x1 [expr {$y+0.13}]
-}
-
-proc vline {x0 x1 y0 y1} {
-    rect metal1 $x0 $y0 $x1 $y1
-}
-
 proc m3link {x y0 y1} {
     via2 $x $y0
     via2 $x $y1
     rect metal3 [expr {$x-0.17}] [expr {$y0-0.17}] [expr {$x+0.17}] [expr {$y1+0.17}]
-}
-
-# kit transistor with its diffusion centred on x and starting at y; gate contact on top or bottom
-proc fet {name type x y gate} {
-    global size
-    lassign [dict get $size $name] w l
-    if {$gate eq "top"} {set top 1; set bot 0} else {set top 0; set bot 1}
-    if {$type eq "n"} {
-        set half [expr {$l/2.0 + 0.29}]
-        set below [expr {$top ? 0.13 : 0.44}]
-    } else {
-        set half [expr {$l/2.0 + 0.47}]
-        set below [expr {$top ? 0.31 : 0.5}]
-    }
-    box [expr {$x-$half}]um [expr {$y-$below}]um [expr {$x-$half}]um [expr {$y-$below}]um
-    set inst [magic::gencell_create sky130_fd_pr__${type}fet_01v8 sky130 \
-        [dict create w $w l $l nf 1 guard 0 topc $top botc $bot]]
-    select cell $inst
-    identify $name
-    select clear
-}
-
-# source/drain contact column of a device
-proc column {name x side} {
-    global size
-    set l [lindex [dict get $size $name] 1]
-    set offset [expr {$l/2.0 + 0.145}]
-    return [expr {$side eq "left" ? $x-$offset : $x+$offset}]
-}
-
-# source/drain lane beside a transistor, clear of its gate contact; returns its centre
-proc lane {name x side y0 y1} {
-    global size
-    set l [lindex [dict get $size $name] 1]
-    set inner [expr {max($l/2.0 + 0.13, 0.29)}]
-    set outer [expr {max($l/2.0 + 0.42, $inner + 0.26)}]
-    if {$side eq "left"} {
-        vline [expr {$x-$outer}] [expr {$x-$inner}] $y0 $y1
-        return [expr {$x-($outer+$inner)/2}]
-    }
-    vline [expr {$x+$inner}] [expr {$x+$outer}] $y0 $y1
-    return [expr {$x+($outer+$inner)/2}]
-}
-
-# contact column straight to a y beyond the diffusion
-proc stub {name x side y0 y1} {
-    set c [column $name $x $side]
-    vline [expr {$c-0.115}] [expr {$c+0.115}] $y0 $y1
-    return $c
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name c $layer
-    port make
 }
 
 file delete -force pass_counter.mag
@@ -167,21 +95,10 @@ rect viali 0.5 [expr {$y_rail+0.065}] [expr {$width-0.5}] [expr {$y_rail+0.235}]
 
 # lower nfets: gates up, sources down to vss, drains up on lanes
 foreach {name x} $lower { fet $name n $x $y_a top }
-proc gate_up {name track} {
-    global xa a_top
-    set x $xa($name)
-    vline [expr {$x-0.13}] [expr {$x+0.13}] [expr {$a_top+0.16}] [expr {$track+0.16}]
-    via1 $x $track
-}
 proc drain_up {name side track} {
     global xa y_a
     via1 [lane $name $xa($name) $side $y_a [expr {$track+0.16}]] $track
 }
-proc vss_down {name side} {
-    global xa y_a rail
-    stub $name $xa($name) $side $rail [expr {$y_a+0.1}]
-}
-
 vss_down MR2 right
 drain_up MR2 left $t2
 gate_up MR2 $t4

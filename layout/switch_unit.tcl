@@ -64,17 +64,7 @@ box values -100um -100um 100um 100um
 select area
 delete
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# one wire segment, centred on its path
-proc wire {layer width x1 y1 x2 y2} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
-        [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # pads stretched along the metal1 line: vertical on columns, flat on gate bars
 proc via1 {x y {flat 0}} {
@@ -378,12 +368,7 @@ set vcas_x [expr {$xm + 0.79}]
 via1 $vcas_x $bar_n 1
 rect metal2 $vcas_x [expr {$bar_n - 0.07}] $cell_w [expr {$bar_n + 0.07}]
 
-# --- pins
-proc pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
+# pins
 pin vss metal1 0 0 $cell_w $rail_h
 pin vddp metal1 0 [expr {$cell_h - $rail_h}] $cell_w $cell_h
 foreach net {nw ne se sw} {

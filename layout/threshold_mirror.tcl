@@ -43,17 +43,7 @@ box values -100um -100um 100um 100um
 select area
 delete
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# one wire segment, centred on its path
-proc wire {layer width x1 y1 x2 y2} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
-        [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc via1 {x y} {
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
@@ -357,12 +347,7 @@ foreach x {4.925 9.505} {
     wire metal2 $w2 $x 1.18 $x 2.915
 }
 
-# --- pins
-proc pin {name layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
+# pins
 pin vss metal1 0 0 $cell_w $rail_h
 pin vddp metal1 0 [expr {$cell_h - $rail_h}] $cell_w $cell_h
 pin vbn metal2 0 1.885 0.3 2.025
