@@ -33,6 +33,24 @@ Every figure below comes from the schematic (xschem netlists with junction areas
 
 The model, array and sequencer rows have no bench yet. Every open row and part is listed with its reason in signoff/pending, which CI prints.
 
+## Layout
+
+The pixel core is drawn by Magic Tcl scripts under layout/: one script a leaf cell, and layout/pixel.tcl, which places the six leaves in two columns and wires them by coordinates read from the leaves' port labels. Devices come from the kit's generators, and layout/draw.tcl holds the few drawing primitives that the leaf scripts share. The sequencer lines cross the pixel as horizontal metal4 tracks over the first row, on a vss metal3 shield that also covers the bias rows. `signoff run signoff/pixel.toml` checks every drawn cell with the kit's KLayout deck and Magic's full rules, matches it against its schematic with netgen, and simulates pattern 10 on the extracted pixel. signoff/ashlit.toml simulates the same extracted netlists (capacitance only) in every row.
+
+| Cell | Area (um2) | Notes |
+|---|---|---|
+| memory | 176.4 | each sampling switch beside its dummy, divider MIM over the storage pfets |
+| comparator | 211.0 | three MIM capacitors over the devices, o1 and o2 kept off the floating gates g2 and g4 |
+| threshold_mirror | 217.7 | reference and threshold legs side by side with a dummy at each end of both rows |
+| switch_unit | 151.5 | each ring of four pass gates laid as a chain, shields between unrelated tracks |
+| power_down | 108.3 | header on its side, 4 um of metal to both rails |
+| pass_counter | 185.5 | two nfet rows and one pfet row |
+| pixel | 1850.3 | 45.35 um by 41.10 um, over the 40 um aim |
+
+![pixel layout](doc/pixel_layout.png)
+
+The picture is rendered from build/layout/pixel.gds by `make doc/pixel_layout.png`.
+
 ## Set-up
 
 The project needs the SKY130 kit under $PDK_ROOT, xschem, ngspice 45 with Verilator, Magic, Tcl 8.6, and `signoff`, the project's sign-off tool (which brings its own KLayout and netgen runs). Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failure stands in signoff/pending.
@@ -53,7 +71,7 @@ The crossings of the specification's ranges, outside CI (about 10 minutes on fou
 
     make crossings
 
-## Layout of the tree
+## Folders
 
 | Folder | Contents |
 |---|---|
