@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and each finding in the first table was fixed in the plan. The first circuit was then reviewed by simulation, and the second table holds those findings (R1 to R9). The last column names the bench, row or run that covers each finding. Figures come from the schematic at tt unless a corner is named, and a run not yet made is said to be open.
+The plan was reviewed before design work by reviewers who had no part in it, and each finding in the first table was fixed in the plan. The first circuit was then reviewed by simulation, and the second table holds those findings (R1 to R9). The last column names the bench, row or run that covers each finding. Figures come from the schematic at tt unless a corner or the extracted layout is named, and a run not yet made is said to be open.
 
 Findings on the plan
 --------------------
@@ -54,8 +54,9 @@ R1   bias network self-biased: vcas was mirrored     critical  the threshold pai
      then the second comparator stage never                    bias holds released 5 ns after the header;     (10 of 10 patterns right at tt);
      tripped at the zero-current level of o1                   comparator redrawn with a preset first stage   comparator_threshold
                                                                and a second stage that trips 25 mV above it
-R2   ideal loop-break sources inside the comparator  major     ports o1 and fg, joined in the pixel           comparator_loop (74 and 82 deg at 10 nA, 59 and
-                                                                                                              56 deg at 350 nA, sinking and sourcing)
+R2   ideal loop-break sources inside the comparator  major     ports o1 and fg, joined in the pixel           comparator_loop (78 and 82 deg at 10 nA, 54 and
+                                                                                                              56 deg at 350 nA, sinking and sourcing; lowest
+                                                                                                              48.5 deg over the corners, extracted)
 R3   memory_error does not see what the pixel sees   major     lines from the sequencer through the           memory_error (worst 0.61 of limit at tt);
                                                                array-edge model; the step before holds the    frames prints the held current of every step
                                                                opposite extreme with its compare              (worst -4.0 nA at 180 nA, pattern 5)
@@ -65,11 +66,11 @@ R5   open list and README differ from CI             major     signoff/pending a
                                                                from the CI run; active reads its own          
                                                                photocurrent from a 0 V source                 
 R6   boost overshoots, fine step not recovered       major     each switch and its dummy driven from one      memory_error at every corner (worst 0.48 of
-                                                               local edge, nfet sampling switches, one nfet   limit at tt, 0.65 at ss_cold, 0.92 at ff_hot)
-                                                               boost capacitor of W=0.5
+                                                               local edge, nfet sampling switches, one nfet   limit at tt, 0.65 at ss_cold, 0.92 at ff_hot);
+                                                               boost capacitor of W=0.5                       extracted, 10 nA misses at every corner (open)
 R7   photodiodes forward biased in power-down at     major     accepted: no pixel is active in power-down,    wakeup at ss_cold and 350 nA (photodiode at
      ss_cold                                                   and the reset step drives every photodiode     -0.50 V at release, first sample 355.0 nA,
-                                                               from release                                   within its 7 nA limit)
+                                                               from release                                   within its 7 nA limit, previous schematic run)
 R8   comparator input idles at 0.34 V                minor     cpre held high whenever the comparator is not  frames (x at 0.89 to 1.05 V when cmp_en closes)
                                                                evaluating
 R9   x leaves its window in compare and the          critical  class-AB first stage and clamp; cmp_en and     frames prints x over each compare and each

@@ -16,22 +16,22 @@ Ashlit is an edge-detecting pixel macro for an always-on vision-sensor chip, in 
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads) in one `signoff run signoff/ashlit.toml` at tt, ss_cold and ff_hot; nothing is drawn yet.
+Every figure below comes from one `signoff run signoff/ashlit.toml` in CI at tt, ss_cold and ff_hot, on the extracted layout of every cell (capacitance only); the array-edge buffers are the kit's cells extracted from the kit's layout. The schematic figures in the last column come from the runs named in doc/failures.md.
 
-| Row | Limit | Figure | Bench |
-|---|---|---|---|
-| stored_current_error | at most 1 of limit | worst 0.61 at tt (25 nA), 0.65 at ss_cold (350 nA), 1.08 at ff_hot (25 nA, missed) | memory_error |
-| memory_loop_stability | at least 45 deg | 82 to 86 deg | memory_loop |
-| comparator_loop_stability | at least 45 deg | 56 deg at tt, 49 deg at ff_hot; no figure at ss_cold and 350 nA (missed) | comparator_loop |
-| main_function_tt | 0 wrong | 0 of 10 | frames, tt |
-| edge_bits | 0 wrong | 0 of 10 at tt and ss_cold, 1 of 10 at ff_hot (pattern 8, missed) | frames |
-| wakeup | at most 2 us | 1.45 us at every corner, 10 and 350 nA | wakeup |
-| powerdown_current | at most 1 nA | 0.074 nA (0.020 nA pixel, 0.055 nA buffer share) | powerdown, ff_hot |
-| active_current | at most 2 uA (stretch 1 uA) | 0.47 uA (0.34 uA pixel, 0.13 uA buffer share) | active, tt |
-| threshold_sigma | at most 2 nA | 1.09 nA over 30 samples | comparator_threshold, tt |
-| edge_bits_2mhz (stretch) | 0 wrong | 2 of 4 at every corner | frames_2mhz |
+| Row | Limit | Figure, extracted | Bench | Schematic |
+|---|---|---|---|---|
+| stored_current_error | at most 1 of limit | worst 1.48 at tt, 3.74 at ss_cold, 1.72 at ff_hot, all at 10 nA (missed) | memory_error | worst 0.92 (ff_hot) |
+| memory_loop_stability | at least 45 deg | 85.6 to 87.5 deg | memory_loop | 82 to 86 deg |
+| comparator_loop_stability | at least 45 deg | lowest 48.5 deg (ff_hot, 350 nA) | comparator_loop | lowest 50.8 deg |
+| main_function_tt | 0 wrong | 1 of 10 (pattern 2, missed) | frames, tt | 0 of 10 |
+| edge_bits | 0 wrong | 3 of 30 (pattern 2 at every corner, missed) | frames | 0 of 20 at tt and ff_hot |
+| wakeup | at most 2 us | no figure at 10 nA (10 nA held as 13.7 to 14.0 nA); 1.45 us at 350 nA at tt and ff_hot, 2.45 us at ss_cold (missed) | wakeup | 1.45 us at tt, 10 nA |
+| powerdown_current | at most 1 nA | 0.074 nA | powerdown, ff_hot | 0.074 nA |
+| active_current | at most 2 uA (stretch 1 uA) | 0.62 uA | active, tt | 0.47 uA |
+| threshold_sigma | at most 2 nA | 1.48 nA over 30 samples | comparator_threshold, tt | 1.09 nA |
+| edge_bits_2mhz (stretch) | 0 wrong | 2 of 4 at every corner | frames_2mhz | 2 of 4 |
 
-The model, array and sequencer rows have no bench yet. Every open row and part is listed with its reason in signoff/pending, which CI prints.
+`signoff run signoff/pixel.toml` ends SIGNOFF PASS: every drawn cell is clean in DRC and matches in LVS, and the extracted pixel sets the edge bit of pattern 10 at tt. The crossings (doc/crossings.md) were run on the schematic and met every row. The model, array and sequencer rows have no bench yet. Every open row and part is listed with its reason in signoff/pending, which CI prints.
 
 ## Layout
 
