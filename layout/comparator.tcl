@@ -356,12 +356,4 @@ pin cpre metal2 0 [expr {$t_pre-0.13}] 0.3 [expr {$t_pre+0.13}]
 pin vbn metal2 [expr {$width-0.3}] [expr {$r1-0.13}] $width [expr {$r1+0.13}]
 pin e metal2 [expr {$width-0.3}] [expr {$r5-0.13}] $width [expr {$r5+0.13}]
 
-select top cell
-box 0 0 ${width}um ${height}um
-drc on
-drc check
-drc catchup
-puts "drc total: [drc count total]"
-writeall force
-gds write comparator.gds
-quit -noprompt
+finish comparator $width $height

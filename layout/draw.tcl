@@ -92,3 +92,25 @@ proc wire {layer width x1 y1 x2 y2} {
     rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
         [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
 }
+
+# vss rail along the bottom with its substrate tap strip
+proc vss_rail {width rail} {
+    rect metal1 0 0 $width $rail
+    rect psubdiff 0.3 0.13 [expr {$width-0.3}] 0.41
+    rect psubdiffcont 0.45 0.185 [expr {$width-0.45}] 0.355
+    rect locali 0.35 0.15 [expr {$width-0.35}] 0.39
+    rect viali 0.5 0.185 [expr {$width-0.5}] 0.355
+}
+
+# run Magic's own check over the cell, then write it with its device subcells
+proc finish {cell width height} {
+    select top cell
+    box 0 0 ${width}um ${height}um
+    drc on
+    drc check
+    drc catchup
+    puts "drc total: [drc count total]"
+    writeall force
+    gds write $cell.gds
+    quit -noprompt
+}

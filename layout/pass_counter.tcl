@@ -80,11 +80,7 @@ set b_top [expr {$y_b+0.42}]
 set p_top [expr {$y_p+0.42}]
 
 # rails, substrate taps and the vddp well
-rect metal1 0 0 $width $rail
-rect psubdiff 0.3 0.13 [expr {$width-0.3}] 0.41
-rect psubdiffcont 0.45 0.185 [expr {$width-0.45}] 0.355
-rect locali 0.35 0.15 [expr {$width-0.35}] 0.39
-rect viali 0.5 0.185 [expr {$width-0.5}] 0.355
+vss_rail $width $rail
 
 rect metal1 0 $y_rail $width $height
 rect nwell 0.1 [expr {$y_p-0.5}] [expr {$width-0.1}] $height
@@ -265,11 +261,4 @@ pin e metal2 0 [expr {$t6-0.13}] 0.3 [expr {$t6+0.13}]
 pin count metal2 [expr {$width-0.3}] [expr {$t5-0.13}] $width [expr {$t5+0.13}]
 pin edge metal2 [expr {$width-0.3}] [expr {$u1-0.13}] $width [expr {$u1+0.13}]
 
-select top cell
-box 0 0 ${width}um ${height}um
-drc on
-drc check
-drc catchup
-writeall force
-gds write pass_counter.gds
-quit -noprompt
+finish pass_counter $width $height

@@ -37,6 +37,8 @@ Every figure below comes from one `signoff run signoff/ashlit.toml` in CI at tt,
 
 The pixel core is drawn by Magic Tcl scripts under layout/: one script a leaf cell, and layout/pixel.tcl, which places the six leaves in two columns and wires them by coordinates read from the leaves' port labels. Devices come from the kit's generators, and layout/draw.tcl holds the few drawing primitives that the leaf scripts share. The sequencer lines cross the pixel as horizontal metal4 tracks over the first row, on a vss metal3 shield that also covers the bias rows. `signoff run signoff/pixel.toml` checks every drawn cell with the kit's KLayout deck and Magic's full rules, matches it against its schematic with netgen, and simulates pattern 10 on the extracted pixel. signoff/ashlit.toml simulates the same extracted netlists (capacitance only) in every row.
 
+The areas are the lvs check's figures in the last CI run of signoff/pixel.toml.
+
 | Cell | Area (um2) | Notes |
 |---|---|---|
 | memory | 176.4 | each sampling switch beside its dummy, divider MIM over the storage pfets |
