@@ -164,3 +164,13 @@ The redrawn switch unit (out_low to sw now 0.51 fF, pairs not joined by a device
 ## Comparator threshold set by the compare time
 
 With its threshold leg at 20.7 nA, the schematic comparator trips at 25.8 nA of drawn current at tt when e is read 400 ns after the preset releases, as the counter reads it, and at 21.9 nA when it is read 900 ns after (copies of comparator_threshold). The trip hardly moves with M4 at 1.5 and 2 times its width, with M2 doubled, with C1 at 6 by 6 um, with the input switch at W=1, or with MP2 at 0.84 or 1.68 um (25.4 to 26.1 nA). The offset comes from how far x must move within the compare, so it grows with the drawn capacitance on x and in, to about 35 nA with the comparator drawn. On the extracted pixel at tt, pattern 2 (40 nA steps, with 10 nA held as 12 to 14 nA) still gives no edge. Moving count 25 ns later in the step did not change that frame (frames, tt, pattern 2, scratch copy of the sequencer). This stays open.
+
+## Threshold leg dumped its drain charge into x
+
+The threshold leg's switch sat between the leg's cascode and x. While thr_en was low the cascode drain rose to vddp, and when the switch closed at the start of the compare it dumped roughly 3 to 4 fC into x, in the no-pass direction. In a single-compare copy of comparator_threshold in which x starts from a set level and thr_en rises with cmp_en, as the sequencer drives them, the schematic comparator tripped at 42.7 nA with the leg switched and 34.4 nA with the leg on throughout (tt, x started at the comparator's preset level, 20 fF added on x and 10 fF on o1). The switch now sits on the leg's source side, between the mirror device MT1 and the cascode MT2, so the cascode's drain stays on x and only the 0.13 V of the mirror's drain moves; the same copy trips at 33.8 nA. With the drawn leg moved the same way, the extracted pixel at tt still gives no edge for pattern 2, and pattern 7 (350 and 340 nA) now sets a false edge: the charge had raised the trip at every current, and without it the trip at high currents falls below the 10 nA steps of that pattern (frames, tt, extracted). The cause of both misses is the comparator's dependence on where x samples, below.
+
+## Comparator threshold follows the level at which x samples
+
+x joins the comparator one tick (25 ns) before the preset ends. The preset loop pulls x towards the first stage's trip level with a time constant of C/gm, about 170 to 280 ns at the 13 nA first stage, so the compare starts with x still near the level at which the memory sampled: about 0.97 V for 10 nA and 0.78 V for 350 nA against a trip near 0.9 to 1.0 V (extracted pixel, frames, tt). The residue acts as an input offset that the net current must integrate away within the compare. In the single-compare copy above the schematic comparator's trip moved by about 5 nA for every 100 mV between x's start and the trip level (29.6, 34.4 and 39.3 nA with x 50 mV below, at and 50 mV above the trip, leg on throughout). This is why the extracted pixel misses pattern 2 (low currents, x above the trip) and, once the leg's charge is gone, pattern 7 (high currents, x below it).
+
+One redesign was tried and not kept (attempt on main_function_tt and threshold_offset): a first stage of 44 nA (M2 W=1.68 L=1 straight from vbn), M1 at L=0.75, the preset held three ticks after x joins, a second stage balanced at the preset level with o2 preset near 1.1 V through a diode, and the clamp's nfet at L=0.15. In the single-compare copy the trip stayed within 17 to 27 nA for x starting anywhere from 0.75 to 1.0 V, the extracted comparator_threshold read 21.2 to 21.7 nA, and comparator_loop was met at every corner on the schematic (57 to 63 deg at 350 nA). The extracted pixel at tt then gave 5 wrong of 10 (patterns 2, 3, 5, 9 and 10 without an edge), with x, the stages, e and the counter saved: during the three preset ticks the net current flows through the diode-connected first stage and moves o1, so in a passing step the second stage is already driven the wrong way and o2 starts the compare at 1.5 to 1.7 V; without the class-AB gate on M4 it then takes longer than the compare to fall to e's trip. Keeping the class-AB gates instead let their preset switches kick vbn, which wandered over 100 to 140 mV in a frame (frames on the schematic, patterns 7 and 2). The next design has to hold the second stage neutral while x joins and keep every preset off vbn.
