@@ -33,17 +33,17 @@ C {devices/lab_pin.sym} 1320 130 0 1 {name=l11 lab=mth}
 C {devices/lab_pin.sym} 1320 100 0 1 {name=l12 lab=vddp}
 T {matched to MR1} 1360 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 100 0 0 {name=MT2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 70 0 1 {name=l13 lab=s2}
+C {devices/lab_pin.sym} 1820 70 0 1 {name=l13 lab=mth}
 C {devices/lab_pin.sym} 1780 100 0 0 {name=l14 lab=iref}
-C {devices/lab_pin.sym} 1820 130 0 1 {name=l15 lab=x}
+C {devices/lab_pin.sym} 1820 130 0 1 {name=l15 lab=th}
 C {devices/lab_pin.sym} 1820 100 0 1 {name=l16 lab=vddp}
 T {matched to MR2, flat to 0.02 nA for x from 0.5 to 1.2 V} 1860 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=MT3 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 270 0 1 {name=l17 lab=mth}
+C {devices/lab_pin.sym} 320 270 0 1 {name=l17 lab=th}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l18 lab=thr_en_b}
-C {devices/lab_pin.sym} 320 330 0 1 {name=l19 lab=s2}
+C {devices/lab_pin.sym} 320 330 0 1 {name=l19 lab=x}
 C {devices/lab_pin.sym} 320 300 0 1 {name=l20 lab=vddp}
-T {source-side switch, so the cascode drain stays on x and dumps no charge into it at thr_en; L=0.5: an L=0.15 switch leaks 0.5 nA at ff_hot} 360 250 0 0 0.2 0.2 {}
+T {L=0.5: an L=0.15 switch leaks 0.5 nA into x at ff_hot} 360 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MT4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 1 {name=l21 lab=vddp}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l22 lab=thr_en}

@@ -225,25 +225,19 @@ rect metal1 12.74 0.4 12.97 1.3
 set w2 0.14
 set w3 0.3
 
-# mref
+# mref and mth
 via1 8.945 9.84
 via1 8.945 7.41
 wire metal2 $w2 8.945 7.41 8.945 9.84
-
-# mth: the threshold mirror's drain over to the switch MT3
 via1 13.795 9.84
-via1 12.995 7.12
-wire metal2 $w2 13.795 9.84 12.995 9.84
-wire metal2 $w2 12.995 9.84 12.995 7.12
-
-# s2: from the switch across to the cascode MT2's source on metal3, below the
-# pixel's shield at 7.7 um
-via1 13.785 7.12
-rect metal2 13.655 6.96 14.085 7.685
-via2 13.9 7.5
-wire metal3 $w3 13.9 7.5 10.295 7.5
-via2 10.295 7.5
 via1 10.295 7.41
+wire metal2 $w2 13.795 9.84 10.295 9.84
+wire metal2 $w2 10.295 9.84 10.295 7.41
+
+# th
+via1 11.085 7.12
+via1 12.995 7.12
+wire metal2 $w2 11.085 7.12 12.995 7.12
 
 # iref: mirror gates, MB1, MU3 and the port
 via1 13.4 8.77
@@ -307,12 +301,12 @@ wire metal3 $w3 13.35 6.0 18.665 6.0
 via1 13.35 7.65
 wire metal2 $w2 13.35 6.0 13.35 7.65
 
-# x, from the cascode MT2's drain
-via1 11.085 7.12
-via2 10.8 6.7
-rect metal2 10.615 6.885 11.215 7.25
+# x
+via1 13.785 7.12
+via2 13.785 6.7
+rect metal2 13.655 6.6 13.915 7.0
 via2 18.75 6.7
-wire metal3 $w3 10.8 6.7 18.75 6.7
+wire metal3 $w3 13.785 6.7 18.75 6.7
 rect metal2 18.75 6.63 $cell_w 6.77
 
 # vreset

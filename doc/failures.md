@@ -167,7 +167,7 @@ With its threshold leg at 20.7 nA, the schematic comparator trips at 25.8 nA of 
 
 ## Threshold leg dumped its drain charge into x
 
-The threshold leg's switch sat between the leg's cascode and x. While thr_en was low the cascode drain rose to vddp, and when the switch closed at the start of the compare it dumped roughly 3 to 4 fC into x, in the no-pass direction. In a single-compare copy of comparator_threshold in which x starts from a set level and thr_en rises with cmp_en, as the sequencer drives them, the schematic comparator tripped at 42.7 nA with the leg switched and 34.4 nA with the leg on throughout (tt, x started at the comparator's preset level, 20 fF added on x and 10 fF on o1). The switch now sits on the leg's source side, between the mirror device MT1 and the cascode MT2, so the cascode's drain stays on x and only the 0.13 V of the mirror's drain moves; the same copy trips at 33.8 nA. With the drawn leg moved the same way, the extracted pixel at tt still gives no edge for pattern 2, and pattern 7 (350 and 340 nA) now sets a false edge: the charge had raised the trip at every current, and without it the trip at high currents falls below the 10 nA steps of that pattern (frames, tt, extracted). The cause of both misses is the comparator's dependence on where x samples, below.
+The threshold leg's switch sat between the leg's cascode and x. While thr_en was low the cascode drain rose to vddp, and when the switch closed at the start of the compare it dumped roughly 3 to 4 fC into x, in the no-pass direction. In a single-compare copy of comparator_threshold in which x starts from a set level and thr_en rises with cmp_en, as the sequencer drives them, the schematic comparator tripped at 42.7 nA with the leg switched and 34.4 nA with the leg on throughout (tt, x started at the comparator's preset level, 20 fF added on x and 10 fF on o1). Moving the switch to the leg's source side, between the mirror device MT1 and the cascode MT2, keeps the cascode's drain on x, so only the 0.13 V of the mirror's drain moves; the same copy then trips at 33.8 nA. That version was drawn and went through CI, and was reverted. The extracted pixel gave 3 wrong of 10 at tt (patterns 2, 7 and 9) and 9 wrong of 30 in edge_bits (the same three patterns at every corner): the charge had raised the trip at every current, and without it the trip at high currents falls below the 10 nA and 50 nA steps of patterns 7 and 9, while pattern 2 still gets no edge. stored_current_error at ss_cold also rose from 3.74 to 5.17 of the limit (25 nA), and at tt to 1.17 (25 nA). With the switch on the source side, the cascode's drain and the node between switch and cascode stay on x while the memory samples; that is the likely cause, not yet separated by a run. The leg keeps its drain-side switch until the comparator no longer depends on where x samples (below), and a drain-side fix must steer the leg's current rather than leave its drain at vddp.
 
 ## Comparator threshold follows the level at which x samples
 
