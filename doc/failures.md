@@ -163,7 +163,7 @@ The redrawn switch unit (out_low to sw now 0.51 fF, pairs not joined by a device
 
 ## Comparator threshold set by the compare time
 
-With its threshold leg at 20.7 nA, the schematic comparator trips at 25.8 nA of drawn current at tt when e is read 400 ns after the preset releases, as the counter reads it, and at 21.9 nA when it is read 900 ns after (copies of comparator_threshold). The trip hardly moves with M4 at 1.5 and 2 times its width, with M2 doubled, with C1 at 6 by 6 um, with the input switch at W=1, or with MP2 at 0.84 or 1.68 um (25.4 to 26.1 nA). The offset comes from how far x must move within the compare, so it grows with the drawn capacitance on x and in, to about 35 nA with the comparator drawn. On the extracted pixel at tt, pattern 2 (40 nA steps, with 10 nA held as 12 to 14 nA) still gives no edge. Moving count 25 ns later in the step did not change that frame (frames, tt, pattern 2, scratch copy of the sequencer). This stays open.
+With its threshold leg at 20.7 nA, the schematic comparator trips at 25.8 nA of drawn current at tt when e is read 400 ns after the preset releases, as the counter reads it, and at 21.9 nA when it is read 900 ns after (copies of comparator_threshold). The trip hardly moves with M4 at 1.5 and 2 times its width, with M2 doubled, with C1 at 6 by 6 um, with the input switch at W=1, or with MP2 at 0.84 or 1.68 um (25.4 to 26.1 nA). The offset comes from how far x must move within the compare, so it grows with the drawn capacitance on x and in, to about 35 nA with the comparator drawn. On the extracted pixel at tt, pattern 2 (40 nA steps, with 10 nA held as 12 to 14 nA) still gives no edge. Moving count 25 ns later in the step did not change that frame (frames, tt, pattern 2, scratch copy of the sequencer). This stays open; the section 'Comparator threshold follows the level at which x samples' below traces the frame's miss further.
 
 ## Threshold leg dumped its drain charge into x
 
