@@ -136,6 +136,10 @@ proc figures::frames_2mhz {values} {
     return [edge_bits $values]
 }
 
+proc figures::robustness {values} {
+    return [edge_bits $values]
+}
+
 # the clamp loop's margin is the smaller of its sourcing and sinking sides
 proc figures::comparator_loop {values} {
     set source [value $values phase_margin_deg_source]
@@ -167,7 +171,7 @@ proc figures::main {argv} {
         }
         set path [file join $::env(SIGNOFF_DIR) run.log]
     }
-    if {$bench ni {memory_error frames frames_2mhz wakeup comparator_loop}} {
+    if {$bench ni {memory_error frames frames_2mhz robustness wakeup comparator_loop}} {
         error "unknown bench $bench"
     }
     foreach {name figure} [$bench [read_values $path]] {

@@ -1,0 +1,2 @@
+* run at ff_hot, 1.9 V, 70 C
+.end
