@@ -90,3 +90,12 @@ PYTHON_EXE ?= python3
 
 doc/pixel_layout.png: build/layout/pixel.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
+# sequencer bench and reset test in Icarus, and the stock OpenROAD flow (about 2 minutes on 2 cores)
+.PHONY: sequencer_bench sequencer_reset sequencer_flow
+
+sequencer_bench sequencer_reset:
+	tclsh scripts/logic_bench.tcl $@
+
+sequencer_flow:
+	tclsh scripts/sequencer_flow.tcl

@@ -73,6 +73,14 @@ The crossings of the specification's ranges, outside CI (about 10 minutes on fou
 
     make crossings
 
+The sequencer's benches need Icarus, and the flow needs OpenROAD under $FLOW_HOME. Each is also a command bench of signoff/ashlit.toml with no corner (`signoff sim signoff/ashlit.toml sequencer_bench --corner tt`).
+
+| Target | Run | Figures |
+|---|---|---|
+| `make sequencer_bench` | self-checking testbench around rtl/sequencer.sv and the pixel model at zero error parameters, covering both tick tables, the mask order, the reset step, frame end and power-down, and the ten patterns in both tables. A failed check prints a FAIL line. | failures |
+| `make sequencer_reset` | every output checked for x or z at every clock from the first reset, including a reset in mid-frame | unknown_outputs |
+| `make sequencer_flow` | the stock OpenROAD flow on sky130hd (about 2 minutes on 2 cores), then OpenSTA on 6_final.odb at the slow and the fast corner, one at a time, with a 5% derate | route_violations, worst_slack_slow_ns, worst_slack_fast_ns, derate_pct |
+
 ## Folders
 
 | Folder | Contents |
@@ -81,9 +89,9 @@ The crossings of the specification's ranges, outside CI (about 10 minutes on fou
 | pixel | pixel.spice, the leaves joined (the drawn pixel replaces the wire-load estimates) |
 | layout | Magic Tcl scripts, one a leaf cell, and pixel.tcl, which places and wires the leaves |
 | crossings | the configuration that adds the crossing corners to the signed-off one |
-| rtl | sequencer.sv and its d_cosim wrapper |
-| benches | ngspice decks named after the rows they serve, their shared parts, and counter_check, a block bench of the pass counter run by hand |
-| scripts | patterns.tcl (pattern table to deck parameters), figures.tcl (figures from bench logs), crossings.tcl (crossing table), layout_png.py (the pixel's picture, rendered by KLayout) |
+| rtl | sequencer.sv, its d_cosim wrapper and its SDC |
+| benches | ngspice decks named after the rows they serve, their shared parts, counter_check, a block bench of the pass counter run by hand, and the sequencer's Icarus benches |
+| scripts | patterns.tcl (pattern table to deck parameters), figures.tcl (figures from bench logs), crossings.tcl (crossing table), layout_png.py (the pixel's picture, rendered by KLayout), logic_bench.tcl (the sequencer's Icarus benches), sequencer_flow.tcl, sequencer_sta.tcl and flow_reports.tcl (the stock flow, its timing and its reports) |
 | tests | tcltest files and their cases, and the planted faults under tests/faults |
 | signoff | ashlit.toml (every row of the specification), pixel.toml (DRC, LVS and the drawn pixel's own row), the locked limits and the pending list |
 | doc | design review table, design failures, crossings, and the pixel's layout picture |
