@@ -28,18 +28,25 @@ module pixel_model (
   real gain_error = 0.0;
   real injection_offset = 0.0;
   real reset_current = 0.0;
+  real reset_gain = 0.0;
   real settling_capacitance = 0.0;
   real slope_factor = 1.3;
   real divider_ratio = 1.0;
+  real boost_step = 0.0;
+  real temperature = 27.0;
   real threshold = 20e-9;
   real comparator_offset = 0.0;
 
-  localparam real THERMAL_VOLTAGE = 25.85e-3;
+  localparam real BOLTZMANN = 1.380649e-23;
+  localparam real ELECTRON_CHARGE = 1.602176634e-19;
+  localparam real ZERO_CELSIUS = 273.15;
 
   real stored;
+  real storage;
+  real last_edge;
+  logic coarse_running = 1'b0;
+  logic fine_running = 1'b0;
   real net;
-  real reset_end;
-  real coarse_end;
   logic [1:0] passes;
   logic flag;
   logic e;
@@ -54,25 +61,79 @@ module pixel_model (
     endcase
   endfunction
 
-  // residue of a diode settling for duration at current, time constant C n U_T / I
-  function automatic real residue(input real start_error, input real current, input real duration);
-    real tau;
-    if (settling_capacitance <= 0.0 || current <= 0.0) return 0.0;
-    tau = settling_capacitance * slope_factor * THERMAL_VOLTAGE / current;
-    return start_error * $exp(-duration * 1e-9 / tau);
+  function automatic real slope_voltage();
+    return slope_factor * BOLTZMANN * (temperature + ZERO_CELSIUS) / ELECTRON_CHARGE;
+  endfunction
+
+  // coarse step, the storage diode-connected through both switches
+  function automatic real coarse_time_constant(input real current);
+    return settling_capacitance * slope_voltage() / current;
+  endfunction
+
+  // fine step, the same node seen through the charge divider
+  function automatic real fine_time_constant(input real current);
+    return coarse_time_constant(current) / divider_ratio;
+  endfunction
+
+  // A diode in weak inversion settles as 1 - I_A / I = (1 - I_A / I_0) exp(-t / tau), so a start
+  // far on the on side falls quickly at first and a start below I_A rises at a steady pace.
+  function automatic real settle(input real start, input real target, input real duration,
+                                 input real tau);
+    if (target <= 0.0 || tau <= 0.0) return target;
+    if (duration <= 0.0) return start;
+    if (start <= 0.0) begin
+      $error("storage current %g A is not positive, settling skipped", start);
+      return target;
+    end
+    return target / (1.0 - (1.0 - target / start) * $exp(-duration / tau));
+  endfunction
+
+  function automatic real since_last_edge();
+    return ($realtime - last_edge) * 1e-9;
   endfunction
 
   // two-step sample
-  always @(negedge mreset) reset_end = $realtime;
-  always @(negedge samp1) coarse_end = $realtime;
+  always @(negedge mreset) begin
+    storage = reset_current + reset_gain * corner_current(sel1, sel0);
+    last_edge = $realtime;
+    coarse_running = 1'b1;
+  end
 
-  always @(negedge samp2) begin : sample
+  always @(negedge samp1) if (coarse_running) begin : coarse_step
     real input_current;
-    real coarse;
     input_current = corner_current(sel1, sel0);
-    coarse = residue(reset_current - input_current, input_current, coarse_end - reset_end);
-    stored = input_current * (1.0 + gain_error) + injection_offset
-             + residue(coarse, input_current, ($realtime - coarse_end) / divider_ratio);
+    if (settling_capacitance > 0.0 && input_current > 0.0)
+      storage = settle(storage, input_current, since_last_edge(),
+                       coarse_time_constant(input_current));
+    last_edge = $realtime;
+    coarse_running = 1'b0;
+    fine_running = 1'b1;
+  end
+
+  // the boost gives the gate a fixed step, so the current falls by a fixed ratio
+  always @(posedge boost) if (fine_running) begin : boost_step_edge
+    real input_current;
+    input_current = corner_current(sel1, sel0);
+    if (settling_capacitance > 0.0 && input_current > 0.0 && divider_ratio > 0.0)
+      storage = settle(storage, input_current, since_last_edge(),
+                       fine_time_constant(input_current));
+    storage = storage * $exp(-boost_step / slope_voltage());
+    last_edge = $realtime;
+  end
+
+  always @(negedge samp2) if (fine_running) begin : end_of_sample
+    real input_current;
+    real residue;
+    input_current = corner_current(sel1, sel0);
+    residue = 0.0;
+    if (settling_capacitance > 0.0 && input_current > 0.0) begin
+      if (divider_ratio > 0.0)
+        storage = settle(storage, input_current, since_last_edge(),
+                         fine_time_constant(input_current));
+      residue = storage - input_current;
+    end
+    stored = input_current * (1.0 + gain_error) + injection_offset + residue;
+    fine_running = 1'b0;
   end
 
   // compare: x carries stored + threshold - I_B, and e is high when x falls

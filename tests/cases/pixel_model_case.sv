@@ -1,0 +1,68 @@
+`timescale 1ns / 1ps
+
+// Steps of 1 us on the 1 MHz tick table, with corner A on NW and corner B on SW.
+module pixel_model_case;
+
+  real corner_a;
+  real corner_b;
+  integer steps;
+  string parameters;
+
+  logic sel1 = 1'b1, sel1_b = 1'b0, sel0 = 1'b1, sel0_b = 1'b0;
+  logic mreset = 1'b1, samp1 = 1'b1, samp2 = 1'b1, boost = 1'b0;
+  logic thr_en = 1'b0, cmp_en = 1'b0, cpre = 1'b1;
+  logic count = 1'b0, count_b = 1'b1, frame_rst = 1'b0;
+  logic pd = 1'b0, pd_b = 1'b1;
+  logic edge_bit;
+
+  `include "parameter_file.svh"
+
+  pixel_model pixel (
+      .i_nw(corner_a), .i_ne(0.0), .i_sw(corner_b), .i_se(0.0),
+      .sel1, .sel1_b, .sel0, .sel0_b, .mreset, .samp1, .samp2, .boost,
+      .thr_en, .cmp_en, .cpre, .count, .count_b, .frame_rst, .pd, .pd_b,
+      .edge_bit
+  );
+
+  task automatic select(input logic [1:0] corner);
+    {sel1, sel0} = corner;
+    {sel1_b, sel0_b} = ~corner;
+  endtask
+
+  initial begin
+    if (!$value$plusargs("parameters=%s", parameters)) $fatal(1, "no +parameters=FILE");
+    if (!$value$plusargs("a=%f", corner_a)) $fatal(1, "no +a=AMPERES");
+    if (!$value$plusargs("b=%f", corner_b)) $fatal(1, "no +b=AMPERES");
+    if (!$value$plusargs("steps=%d", steps)) steps = 1;
+    read_parameters(parameters);
+
+    // reset step
+    #1 frame_rst = 1'b1;
+    #999 frame_rst = 1'b0;
+
+    repeat (steps) begin
+      select(2'b11);
+      {mreset, samp1, samp2, boost} = 4'b1110;
+      #50 mreset = 1'b0;
+      #150 samp1 = 1'b0;
+      #25 boost = 1'b1;
+      #225 samp2 = 1'b0;
+      #1 $display("stored = %.12e", pixel.stored);
+      #24 select(2'b10);
+      #25 {thr_en, cmp_en} = 2'b11;
+      #25 cpre = 1'b0;
+      #375 count_b = 1'b0;
+      #25 count = 1'b1;
+      $display("decision = %0d", pixel.e);
+      #50 count = 1'b0;
+      #25 {thr_en, cmp_en, cpre, count_b} = 4'b0011;
+    end
+
+    $display("edge = %0d", edge_bit);
+    pd = 1'b1;
+    pd_b = 1'b0;
+    #1 $display("edge_in_power_down = %0d", edge_bit);
+    $finish;
+  end
+
+endmodule
