@@ -8,7 +8,7 @@ task automatic read_parameters(input string path);
   string name;
   string rest;
   real value;
-  bit [10:0] given;
+  bit [11:0] given;
 
   file = $fopen(path, "r");
   if (file == 0) $fatal(1, "no parameter file at %s", path);
@@ -30,10 +30,12 @@ task automatic read_parameters(input string path);
     else if (name == "temperature") begin pixel.temperature = value; given[8] = 1; end
     else if (name == "threshold") begin pixel.threshold = value; given[9] = 1; end
     else if (name == "comparator_offset") begin pixel.comparator_offset = value; given[10] = 1; end
+    else if (name == "leakage_current") begin pixel.leakage_current = value; given[11] = 1; end
     else $fatal(1, "%s:%0d: unknown parameter %s", path, line_number, name);
   end
   $fclose(file);
 
   // threshold and comparator_offset may keep their defaults
-  if (given[8:0] != '1) $fatal(1, "%s: stored-current parameters missing (given %b)", path, given[8:0]);
+  if (given[8:0] != '1 || !given[11])
+    $fatal(1, "%s: stored-current parameters missing (given %b)", path, given);
 endtask

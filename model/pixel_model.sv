@@ -33,6 +33,7 @@ module pixel_model (
   real slope_factor = 1.3;
   real divider_ratio = 1.0;
   real boost_step = 0.0;
+  real leakage_current = 0.0;
   real temperature = 27.0;
   real threshold = 20e-9;
   real comparator_offset = 0.0;
@@ -75,6 +76,11 @@ module pixel_model (
     return coarse_time_constant(current) / divider_ratio;
   endfunction
 
+  // the storage settles to the input less what the off devices on x deliver
+  function automatic real settled_current(input real current);
+    return current - leakage_current;
+  endfunction
+
   // A diode in weak inversion settles as 1 - I_A / I = (1 - I_A / I_0) exp(-t / tau), so a start
   // far on the on side falls quickly at first and a start below I_A rises at a steady pace.
   function automatic real settle(input real start, input real target, input real duration,
@@ -103,7 +109,7 @@ module pixel_model (
     real input_current;
     input_current = corner_current(sel1, sel0);
     if (settling_capacitance > 0.0 && input_current > 0.0)
-      storage = settle(storage, input_current, since_last_edge(),
+      storage = settle(storage, settled_current(input_current), since_last_edge(),
                        coarse_time_constant(input_current));
     last_edge = $realtime;
     coarse_running = 1'b0;
@@ -115,7 +121,7 @@ module pixel_model (
     real input_current;
     input_current = corner_current(sel1, sel0);
     if (settling_capacitance > 0.0 && input_current > 0.0 && divider_ratio > 0.0)
-      storage = settle(storage, input_current, since_last_edge(),
+      storage = settle(storage, settled_current(input_current), since_last_edge(),
                        fine_time_constant(input_current));
     storage = storage * $exp(-boost_step / slope_voltage());
     last_edge = $realtime;
@@ -128,7 +134,7 @@ module pixel_model (
     residue = 0.0;
     if (settling_capacitance > 0.0 && input_current > 0.0) begin
       if (divider_ratio > 0.0)
-        storage = settle(storage, input_current, since_last_edge(),
+        storage = settle(storage, settled_current(input_current), since_last_edge(),
                          fine_time_constant(input_current));
       residue = storage - input_current;
     end

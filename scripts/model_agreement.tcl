@@ -6,6 +6,7 @@ namespace eval agreement {
 
     # 10 nA is the figure; the fit never reads that run
     variable figure_current 10e-9
+    variable leakage_run 60e-9
     variable settling_currents {15e-9 25e-9}
     variable injection_currents {15e-9 25e-9 60e-9 150e-9 350e-9}
 }
@@ -43,6 +44,18 @@ let time_early_coarse = (coarse_from + coarse_to) / 2
 let time_at_samp1 = (samp1_from + samp1_to) / 2
 let time_after_boost = (boost_from + boost_to) / 2
 let time_at_450ns = (samp2_from + samp2_to) / 2
+let time_mid_coarse = (time_early_coarse + time_at_samp1) / 2
+let time_mid_fine = (time_after_boost + time_at_450ns) / 2
+let mid_coarse_from = time_mid_coarse - 2.5n
+let mid_coarse_to = time_mid_coarse + 2.5n
+let mid_fine_from = time_mid_fine - 2.5n
+let mid_fine_to = time_mid_fine + 2.5n
+meas tran i_mid_coarse avg imem from=mid_coarse_from to=mid_coarse_to
+meas tran i_mid_fine avg imem from=mid_fine_from to=mid_fine_to
+echo "stored_mid_coarse = $&i_mid_coarse"
+echo "stored_mid_fine = $&i_mid_fine"
+echo "time_mid_coarse = $&time_mid_coarse"
+echo "time_mid_fine = $&time_mid_fine"
 echo "stored_early_coarse = $&i_coarse"
 echo "time_reset = $&t_reset"
 echo "time_early_coarse = $&time_early_coarse"
@@ -97,7 +110,7 @@ proc agreement::deck {directory current} {
 proc agreement::read_run {log current} {
     set values [figures::read_values $log]
     foreach name {iin stored stored_at_samp1 stored_after_boost stored_at_450ns stored_early_coarse
-            time_reset time_early_coarse time_samp1 time_at_samp1 time_boost time_after_boost
+            stored_mid_fine time_reset time_early_coarse time_samp1 time_at_samp1 time_boost time_after_boost
             time_samp2 time_at_450ns} {
         figures::value $values $name
     }
@@ -140,6 +153,7 @@ proc agreement::model_stored {directory parameters current} {
 
 proc agreement::main {} {
     variable figure_current
+    variable leakage_run
     variable settling_currents
     variable injection_currents
     set directory [environment SIGNOFF_DIR]
@@ -149,7 +163,8 @@ proc agreement::main {} {
 
     # ngspice one run at a time
     set runs [dict create]
-    foreach current [lsort -real -unique [concat $figure_current $settling_currents $injection_currents]] {
+    foreach current [lsort -real -unique [concat $figure_current $leakage_run $settling_currents \
+            $injection_currents]] {
         dict set runs $current [simulate $directory $current]
     }
 
@@ -161,7 +176,7 @@ proc agreement::main {} {
     foreach current $injection_currents {
         lappend injection [dict get $runs $current]
     }
-    set parameters [model_fit::fit $settling $injection $temperature]
+    set parameters [model_fit::fit [dict get $runs $leakage_run] $settling $injection $temperature]
     set file [file join $directory model_parameters.txt]
     model_fit::write_parameters $file $parameters
 
@@ -180,7 +195,8 @@ proc agreement::main {} {
             reset_gain_pct [expr {$reset_gain * 100}] \
             settling_capacitance_ff [expr {$settling_capacitance * 1e15}] \
             divider_ratio_pct [expr {$divider_ratio * 100}] \
-            boost_step_mv [expr {$boost_step * 1e3}]] {
+            boost_step_mv [expr {$boost_step * 1e3}] \
+            leakage_current_na [expr {$leakage_current * 1e9}]] {
         puts [format "%s = %.6g" $name $value]
     }
 }

@@ -10,7 +10,7 @@ namespace eval model_fit {
 
     # names that the model's parameter file must hold, in its order
     variable names {gain_error injection_offset reset_current reset_gain settling_capacitance
-        slope_factor divider_ratio boost_step temperature}
+        slope_factor divider_ratio boost_step leakage_current temperature}
 }
 
 proc model_fit::slope_voltage {temperature {factor {}}} {
@@ -43,6 +43,20 @@ proc model_fit::time_constant {first second target duration} {
         error "no settling from [format %g $first] A to [format %g $second] A towards [format %g $target] A"
     }
     return [expr {-$duration / log($ratio)}]
+}
+
+# Where the storage settles, from three equally spaced currents: 1 / I relaxes exponentially
+# towards 1 / I_final, with the same time constant as the current.
+proc model_fit::final_current {first second third} {
+    set y0 [expr {1.0 / $first}]
+    set y1 [expr {1.0 / $second}]
+    set y2 [expr {1.0 / $third}]
+    set curvature [expr {$y0 + $y2 - 2.0 * $y1}]
+    set ratio [expr {$y1 == $y0 ? 0.0 : ($y2 - $y1) / ($y1 - $y0)}]
+    if {$curvature == 0 || $ratio <= 0 || $ratio >= 1} {
+        error "no settling in [format {%g %g %g} $first $second $third] A"
+    }
+    return [expr {$curvature / ($y0 * $y2 - $y1 * $y1)}]
 }
 
 # least-squares line through points {x y ...}: returns slope and intercept
@@ -93,8 +107,8 @@ proc model_fit::value {run name} {
 # Settling, boost and reset from one run whose reset leaves the storage above the input:
 # the coarse step between the window after mreset's kick and samp1, the fine step between the
 # windows after the boost and at 450 ns, the boost as the ratio across samp1 and the boost.
-proc model_fit::settling_run {run temperature} {
-    set target [value $run iin]
+proc model_fit::settling_run {run temperature leakage} {
+    set target [expr {[value $run iin] - $leakage}]
     set coarse [value $run stored_early_coarse]
     set at_samp1 [value $run stored_at_samp1]
     set after_boost [value $run stored_after_boost]
@@ -116,23 +130,27 @@ proc model_fit::settling_run {run temperature} {
     set boost_level [settle $after_boost $target [expr {$t_boost - $t_after_boost}] $tau_fine]
 
     return [dict create \
-        iin $target \
+        iin [value $run iin] \
         reset_level $reset_level \
-        settling_capacitance [expr {$tau_coarse * $target / [slope_voltage $temperature]}] \
+        settling_capacitance [expr {$tau_coarse * [value $run iin] / [slope_voltage $temperature]}] \
         divider_ratio [expr {$tau_coarse / $tau_fine}] \
         boost_step [expr {-[slope_voltage $temperature] * log($boost_level / $before_boost)}]]
 }
 
-# The settling runs give capacitance, divider and boost (averaged) and the reset level as a line
-# in the input; every run gives samp2's step, stored less the current at 450 ns carried on to the
-# samp2 edge, as a line in the input (gain error and injection offset).
-proc model_fit::fit {settling_runs injection_runs temperature} {
+# The leakage run's fine step, which has all but settled by 450 ns, gives where the storage
+# settles. The settling runs give capacitance, divider and boost (averaged) and the reset level
+# as a line in the input. Every run gives samp2's step, stored less the current at 450 ns carried
+# on to the samp2 edge, as a line in the input (gain error and injection offset).
+proc model_fit::fit {leakage_run settling_runs injection_runs temperature} {
+    set leakage [expr {[value $leakage_run iin] - [final_current \
+        [value $leakage_run stored_after_boost] [value $leakage_run stored_mid_fine] \
+        [value $leakage_run stored_at_450ns]]}]
     set capacitances {}
     set ratios {}
     set boosts {}
     set resets {}
     foreach run $settling_runs {
-        set one [settling_run $run $temperature]
+        set one [settling_run $run $temperature $leakage]
         lappend capacitances [dict get $one settling_capacitance]
         lappend ratios [dict get $one divider_ratio]
         lappend boosts [dict get $one boost_step]
@@ -146,7 +164,7 @@ proc model_fit::fit {settling_runs injection_runs temperature} {
     foreach run $injection_runs {
         set target [value $run iin]
         set tau_fine [expr {$capacitance * [slope_voltage $temperature] / ($divider * $target)}]
-        set at_edge [settle [value $run stored_at_450ns] $target \
+        set at_edge [settle [value $run stored_at_450ns] [expr {$target - $leakage}] \
             [expr {[value $run time_samp2] - [value $run time_at_450ns]}] $tau_fine]
         lappend steps $target [expr {[value $run stored] - $at_edge}]
     }
@@ -162,6 +180,7 @@ proc model_fit::fit {settling_runs injection_runs temperature} {
         slope_factor $slope_factor \
         divider_ratio $divider \
         boost_step [mean $boosts] \
+        leakage_current $leakage \
         temperature $temperature]
 }
 
@@ -173,11 +192,12 @@ proc model_fit::stored {parameters target t_reset t_samp1 t_boost t_samp2} {
     if {$settling_capacitance > 0} {
         set tau_coarse [expr {$settling_capacitance * $slope / $target}]
         set tau_fine [expr {$tau_coarse / $divider_ratio}]
+        set settled [expr {$target - $leakage_current}]
         set level [expr {$reset_current + $reset_gain * $target}]
-        set level [settle $level $target [expr {$t_samp1 - $t_reset}] $tau_coarse]
-        set level [settle $level $target [expr {$t_boost - $t_samp1}] $tau_fine]
+        set level [settle $level $settled [expr {$t_samp1 - $t_reset}] $tau_coarse]
+        set level [settle $level $settled [expr {$t_boost - $t_samp1}] $tau_fine]
         set level [expr {$level * exp(-$boost_step / $slope)}]
-        set level [settle $level $target [expr {$t_samp2 - $t_boost}] $tau_fine]
+        set level [settle $level $settled [expr {$t_samp2 - $t_boost}] $tau_fine]
         set residue [expr {$level - $target}]
     }
     return [expr {$target * (1.0 + $gain_error) + $injection_offset + $residue}]

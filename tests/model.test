@@ -20,7 +20,7 @@ set t_samp2 400e-9
 
 proc parameters {args} {
     return [dict merge {gain_error 0 injection_offset 0 reset_current 0 reset_gain 0
-        settling_capacitance 0 slope_factor 1.3 divider_ratio 1 boost_step 0 temperature 27} $args]
+        settling_capacitance 0 slope_factor 1.3 divider_ratio 1 boost_step 0 leakage_current 0 temperature 27} $args]
 }
 
 proc parameter_file {text} {
@@ -87,6 +87,9 @@ test settling-reset-gain {the reset level grows with the input: 10 + 2 x 10 nA} 
 test settling-from-below {a reset below the input rises: 1 - 100/I = (1 - 2)(1/2)} {
     stored [parameters reset_current 50e-9 settling_capacitance [capacitance_for 400e-9 0.5 100e-9]] 100e-9
 } 6.666667e-08
+test settling-leakage {a settling far faster than the sample ends at the input less the leakage} {
+    stored [parameters reset_current 30e-9 leakage_current 0.5e-9 settling_capacitance 1e-18] 10e-9
+} 9.500000e-09
 test boost-frozen-fine-step {15 nA at samp1, boost to 0.8 of it, no fine step} {
     stored [parameters reset_current 30e-9 divider_ratio 0 \
         settling_capacitance [capacitance_for 150e-9 0.5 10e-9] \
@@ -95,11 +98,11 @@ test boost-frozen-fine-step {15 nA at samp1, boost to 0.8 of it, no fine step} {
 test full-equations {every parameter set, against the equations} {
     set values [parameters gain_error -0.008 injection_offset 0.1e-9 reset_current 17e-9 \
         reset_gain 0.7 settling_capacitance 80e-15 slope_factor 1.4 divider_ratio 0.85 boost_step 5e-3 \
-        temperature 70]
+        leakage_current 0.3e-9 temperature 70]
     set expected [model_fit::stored $values 10e-9 $t_reset $t_samp1 $t_boost $t_samp2]
     set got [lindex [dict get [sample $values 10e-9] stored] 0]
     list [format %.3f [expr {$expected * 1e9}]] [expr {abs($got - $expected) < 1e-6 * $expected}]
-} {11.760 1}
+} {11.472 1}
 
 # compare: a pass when I_B - stored > threshold + comparator_offset
 test compare-above {} {decision [parameters] 100e-9 120.5e-9} 1

@@ -82,8 +82,9 @@ The crossings of the specification's ranges, outside CI (about 10 minutes on fou
 | layout | Magic Tcl scripts, one a leaf cell, and pixel.tcl, which places and wires the leaves |
 | crossings | the configuration that adds the crossing corners to the signed-off one |
 | rtl | sequencer.sv and its d_cosim wrapper |
+| model | pixel_model.sv (the real-number pixel model, described in doc/pixel_model.md), its parameter-file reader and the stored-current bench of model_agreement |
 | benches | ngspice decks named after the rows they serve, their shared parts, and counter_check, a block bench of the pass counter run by hand |
-| scripts | patterns.tcl (pattern table to deck parameters), figures.tcl (figures from bench logs), crossings.tcl (crossing table), layout_png.py (the pixel's picture, rendered by KLayout) |
+| scripts | patterns.tcl (pattern table to deck parameters), figures.tcl (figures from bench logs), crossings.tcl (crossing table), model_agreement.tcl and model_fit.tcl (the model's fit and agreement bench), layout_png.py (the pixel's picture, rendered by KLayout) |
 | tests | tcltest files and their cases, and the planted faults under tests/faults |
 | signoff | ashlit.toml (every row of the specification), pixel.toml (DRC, LVS and the drawn pixel's own row), the locked limits and the pending list |
 | doc | design review table, design failures, crossings, and the pixel's layout picture |
