@@ -90,8 +90,9 @@ The sequencer's benches need Icarus, and the flow needs OpenROAD under $FLOW_HOM
 | layout | Magic Tcl scripts, one a leaf cell, and pixel.tcl, which places and wires the leaves |
 | crossings | the configuration that adds the crossing corners to the signed-off one |
 | rtl | sequencer.sv, its d_cosim wrapper and its SDC |
+| model | pixel_model.sv (the real-number pixel model, described in doc/pixel_model.md), its parameter-file reader and the stored-current bench of model_agreement |
 | benches | ngspice decks named after the rows they serve, their shared parts, counter_check, a block bench of the pass counter run by hand, and the sequencer's Icarus benches |
-| scripts | patterns.tcl (pattern table to deck parameters), figures.tcl (figures from bench logs), crossings.tcl (crossing table), layout_png.py (the pixel's picture, rendered by KLayout), logic_bench.tcl (the sequencer's Icarus benches), sequencer_flow.tcl, sequencer_sta.tcl and flow_reports.tcl (the stock flow, its timing and its reports) |
+| scripts | patterns.tcl (pattern table to deck parameters), figures.tcl (figures from bench logs), crossings.tcl (crossing table), model_agreement.tcl and model_fit.tcl (the model's fit and agreement bench), layout_png.py (the pixel's picture, rendered by KLayout), logic_bench.tcl (the sequencer's Icarus benches), sequencer_flow.tcl, sequencer_sta.tcl and flow_reports.tcl (the stock flow, its timing and its reports) |
 | tests | tcltest files and their cases, and the planted faults under tests/faults |
 | signoff | ashlit.toml (every row of the specification), pixel.toml (DRC, LVS and the drawn pixel's own row), the locked limits and the pending list |
 | doc | design review table, design failures, crossings, and the pixel's layout picture |
