@@ -8,7 +8,7 @@ task automatic read_parameters(input string path);
   string name;
   string rest;
   real value;
-  bit [11:0] given;
+  bit [15:0] given;
 
   file = $fopen(path, "r");
   if (file == 0) $fatal(1, "no parameter file at %s", path);
@@ -31,11 +31,15 @@ task automatic read_parameters(input string path);
     else if (name == "threshold") begin pixel.threshold = value; given[9] = 1; end
     else if (name == "comparator_offset") begin pixel.comparator_offset = value; given[10] = 1; end
     else if (name == "leakage_current") begin pixel.leakage_current = value; given[11] = 1; end
+    else if (name == "capacitance_slope") begin pixel.capacitance_slope = value; given[12] = 1; end
+    else if (name == "divider_slope") begin pixel.divider_slope = value; given[13] = 1; end
+    else if (name == "boost_slope") begin pixel.boost_slope = value; given[14] = 1; end
+    else if (name == "settling_top") begin pixel.settling_top = value; given[15] = 1; end
     else $fatal(1, "%s:%0d: unknown parameter %s", path, line_number, name);
   end
   $fclose(file);
 
   // threshold and comparator_offset may keep their defaults
-  if (given[8:0] != '1 || !given[11])
+  if (given[8:0] != '1 || given[15:11] != '1)
     $fatal(1, "%s: stored-current parameters missing (given %b)", path, given);
 endtask

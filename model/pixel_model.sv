@@ -30,9 +30,13 @@ module pixel_model (
   real reset_current = 0.0;
   real reset_gain = 0.0;
   real settling_capacitance = 0.0;
+  real capacitance_slope = 0.0;
   real slope_factor = 1.3;
   real divider_ratio = 1.0;
+  real divider_slope = 0.0;
   real boost_step = 0.0;
+  real boost_slope = 0.0;
+  real settling_top = 1.0;
   real leakage_current = 0.0;
   real temperature = 27.0;
   real threshold = 20e-9;
@@ -66,14 +70,33 @@ module pixel_model (
     return slope_factor * BOLTZMANN * (temperature + ZERO_CELSIUS) / ELECTRON_CHARGE;
   endfunction
 
+  // The storage's inversion level sets the capacitance that it charges, the divider's share and
+  // the boost's effect, so each is a line in the input current up to settling_top, the highest
+  // current that the fit saw settle, and held there above it.
+  function automatic real along(input real base, input real slope, input real current);
+    return base + slope * (current < settling_top ? current : settling_top);
+  endfunction
+
+  function automatic real capacitance(input real current);
+    return along(settling_capacitance, capacitance_slope, current);
+  endfunction
+
+  function automatic real divider(input real current);
+    return along(divider_ratio, divider_slope, current);
+  endfunction
+
+  function automatic real boost_voltage(input real current);
+    return along(boost_step, boost_slope, current);
+  endfunction
+
   // coarse step, the storage diode-connected through both switches
   function automatic real coarse_time_constant(input real current);
-    return settling_capacitance * slope_voltage() / current;
+    return capacitance(current) * slope_voltage() / current;
   endfunction
 
   // fine step, the same node seen through the charge divider
   function automatic real fine_time_constant(input real current);
-    return coarse_time_constant(current) / divider_ratio;
+    return coarse_time_constant(current) / divider(current);
   endfunction
 
   // the storage settles to the input less what the off devices on x deliver
@@ -120,10 +143,10 @@ module pixel_model (
   always @(posedge boost) if (fine_running) begin : boost_step_edge
     real input_current;
     input_current = corner_current(sel1, sel0);
-    if (settling_capacitance > 0.0 && input_current > 0.0 && divider_ratio > 0.0)
+    if (settling_capacitance > 0.0 && input_current > 0.0 && divider(input_current) > 0.0)
       storage = settle(storage, settled_current(input_current), since_last_edge(),
                        fine_time_constant(input_current));
-    storage = storage * $exp(-boost_step / slope_voltage());
+    storage = storage * $exp(-boost_voltage(input_current) / slope_voltage());
     last_edge = $realtime;
   end
 
@@ -133,7 +156,7 @@ module pixel_model (
     input_current = corner_current(sel1, sel0);
     residue = 0.0;
     if (settling_capacitance > 0.0 && input_current > 0.0) begin
-      if (divider_ratio > 0.0)
+      if (divider(input_current) > 0.0)
         storage = settle(storage, settled_current(input_current), since_last_edge(),
                          fine_time_constant(input_current));
       residue = storage - input_current;

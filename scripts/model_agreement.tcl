@@ -194,8 +194,12 @@ proc agreement::main {} {
             reset_current_na [expr {$reset_current * 1e9}] \
             reset_gain_pct [expr {$reset_gain * 100}] \
             settling_capacitance_ff [expr {$settling_capacitance * 1e15}] \
+            capacitance_slope_ff_per_na [expr {$capacitance_slope * 1e15 * 1e-9}] \
             divider_ratio_pct [expr {$divider_ratio * 100}] \
+            divider_slope_pct_per_na [expr {$divider_slope * 100 * 1e-9}] \
             boost_step_mv [expr {$boost_step * 1e3}] \
+            boost_slope_mv_per_na [expr {$boost_slope * 1e3 * 1e-9}] \
+            settling_top_na [expr {$settling_top * 1e9}] \
             leakage_current_na [expr {$leakage_current * 1e9}]] {
         puts [format "%s = %.6g" $name $value]
     }

@@ -10,7 +10,8 @@ namespace eval model_fit {
 
     # names that the model's parameter file must hold, in its order
     variable names {gain_error injection_offset reset_current reset_gain settling_capacitance
-        slope_factor divider_ratio boost_step leakage_current temperature}
+        capacitance_slope slope_factor divider_ratio divider_slope boost_step boost_slope settling_top
+        leakage_current temperature}
 }
 
 proc model_fit::slope_voltage {temperature {factor {}}} {
@@ -138,8 +139,8 @@ proc model_fit::settling_run {run temperature leakage} {
 }
 
 # The leakage run's fine step, which has all but settled by 450 ns, gives where the storage
-# settles. The settling runs give capacitance, divider and boost (averaged) and the reset level
-# as a line in the input. Every run gives samp2's step, stored less the current at 450 ns carried
+# settles. The settling runs give the capacitance, divider, boost and reset level, each as a line
+# in the input. Every run gives samp2's step, stored less the current at 450 ns carried
 # on to the samp2 edge, as a line in the input (gain error and injection offset).
 proc model_fit::fit {leakage_run settling_runs injection_runs temperature} {
     set leakage [expr {[value $leakage_run iin] - [final_current \
@@ -151,19 +152,23 @@ proc model_fit::fit {leakage_run settling_runs injection_runs temperature} {
     set resets {}
     foreach run $settling_runs {
         set one [settling_run $run $temperature $leakage]
-        lappend capacitances [dict get $one settling_capacitance]
-        lappend ratios [dict get $one divider_ratio]
-        lappend boosts [dict get $one boost_step]
+        lappend capacitances [dict get $one iin] [dict get $one settling_capacitance]
+        lappend ratios [dict get $one iin] [dict get $one divider_ratio]
+        lappend boosts [dict get $one iin] [dict get $one boost_step]
         lappend resets [dict get $one iin] [dict get $one reset_level]
     }
-    set capacitance [mean $capacitances]
-    set divider [mean $ratios]
+    lassign [line $capacitances] capacitance_slope capacitance
+    lassign [line $ratios] divider_slope divider
+    lassign [line $boosts] boost_slope boost
+    set top [tcl::mathfunc::max {*}[lmap {current value} $capacitances {set current}]]
     lassign [line $resets] reset_gain reset_current
 
     set steps {}
     foreach run $injection_runs {
         set target [value $run iin]
-        set tau_fine [expr {$capacitance * [slope_voltage $temperature] / ($divider * $target)}]
+        set bounded [expr {min($target, $top)}]
+        set tau_fine [expr {($capacitance + $capacitance_slope * $bounded) * [slope_voltage $temperature] \
+            / (($divider + $divider_slope * $bounded) * $target)}]
         set at_edge [settle [value $run stored_at_450ns] [expr {$target - $leakage}] \
             [expr {[value $run time_samp2] - [value $run time_at_450ns]}] $tau_fine]
         lappend steps $target [expr {[value $run stored] - $at_edge}]
@@ -177,9 +182,13 @@ proc model_fit::fit {leakage_run settling_runs injection_runs temperature} {
         reset_current $reset_current \
         reset_gain $reset_gain \
         settling_capacitance $capacitance \
+        capacitance_slope $capacitance_slope \
         slope_factor $slope_factor \
         divider_ratio $divider \
-        boost_step [mean $boosts] \
+        divider_slope $divider_slope \
+        boost_step $boost \
+        boost_slope $boost_slope \
+        settling_top $top \
         leakage_current $leakage \
         temperature $temperature]
 }
@@ -190,13 +199,14 @@ proc model_fit::stored {parameters target t_reset t_samp1 t_boost t_samp2} {
     set slope [slope_voltage $temperature $slope_factor]
     set residue 0.0
     if {$settling_capacitance > 0} {
-        set tau_coarse [expr {$settling_capacitance * $slope / $target}]
-        set tau_fine [expr {$tau_coarse / $divider_ratio}]
+        set bounded [expr {min($target, $settling_top)}]
+        set tau_coarse [expr {($settling_capacitance + $capacitance_slope * $bounded) * $slope / $target}]
+        set tau_fine [expr {$tau_coarse / ($divider_ratio + $divider_slope * $bounded)}]
         set settled [expr {$target - $leakage_current}]
         set level [expr {$reset_current + $reset_gain * $target}]
         set level [settle $level $settled [expr {$t_samp1 - $t_reset}] $tau_coarse]
         set level [settle $level $settled [expr {$t_boost - $t_samp1}] $tau_fine]
-        set level [expr {$level * exp(-$boost_step / $slope)}]
+        set level [expr {$level * exp(-($boost_step + $boost_slope * $bounded) / $slope)}]
         set level [settle $level $settled [expr {$t_samp2 - $t_boost}] $tau_fine]
         set residue [expr {$level - $target}]
     }

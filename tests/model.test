@@ -20,7 +20,8 @@ set t_samp2 400e-9
 
 proc parameters {args} {
     return [dict merge {gain_error 0 injection_offset 0 reset_current 0 reset_gain 0
-        settling_capacitance 0 slope_factor 1.3 divider_ratio 1 boost_step 0 leakage_current 0 temperature 27} $args]
+        settling_capacitance 0 capacitance_slope 0 slope_factor 1.3 divider_ratio 1 divider_slope 0 boost_step 0
+        boost_slope 0 settling_top 1 leakage_current 0 temperature 27} $args]
 }
 
 proc parameter_file {text} {
@@ -97,12 +98,13 @@ test boost-frozen-fine-step {15 nA at samp1, boost to 0.8 of it, no fine step} {
 } 1.200000e-08
 test full-equations {every parameter set, against the equations} {
     set values [parameters gain_error -0.008 injection_offset 0.1e-9 reset_current 17e-9 \
-        reset_gain 0.7 settling_capacitance 80e-15 slope_factor 1.4 divider_ratio 0.85 boost_step 5e-3 \
+        reset_gain 0.7 settling_capacitance 80e-15 capacitance_slope 0.6e-6 slope_factor 1.4 divider_ratio 0.85 \
+        divider_slope -3e6 boost_step 5e-3 boost_slope 5e4 settling_top 8e-9 \
         leakage_current 0.3e-9 temperature 70]
     set expected [model_fit::stored $values 10e-9 $t_reset $t_samp1 $t_boost $t_samp2]
     set got [lindex [dict get [sample $values 10e-9] stored] 0]
     list [format %.3f [expr {$expected * 1e9}]] [expr {abs($got - $expected) < 1e-6 * $expected}]
-} {11.472 1}
+} {11.621 1}
 
 # compare: a pass when I_B - stored > threshold + comparator_offset
 test compare-above {} {decision [parameters] 100e-9 120.5e-9} 1

@@ -56,7 +56,8 @@ test line-same-x {} -body {
 
 # made-up runs from known parameters, with phase times as the memory_error deck reads them
 set known [dict create gain_error -0.008 injection_offset 0.12e-9 reset_current 17e-9 reset_gain 0.7 \
-    settling_capacitance 80e-15 divider_ratio 0.85 boost_step 5e-3 leakage_current 0.4e-9]
+    settling_capacitance 80e-15 capacitance_slope 0.5e-6 divider_ratio 0.85 divider_slope -4e6 \
+    boost_step 5e-3 boost_slope 4e4 settling_top 25e-9 leakage_current 0.4e-9]
 set slope [expr {1.3 * 1.380649e-23 * (27 + 273.15) / 1.602176634e-19}]
 
 proc relax {start target duration tau} {
@@ -65,8 +66,9 @@ proc relax {start target duration tau} {
 
 proc made_up_run {current} {
     dict with ::known {}
-    set tau_coarse [expr {$settling_capacitance * $::slope / $current}]
-    set tau_fine [expr {$tau_coarse / $divider_ratio}]
+    set bounded [expr {min($current, $settling_top)}]
+    set tau_coarse [expr {($settling_capacitance + $capacitance_slope * $bounded) * $::slope / $current}]
+    set tau_fine [expr {$tau_coarse / ($divider_ratio + $divider_slope * $bounded)}]
     set t_reset 2.1e-6
     set t_samp1 [expr {$t_reset + 150e-9}]
     set t_boost [expr {$t_samp1 + 25e-9}]
@@ -74,7 +76,8 @@ proc made_up_run {current} {
     set settled [expr {$current - $leakage_current}]
     set reset [expr {$reset_current + $reset_gain * $current}]
     set samp1 [relax $reset $settled 150e-9 $tau_coarse]
-    set boosted [expr {[relax $samp1 $settled 25e-9 $tau_fine] * exp(-$boost_step / $::slope)}]
+    set boosted [expr {[relax $samp1 $settled 25e-9 $tau_fine] \
+        * exp(-($boost_step + $boost_slope * $bounded) / $::slope)}]
     set end [relax $boosted $settled 225e-9 $tau_fine]
     dict create iin $current \
         stored [expr {$current * (1 + $gain_error) + $injection_offset + $end - $current}] \
@@ -132,7 +135,7 @@ test write-parameters {every name in the model's order} {
     set names [lmap line [split [string trim [read $channel]] \n] {lindex $line 0}]
     close $channel
     set names
-} {gain_error injection_offset reset_current reset_gain settling_capacitance slope_factor divider_ratio boost_step leakage_current temperature}
+} {gain_error injection_offset reset_current reset_gain settling_capacitance capacitance_slope slope_factor divider_ratio divider_slope boost_step boost_slope settling_top leakage_current temperature}
 test write-parameters-incomplete {} -body {
     model_fit::write_parameters [makeFile {} fitted.txt] {gain_error 0}
 } -returnCodes error -match glob -result {no value for injection_offset}

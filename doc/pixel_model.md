@@ -13,8 +13,8 @@ where I_A is the current of the selected corner, I_S = I_A - I_leak, and U_T = k
 | Phase | Edge that ends it | What the model does |
 |---|---|---|
 | reset | mreset falls | the storage is left at I_0 = reset_current + reset_gain · I_A |
-| coarse step | samp1 falls | settles with tau = C n U_T / I_A |
-| samp1 and boost | boost rises | settles with the fine time constant tau / divider_ratio, then falls by the factor exp(-boost_step / (n U_T)) |
+| coarse step | samp1 falls | settles with tau = C(I_A) n U_T / I_A |
+| samp1 and boost | boost rises | settles with the fine time constant tau / D(I_A), then falls by the factor exp(-V_B(I_A) / (n U_T)) |
 | fine step | samp2 falls | settles with the fine time constant |
 
 The stored current is then
@@ -22,6 +22,12 @@ The stored current is then
     I_stored = I_A (1 + gain_error) + injection_offset + (I(t_samp2) - I_A)
 
 The last term is the residue of the two-step settling at the sample time and includes the leakage. With settling_capacitance at zero the settling is complete and the residue is zero.
+
+The storage's inversion level sets the capacitance that it charges, the share of the fine loop that the divider passes, and how far the boost moves its current. Each of the three is therefore a line in the input current, held at its value at settling_top above that current:
+
+    C(I_A) = settling_capacitance + capacitance_slope · min(I_A, settling_top)
+    D(I_A) = divider_ratio + divider_slope · min(I_A, settling_top)
+    V_B(I_A) = boost_step + boost_slope · min(I_A, settling_top)
 
 ## Compare and counter
 
@@ -37,10 +43,14 @@ Benches set the parameters by hierarchical assignment to the instance's real var
 | injection_offset | A | 0 | samp2's fixed step |
 | reset_current | A | 0 | storage current at the end of the reset with no input |
 | reset_gain | 1 | 0 | growth of that current with the input |
-| settling_capacitance | F | 0 | node capacitance of the coarse step, at the slope factor below |
+| settling_capacitance | F | 0 | node capacitance of the coarse step at zero current, at the slope factor below |
+| capacitance_slope | F/A | 0 | growth of that capacitance with the input |
 | slope_factor | 1 | 1.3 | n of the storage device |
-| divider_ratio | 1 | 1 | coarse over fine time constant |
-| boost_step | V | 0 | gate step of samp1 and the boost together |
+| divider_ratio | 1 | 1 | coarse over fine time constant at zero current |
+| divider_slope | 1/A | 0 | its change with the input |
+| boost_step | V | 0 | gate step of samp1 and the boost together, at zero current |
+| boost_slope | V/A | 0 | its change with the input |
+| settling_top | A | 1 | current above which the three lines are held |
 | leakage_current | A | 0 | current delivered into x by the off devices while the memory samples |
 | temperature | C | 27 | sets U_T |
 | threshold | A | 20e-9 | compare threshold |
@@ -55,10 +65,31 @@ The model_agreement bench (scripts/model_agreement.tcl) runs the memory_error de
 | Parameter | Runs | Method |
 |---|---|---|
 | leakage_current | 60 nA | input less the settled current, from the three equally spaced currents of the fine step (after the boost, mid-way, at 450 ns) |
-| settling_capacitance | 15 and 25 nA | coarse time constant between the window after mreset and samp1, averaged |
-| divider_ratio | 15 and 25 nA | coarse over fine time constant, the fine one between the windows after the boost and at 450 ns, averaged |
-| boost_step | 15 and 25 nA | ratio of the current just after the boost to that just before samp1 opened, each carried to its edge, averaged |
+| settling_capacitance, capacitance_slope | 15 and 25 nA | coarse time constant between the window after mreset and samp1, as a line in the input |
+| divider_ratio, divider_slope | 15 and 25 nA | coarse over fine time constant, the fine one between the windows after the boost and at 450 ns, as a line in the input |
+| boost_step, boost_slope | 15 and 25 nA | ratio of the current just after the boost to that just before samp1 opened, each carried to its edge, as a line in the input |
+| settling_top | 15 and 25 nA | the higher of the two currents |
 | reset_current, reset_gain | 15 and 25 nA | the current after mreset carried back to the mreset edge, as a line in the input |
 | gain_error, injection_offset | 15 to 350 nA | stored less the current at 450 ns carried to the samp2 edge, as a least-squares line in the input |
 
 The bench writes the parameters to model_parameters.txt in its run folder and runs model/stored_current_bench.sv, which drives the model from rtl/sequencer.sv with NW at the opposite extreme in step 1 and SW at 10 nA in step 2, as memory_error does. It prints delta_na, the absolute difference of the model's and the transistors' stored-current errors at 10 nA, the two stored currents, and the fitted parameters in unit-bearing names.
+
+## Agreement
+
+| Corner | Transistors at 10 nA | Model at 10 nA | delta_na |
+|---|---|---|---|
+| tt | 11.48 nA | 11.31 nA | 0.173 |
+| ss_cold | 6.26 nA | 6.35 nA | 0.087 |
+| ff_hot | 11.72 nA | 11.60 nA | 0.120 |
+
+The figures come from `signoff sim signoff/ashlit.toml model_agreement --corner tt,ss_cold,ff_hot` on the extracted cells, with the fit described above. The limit is 0.3 nA at each corner.
+
+The fit took three attempts, each run at the three corners on the extracted cells.
+
+| Attempt | Settling parameters | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 1 | capacitance, divider and boost averaged over the 15 and 25 nA runs | 0.005 | 0.713 | 0.109 |
+| 2 | capacitance as a line in the input, divider and boost averaged | 0.021 | 0.934 | not run |
+| 3 | capacitance, divider and boost each a line in the input | 0.173 | 0.087 | 0.120 |
+
+At ss_cold the reset leaves the storage at 1 to 5 nA, below every input, and the effective capacitance, divider share and boost of the one-pole description all grow with the input (51 and 72 fF, 41% and 65%, 3.1 and 4.5 mV at 15 and 25 nA). Averaged, they describe 10 nA as a 61 fF node and the model stores 5.55 nA against 6.26 nA. The capacitance line alone overshoots to 7.20 nA, because the slower fine step that the divider line gives at 10 nA is then missing. With all three as lines ss_cold agrees within 0.09 nA, and tt moves from 0.005 to 0.173 nA, still within the limit.
