@@ -20,6 +20,12 @@ frame: all
 signoff: all
 	signoff run signoff/ashlit.toml
 
+# the 16x16 array model at the typical corner, both mismatch samples of its row, on two cores
+.PHONY: array
+
+array: all
+	signoff sim signoff/ashlit.toml array_model --corner tt -j 2
+
 netlist: $(NETLISTS)
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder

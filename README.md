@@ -31,7 +31,7 @@ Every figure below comes from one `signoff run signoff/ashlit.toml` in CI at tt,
 | threshold_sigma | at most 2 nA | 1.48 nA over 30 samples | comparator_threshold, tt | 1.09 nA |
 | edge_bits_2mhz (stretch) | 0 wrong | 2 of 4 at every corner | frames_2mhz | 2 of 4 |
 
-`signoff run signoff/pixel.toml` ends SIGNOFF PASS: every drawn cell is clean in DRC and matches in LVS, and the extracted pixel sets the edge bit of pattern 10 at tt. The crossings (doc/crossings.md) were run on the schematic and met every row. The model, array and sequencer rows have no bench yet. Every open row and part is listed with its reason in signoff/pending, which CI prints.
+`signoff run signoff/pixel.toml` ends SIGNOFF PASS: every drawn cell is clean in DRC and matches in LVS, and the extracted pixel sets the edge bit of pattern 10 at tt. The crossings (doc/crossings.md) were run on the schematic and met every row. The model and sequencer rows have no bench yet. The array model (doc/array_model.md) is not yet in a CI run. Every open row and part is listed with its reason in signoff/pending, which CI prints.
 
 ## Layout
 
@@ -69,6 +69,10 @@ The drawn cells, written to build/layout by one Magic Tcl script a cell (`make a
 
     make layout
 
+The 16x16 array model at the typical corner, both mismatch samples of the spurious-edge row (about 2.5 minutes on two cores):
+
+    make array
+
 The crossings of the specification's ranges, outside CI (about 10 minutes on four cores; doc/crossings.md holds the last results):
 
     make crossings
@@ -83,7 +87,7 @@ The crossings of the specification's ranges, outside CI (about 10 minutes on fou
 | crossings | the configuration that adds the crossing corners to the signed-off one |
 | rtl | sequencer.sv and its d_cosim wrapper |
 | benches | ngspice decks named after the rows they serve, their shared parts, and counter_check, a block bench of the pass counter run by hand |
-| scripts | patterns.tcl (pattern table to deck parameters), figures.tcl (figures from bench logs), crossings.tcl (crossing table), layout_png.py (the pixel's picture, rendered by KLayout) |
+| scripts | patterns.tcl (pattern table to deck parameters), figures.tcl (figures from bench logs), crossings.tcl (crossing table), array_model.tcl (the array model bench), layout_png.py (the pixel's picture, rendered by KLayout) |
 | tests | tcltest files and their cases, and the planted faults under tests/faults |
 | signoff | ashlit.toml (every row of the specification), pixel.toml (DRC, LVS and the drawn pixel's own row), the locked limits and the pending list |
-| doc | design review table, design failures, crossings, and the pixel's layout picture |
+| doc | design review table, design failures, crossings, the array model, and the pixel's layout picture |

@@ -174,3 +174,7 @@ The threshold leg's switch sat between the leg's cascode and x. While thr_en was
 x joins the comparator one tick (25 ns) before the preset ends. The preset loop pulls x towards the first stage's trip level with a time constant of C/gm, about 170 to 280 ns at the 13 nA first stage, so the compare starts with x still near the level at which the memory sampled: about 0.97 V for 10 nA and 0.78 V for 350 nA against a trip near 0.9 to 1.0 V (extracted pixel, frames, tt). The residue acts as an input offset that the net current must integrate away within the compare. In the single-compare copy above the schematic comparator's trip moved by about 5 nA for every 100 mV between x's start and the trip level (29.6, 34.4 and 39.3 nA with x 50 mV below, at and 50 mV above the trip, leg on throughout). This is why the extracted pixel misses pattern 2 (low currents, x above the trip) and, once the leg's charge is gone, pattern 7 (high currents, x below it).
 
 One redesign was tried and not kept (attempt on main_function_tt and threshold_offset): a first stage of 44 nA (M2 W=1.68 L=1 straight from vbn), M1 at L=0.75, the preset held three ticks after x joins, a second stage balanced at the preset level with o2 preset near 1.1 V through a diode, and the clamp's nfet at L=0.15. In the single-compare copy the trip stayed within 17 to 27 nA for x starting anywhere from 0.75 to 1.0 V, the extracted comparator_threshold read 21.2 to 21.7 nA, and comparator_loop was met at every corner on the schematic (57 to 63 deg at 350 nA). The extracted pixel at tt then gave 5 wrong of 10 (patterns 2, 3, 5, 9 and 10 without an edge), with x, the stages, e and the counter saved: during the three preset ticks the net current flows through the diode-connected first stage and moves o1, so in a passing step the second stage is already driven the wrong way and o2 starts the compare at 1.5 to 1.7 V; without the class-AB gate on M4 it then takes longer than the compare to fall to e's trip. Keeping the class-AB gates instead let their preset switches kick vbn, which wandered over 100 to 140 mV in a frame (frames on the schematic, patterns 7 and 2). The next design has to hold the second stage neutral while x joins and keep every preset off vbn.
+
+## Array model deck too slow with 16 of each
+
+The first array_model deck held 16 memories and 16 comparators, each with its own bias block, and changed the drawn currents with alterparam. Every run of the bisection then parsed the whole deck again, the memory run took 226 s of analysis time, and each trip run about 90 s (tt, extracted, no mismatch), because every run evaluates every instance, idle or not, and the sequencer makes ngspice cut trtol to 1. The deck now holds eight of each, each memory shares the bias block of its comparator as in a pixel, the comparators wait in preset during the memory run, and the trip runs change the currents with alter, set xtrtol back to 7 and take steps of up to 10 ns. The trip of a comparator is unchanged by the longer steps (34.49 nA at 1 ns and at 10 ns, one comparator, tt, extracted, no mismatch), and one run now takes 110 to 150 s of analysis time (tt, two samples).
