@@ -381,6 +381,21 @@ proc array_model::write_parameters {path light memory_offsets trips} {
 
 # runs
 
+# gmin stepping may fail and hand over to the next method, so only the last one counts
+proc array_model::check_log {path} {
+    if {![file readable $path]} {
+        error "no log at $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\M|source stepping failed|aborted|interrupted|timestep too small|iteration limit} $line]} {
+            error "ngspice reported: [string trim $line]"
+        }
+    }
+}
+
 proc array_model::run_deck {root directory} {
     variable instances
     set deck [file join $directory array_model.sp]
@@ -393,7 +408,7 @@ proc array_model::run_deck {root directory} {
 
     # ngspice reads its settings from the working folder
     set channel [open [file join $directory .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
     close $channel
 
     set here [pwd]
@@ -403,14 +418,7 @@ proc array_model::run_deck {root directory} {
     if {$status} {
         error "ngspice failed on [file tail $deck]: [lindex [split $message \n] 0]"
     }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error\M|failed|simulation interrupted|timestep too small} $line]} {
-            error "ngspice reported: [string trim $line]"
-        }
-    }
+    check_log $log
     return $log
 }
 

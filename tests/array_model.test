@@ -120,6 +120,16 @@ test log-missing {} -body {
     array_model::read_log [file join $scratch no_such.log]
 } -returnCodes error -match glob -result {no log at*}
 
+test log-gmin-handed-over {a failed gmin step that another method finishes is no failure} {
+    array_model::check_log [write_case deck.log "Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n"]
+} {}
+test log-measure-error {} -body {
+    array_model::check_log [write_case deck.log "Error: measure  stored1  avg(TRIG) : out of interval\n"]
+} -returnCodes error -match glob -result {ngspice reported: Error: measure*}
+test log-op-failed {} -body {
+    array_model::check_log [write_case deck.log "Warning: source stepping failed\n"]
+} -returnCodes error -match glob -result {ngspice reported*}
+
 # header and independence
 test header-sampled {} {
     array_model::check_header [write_case header.spice ".param MC_MM_SWITCH=1\n.option seed=2\n"] 1

@@ -40,21 +40,27 @@ A pixel's neighbourhood holds a real edge when the brightest and darkest of its 
 
 ## Results
 
-The figures below come from `signoff sim signoff/ashlit.toml array_model --corner tt` on the extracted cells (capacitance only), two mismatch samples (seeds 1 and 2). Each run took 112 to 126 s of analysis time.
+The figures below come from `signoff sim signoff/ashlit.toml array_model` on the extracted cells (capacitance only), two mismatch samples (seeds 1 and 2) at each corner. The row itself is judged at tt. Each run took 130 to 154 s of analysis time and about 145 s of CPU time in all, extraction and the Icarus run included.
 
-| Figure | Sample 1 | Sample 2 |
-|---|---|---|
-| memory_offset_mean_na | -1.57 | -1.33 |
-| memory_offset_sigma_na | 3.67 | 4.06 |
-| trip_mean_na | 34.53 | 34.56 |
-| trip_sigma_na | 2.26 | 1.37 |
-| real_edge_pixels | 0 | 0 |
-| spurious_edges | 0 | 0 |
+| Figure | tt, 1 | tt, 2 | ss_cold, 1 | ss_cold, 2 | ff_hot, 1 | ff_hot, 2 |
+|---|---|---|---|---|---|---|
+| memory_offset_mean_na | -1.57 | -1.33 | 1.97 | 2.11 | -4.38 | -4.20 |
+| memory_offset_sigma_na | 3.67 | 4.06 | 3.89 | 4.42 | 3.22 | 3.61 |
+| trip_mean_na | 34.53 | 34.56 | 32.69 | 32.66 | 37.56 | 37.59 |
+| trip_sigma_na | 2.26 | 1.37 | 2.34 | 1.50 | 2.06 | 1.34 |
+| real_edge_pixels | 0 | 0 | 0 | 0 | 0 | 0 |
+| spurious_edges | 0 | 0 | 0 | 0 | 0 | 0 |
 
-The trip is 34.5 nA rather than the 20 nA threshold, the known offset of the drawn comparator, so the array has a wider margin against spurious edges than the design intends and more missed low-contrast edges. The trip is measured with the memory holding no current, as in comparator_threshold. In a frame the trip also depends on the level at which x sampled, which this bench does not see.
+The trip is 32.7 to 37.6 nA rather than the 20 nA threshold, the known offset of the drawn comparator, so the array has a wider margin against spurious edges than the design intends and misses more low-contrast edges. The trip is measured with the memory holding no current, as in comparator_threshold. In a frame the trip also depends on the level at which x sampled, which this bench does not see.
 
-The planted fault tests/faults/samp2_dummy_full_width.patch draws samp2's dummy at the full width of its switch. It moves the figures as follows (tt, extracted).
+The memory offset sigma of 3.2 to 4.4 nA at 300 nA comes from eight memories a sample, so each figure has a standard error of about 25%. Three sigma (10 to 13 nA) is well over the 6 nA that the stored-current limit allows at 300 nA. memory_error does not show this because its row runs without mismatch.
+
+## Planted fault
+
+tests/faults/samp2_dummy_full_width.patch draws samp2's dummy at the full width of its switch, in the schematic and in the layout. The figures below come from a copy of the project with the patch applied and `make netlist layout` rerun (tt, extracted).
 
 | Figure | Design | With the fault |
 |---|---|---|
 | stored-current error at 350 nA (memory_error) | 0.374 of limit | 14.7 of limit (247.2 nA stored) |
+| memory_offset_mean_na (array_model, samples 1 and 2) | -1.57, -1.33 | -89.45, -89.63 |
+| spurious_edges (array_model, samples 1 and 2) | 0, 0 | 256, 256 |
