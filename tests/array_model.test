@@ -200,9 +200,8 @@ test array-step {a 50 nA vertical step sets exactly the pixels that straddle it}
     }
     list $columns [array_model::count_spurious $stepped $edges]
 } {{0 16 16 0} {0 32}}
-test array-ring {a ring pixel 60 nA brighter passes only for its own diagonal neighbour} {
-    # one bright corner passes three compares, one short of an edge, so the ring pixel is joined by
-    # a second bright ring pixel on the same neighbour's other west corner
+test array-ring {two bright ring pixels set the edge of the one pixel whose corners they are} {
+    # a lone bright corner passes only three compares, so two ring pixels share pixel (0, 0)
     set bright [plant [plant $light 0 0 360e-9] 2 0 360e-9]
     set edges [run_array $bright [flat 16 16 0.0]]
     set ones 0

@@ -4,7 +4,7 @@ The array_model bench judges the specification's spurious-edge row. It measures 
 
 ## Block runs
 
-The script writes one ngspice deck, array_model.sp, into the run folder. It holds eight memories and eight comparators, 16 of the 32 instances that the plan allows, so that one run stays within 3 minutes of one core (design-failure log, 'Array model deck too slow with 16 of each'). Every device draws its own mismatch from the kit's models, so every instance is an independent sample.
+The script writes one ngspice deck, array_model.sp, into the run folder. It holds eight memories and eight comparators, half of the 32 that one run may hold, so that one run stays within 3 minutes of one core (design-failure log, 'Array model deck too slow with 16 of each'). Every device draws its own mismatch from the kit's models, so every instance is an independent sample.
 
 Each comparator sits on its own x with its own threshold mirror and array-edge reference sink, so the mismatch of the threshold leg is part of its trip. Its surroundings are those of comparator_threshold: the switch unit with a dark NW neighbour, the own photodiode, a load stub on the outgoing line, and a memory that holds no current. That memory is stood in for by its off storage pfet and cascode (memory_held in the deck), because a real memory would count against the instances. Its lines come from kit buffers through the bench_lib line drivers.
 
