@@ -178,3 +178,7 @@ One redesign was tried and not kept (attempt on main_function_tt and threshold_o
 ## Model settling at ss_cold
 
 With the settling capacitance, divider share and boost averaged over the 15 and 25 nA fit runs, the pixel model stored 5.55 nA for 10 nA at ss_cold against 6.26 nA from the extracted cells, 0.71 nA apart where the limit is 0.3 nA (model_agreement). At ss_cold the reset leaves the storage below every input, and all three effective parameters of the one-pole description grow with the input. Taking only the capacitance as a line in the input overshot to 7.20 nA. The model now takes each of the three as a line in the input current, held above the highest fit current, and agrees within 0.17 nA at every corner (doc/pixel_model.md).
+
+## Array model deck too slow with 16 of each
+
+The first array_model deck held 16 memories and 16 comparators, each with its own bias block, and changed the drawn currents with alterparam. Every run of the bisection then parsed the whole deck again, the memory run took 226 s of analysis time, and each trip run about 90 s (tt, extracted, no mismatch), because every run evaluates every instance, idle or not, and the sequencer makes ngspice cut trtol to 1. The deck now holds eight of each, each memory shares the bias block of its comparator as in a pixel, the comparators wait in preset during the memory run, and the trip runs change the currents with alter, set xtrtol back to 7 and take steps of up to 10 ns. The trip of a comparator is unchanged by the longer steps (34.49 nA at 1 ns and at 10 ns, one comparator, tt, extracted, no mismatch), and one run now takes 110 to 150 s of analysis time (tt, two samples).
