@@ -35,10 +35,13 @@ Findings on the plan
                                                                                                               150 s in CI with eight at once (open)
 10   threshold-sigma estimate has no margin          minor     mirror 1.3 nA, comparator 0.3 nA               threshold_sigma (1.09 nA at tt, 30 samples);
                                                                                                               the 300-sample run is open
-11   fast mode phases fall between ticks             minor     own whole-tick fast table                      frames_2mhz (2 of 4 frames wrong at tt);
-                                                                                                              sequencer_bench not built
+11   fast mode phases fall between ticks             minor     own whole-tick fast table                      frames_2mhz (2 of 4 frames wrong at tt,
+                                                                                                              extracted); sequencer_bench asserts every gap
+                                                                                                              of both tick tables (0 failures)
 12   patterns 7 and 9 pass with a 10 nA offset       major     7 is 350 350 340 340, 9 is 350 300 350 340     main_function_tt and edge_bits
-13   border pixels see missing neighbours            major     a ring of lit dummy pixels at the array edge   spurious_edges (open: array model not built)
+13   border pixels see missing neighbours            major     a ring of lit dummy pixels at the array edge   spurious_edges: the array model reads a ring
+                                                                                                              of lit dummy pixels (0 spurious edges in both
+                                                                                                              samples at tt, extracted block runs)
 14   no bench judges the first frame after release   major     every frames run starts with 10 us of          frames and frames_2mhz
                                                                power-down and judges the first frame
 ==== ============================================== ========= ============================================== ==============================================

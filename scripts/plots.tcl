@@ -15,11 +15,10 @@ proc plots::read_file {path} {
     return $text
 }
 
-# corner of a run, from the first line that signoff writes into its deck
+# corner of a run, from the name that signoff gives its folder (CORNER_iin_VALUE)
 proc plots::run_corner {folder} {
-    set deck [read_file [file join $folder run.sp]]
-    if {![regexp {^\* run at ([A-Za-z0-9_]+),} $deck -> corner]} {
-        error "$folder/run.sp names no corner"
+    if {![regexp {^([A-Za-z0-9_]+?)_iin_[0-9.e+-]+$} [file tail $folder] -> corner]} {
+        error "$folder: no corner and input in the folder name"
     }
     return $corner
 }
@@ -81,10 +80,12 @@ proc plots::stored_error {root outdir work} {
     }
     lappend plots "(x < 50 ? 1 : 0.02*x) with lines dashtype 2 lc 'black' title 'limit'" \
         "(x < 50 ? -1 : -0.02*x) with lines dashtype 2 lc 'black' notitle"
-    gnuplot "set terminal pngcairo size 640,420 font ',10'
+    gnuplot "set terminal pngcairo size 640,420 font ',10' noenhanced
 set output '[file join $outdir stored_error.png]'
+set title 'memory_error, extracted cells'
 set logscale x
 set xrange \[8:400\]
+set xtics (10, 25, 60, 150, 350)
 set xlabel 'input current (nA)'
 set ylabel 'stored minus input (nA)'
 set key top left
@@ -96,8 +97,9 @@ proc plots::threshold {root outdir work} {
     set samples [threshold_samples $root]
     set data [file join $work threshold.dat]
     write_data $data [lmap sample $samples {list $sample}]
-    gnuplot "set terminal pngcairo size 640,420 font ',10'
+    gnuplot "set terminal pngcairo size 640,420 font ',10' noenhanced
 set output '[file join $outdir threshold.png]'
+set title 'comparator_threshold, extracted cells, schematic mismatch'
 set xlabel 'trip current drawn from x (nA)'
 set ylabel 'samples'
 set boxwidth 0.5
@@ -132,9 +134,9 @@ wrdata frame.txt v(xdut.x) v(xdut.e) v(edge)
     puts -nonewline $channel "[string range $deck 0 [expr {$start - 1}]]$control"
     close $channel
     exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"
-    gnuplot "set terminal pngcairo size 800,480 font ',10'
+    gnuplot "set terminal pngcairo size 800,480 font ',10' noenhanced
 set output '[file join $outdir frame.png]'
-set multiplot layout 3,1
+set multiplot layout 3,1 title 'frames, pattern 10, tt, extracted pixel'
 set xrange \[9.5:24\]
 set grid
 set lmargin 10

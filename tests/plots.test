@@ -22,13 +22,12 @@ test stored-missing-bench {} -body {
     plots::stored_points [file join $cases nothing]
 } -returnCodes error -match glob -result {no runs of memory_error*}
 
-test corner-garbled {a deck without signoff's first line names no corner} -setup {
-    set folder [makeDirectory garbled]
-    makeFile "title line\n.end\n" [file join garbled run.sp]
-} -body {
-    plots::run_corner $folder
-} -cleanup {
-    removeDirectory garbled
-} -returnCodes error -match glob -result {*names no corner}
+test corner-from-folder {} {
+    list [plots::run_corner runs/ss_cold_iin_2.5e-08] [plots::run_corner runs/tt_iin_1e-08]
+} {ss_cold tt}
+
+test corner-garbled {a folder without the input in its name names no corner} -body {
+    plots::run_corner runs/ss_cold_pattern_2
+} -returnCodes error -match glob -result {*no corner and input*}
 
 cleanupTests

@@ -1,2 +1,0 @@
-* run at tt, 1.8 V, 27 C
-.end

@@ -16,7 +16,7 @@ Ashlit is an edge-detecting pixel macro for an always-on vision-sensor chip, in 
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/ashlit.toml` in CI at tt, ss_cold and ff_hot, on the extracted layout of every cell (capacitance only); the array-edge buffers are the kit's cells extracted from the kit's layout. The schematic figures in the last column come from the runs named in doc/failures.md.
+Every figure below comes from one `.ci/run` on a clean clone at commit 78717a5, whose `signoff run signoff/ashlit.toml` ran at tt, ss_cold and ff_hot on the extracted layout of every cell (capacitance only); the array-edge buffers are the kit's cells extracted from the kit's layout. The schematic figures in the last column come from the runs named in doc/failures.md. doc/datasheet.md holds the same figures with the corner of each worst case.
 
 | Row | Limit | Figure, extracted | Bench | Schematic |
 |---|---|---|---|---|
@@ -30,8 +30,15 @@ Every figure below comes from one `signoff run signoff/ashlit.toml` in CI at tt,
 | active_current | at most 2 uA (stretch 1 uA) | 0.62 uA | active, tt | 0.47 uA |
 | threshold_sigma | at most 2 nA | 1.48 nA over 30 samples | comparator_threshold, tt | 1.09 nA |
 | edge_bits_2mhz (stretch) | 0 wrong | 2 of 4 at every corner | frames_2mhz | 2 of 4 |
+| model_agreement | at most 0.3 nA | 0.173 nA at tt, 0.087 nA at ss_cold, 0.120 nA at ff_hot (model against extracted cells) | model_agreement | |
+| spurious_edges | at most 3 pixels | 0 in both samples at tt (model, spread from extracted block runs) | array_model | |
+| sequencer_bench | 0 checks | 0 | sequencer_bench | |
+| sequencer_reset | 0 outputs | 0 | sequencer_reset | |
+| sequencer_route | 0 violations | 0 | sequencer_flow | |
+| sequencer_slack_slow, sequencer_slack_fast | at least 0 ns | 0.974 ns and 0.304 ns, both hold | sequencer_flow | |
+| sequencer_derate | at least 5% | 5% | sequencer_flow | |
 
-`signoff run signoff/pixel.toml` ends SIGNOFF PASS: every drawn cell is clean in DRC and matches in LVS, and the extracted pixel sets the edge bit of pattern 10 at tt. The crossings (doc/crossings.md) were run on the schematic and met every row. The model and sequencer rows have no bench yet. The array model (doc/array_model.md) is not yet in a CI run. Every open row and part is listed with its reason in signoff/pending, which CI prints.
+`signoff run signoff/pixel.toml` ends SIGNOFF PASS: every drawn cell is clean in DRC and matches in LVS, and the extracted pixel sets the edge bit of pattern 10 at tt. The crossings (doc/crossings.md) were run on the schematic and met every row. The four planted faults (two in circuits, one in the layout, one in the sequencer) are each caught in the same run. The whole of CI took 12 min 40 s on 8 cores. Every open row and part is listed with its reason in signoff/pending, which CI prints.
 
 ## Layout
 
@@ -77,6 +84,14 @@ The crossings of the specification's ranges, outside CI (about 10 minutes on fou
 
     make crossings
 
+Bad inputs and mode changes, one whole-pixel run each at tt outside CI (doc/robustness.md holds the last results):
+
+    make robustness
+
+The datasheet's plots, from the output folder of one `signoff run signoff/ashlit.toml` (gnuplot is needed):
+
+    make plots RUNS=build/signoff/ashlit
+
 The sequencer's benches need Icarus, and the flow needs OpenROAD under $FLOW_HOME. Each is also a command bench of signoff/ashlit.toml with no corner (`signoff sim signoff/ashlit.toml sequencer_bench --corner tt`).
 
 | Target | Run | Figures |
@@ -93,10 +108,11 @@ The sequencer's benches need Icarus, and the flow needs OpenROAD under $FLOW_HOM
 | pixel | pixel.spice, the leaves joined (the drawn pixel replaces the wire-load estimates) |
 | layout | Magic Tcl scripts, one a leaf cell, and pixel.tcl, which places and wires the leaves |
 | crossings | the configuration that adds the crossing corners to the signed-off one |
+| robustness | the configuration that adds the bad-input and mode-change bench to the signed-off one |
 | rtl | sequencer.sv, its d_cosim wrapper and its SDC |
 | model | pixel_model.sv (the real-number pixel model, described in doc/pixel_model.md), its parameter-file reader and the stored-current bench of model_agreement |
 | benches | ngspice decks named after the rows they serve, their shared parts, counter_check, a block bench of the pass counter run by hand, and the sequencer's Icarus benches |
-| scripts | patterns.tcl (pattern table to deck parameters), figures.tcl (figures from bench logs), crossings.tcl (crossing table), model_agreement.tcl and model_fit.tcl (the model's fit and agreement bench), array_model.tcl (the array model bench), layout_png.py (the pixel's picture, rendered by KLayout), logic_bench.tcl (the sequencer's Icarus benches), sequencer_flow.tcl, sequencer_sta.tcl and flow_reports.tcl (the stock flow, its timing and its reports) |
+| scripts | patterns.tcl (pattern table to deck parameters), figures.tcl (figures from bench logs), crossings.tcl (crossing table), model_agreement.tcl and model_fit.tcl (the model's fit and agreement bench), array_model.tcl (the array model bench), plots.tcl (the datasheet's plots), layout_png.py (the pixel's picture, rendered by KLayout), logic_bench.tcl (the sequencer's Icarus benches), sequencer_flow.tcl, sequencer_sta.tcl and flow_reports.tcl (the stock flow, its timing and its reports) |
 | tests | tcltest files and their cases, and the planted faults under tests/faults |
 | signoff | ashlit.toml (every row of the specification), pixel.toml (DRC, LVS and the drawn pixel's own row), the locked limits and the pending list |
-| doc | design review table, design failures, crossings, the array model, and the pixel's layout picture |
+| doc | datasheet, design review table, design failures, crossings, robustness, the pixel model and the array model, and the plots |

@@ -26,4 +26,4 @@ The figures come from `signoff sim robustness/robustness.toml robustness --corne
 
 Every edge bit is a valid level, and every second frame is right, so a bad input or a mode change never carries into the next frame.
 
-Scenario 2 sets a false edge in its first frame, which is a listed miss. With every corner at 1 uA, above the specified 350 nA, x samples at 0.69 V and stays at 0.88 to 0.91 V through each compare (a copy of the scenario 2 run with x, e, samp2 and count saved). The compare starts far below the first stage's trip level, and the 20 nA threshold leg cannot move x onto it within the compare, so nine of the twelve steps pass with no net current. This is the same mechanism as the comparator's dependence on the level at which x samples (design review R12), seen at a current outside the specified range.
+Scenario 2 sets a false edge in its first frame, which is a listed miss. With every corner at 1 uA, above the specified 350 nA, x samples at 0.69 V and stays at 0.88 to 0.91 V through each compare (a copy of the scenario 2 run with x, e, samp2 and count saved). The compare starts far below the first stage's trip level, and the 20 nA threshold leg cannot move x onto it within the compare, so nine of the twelve steps pass with no net current. This is the same mechanism as the comparator's dependence on the level at which x samples (design-failure log, 'Comparator threshold follows the level at which x samples'), seen at a current outside the specified range.

@@ -1,0 +1,192 @@
+# Ashlit pixel datasheet
+
+Ashlit is a pixel macro for an always-on vision sensor that wakes its host only when the scene holds edges. Each pixel makes one binary edge decision per 13 us frame from the photocurrents of its four diagonal neighbours, at 10 to 350 nA, and sleeps between frames. It is built in SKY130 on nfet_01v8 and pfet_01v8 devices from one 1.8 V supply.
+
+## Operation
+
+A frame is a reset step and twelve mask steps of 1 us. In each mask step the pixel samples the current of corner A into a voltage-boosted two-step switched-current memory, then connects corner B to the same node X. X then carries I_A + I_th - I_B, and a current comparator sets e high when X falls, that is when I_B exceeds I_A by more than the 20 nA threshold I_th. Both currents pass through the same storage transistor, so the mismatch of a mirror pair never enters the difference. A dynamic two-bit pass counter counts the passes of the twelve compares and sets a sticky flag, the edge bit, on the fourth.
+
+The masks take the six diagonal pairs in both orders. Each mask is given as (A, B), and a step passes when I_B - I_A exceeds I_th.
+
+| Step | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| A | NW | SW | NE | SE | NW | NE | SW | SE | NW | SE | NE | SW |
+| B | SW | NW | SE | NE | NE | NW | SE | SW | SE | NW | SW | NE |
+
+Every pixel sends its own photocurrent to the neighbour on the side opposite the corner that it reads, so one pair of select lines serves the whole array and every photocurrent always has a sink at some neighbour's X.
+
+The reset step holds every memory in reset with step 1's select bits for the whole microsecond, so that every line and photodiode is driven from a low impedance after power-down. After step 12 the sequencer raises frame_done, the array edge latches the edge bits, and only then may pd rise. pd clamps edge low. The first frame after power-down release is valid.
+
+## Blocks
+
+| Block | Cell | Function |
+|---|---|---|
+| Switch unit | switch_unit | common-gate nfet that holds the own photodiode at a fixed voltage, and CMOS pass gates that send its current to one neighbour and bring one neighbour's current to X |
+| Current memory | memory | pfet storage device with a cascode, charge-compensated samp1 and samp2 switches around a charge divider, an nfet boost capacitor, and a reset sink |
+| Comparator | comparator | preset, class-AB current-input inverter on X through the cmp_en switch, a complementary feedback clamp that holds X in its window, and an output stage with e high on a pass |
+| Threshold mirror | threshold_mirror | cascoded mirror of the 20 nA iref: a 1:1 threshold leg switched onto X by thr_en, and the legs that set vcas, vcasp, vreset, vbn and vbp |
+| Power-down stage | power_down | pfet header from vdd to vddp (L = 0.5 um), bias-hold devices that park each bias node at the rail from which its own devices restore it, and the edge clamp |
+| Pass counter | pass_counter | dynamic pass-transistor two-bit counter with a sticky flag on the fourth pass |
+
+## Ports
+
+| Port | Direction | Level | Description |
+|---|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V | vddp is the gated internal supply |
+| photo | in | 10 to 350 nA | the pixel's own photodiode (sky130_fd_pr__photodiode, 20 by 20 um, about 80 to 100 fF) |
+| nw, ne, sw, se | inout | 10 to 350 nA | one line for each diagonal pair, used in both directions |
+| iref | in | 20 nA drawn out of the pixel | sunk by an nfet mirror leg at the array edge |
+| sel1, sel1_b, sel0, sel0_b | in | logic | corner select: NW is 11, NE 01, SW 10, SE 00 (sel1 sel0) |
+| mreset, samp1, samp2, boost | in | logic | memory phases |
+| thr_en, cmp_en, cpre | in | logic | threshold leg, comparator input switch, comparator preset |
+| count, count_b, frame_rst | in | logic | pass counter clock and frame reset |
+| pd, pd_b | in | logic | power-down, high to sleep |
+| edge | out | logic | valid from the end of step 12 until pd |
+
+The phase lines come from the sequencer at the array edge through sky130_fd_sc_hd__buf_2 buffers and 16-pixel row lines.
+
+## Timing
+
+The sequencer runs on a 40 MHz phase clock (25 ns tick). The 1 MHz step is 40 ticks and the fast step (input fast high) is 20 ticks from a table of its own. Each entry below gives the ticks of a step in which the line is high.
+
+| Line | 1 MHz step | Fast step | Function |
+|---|---|---|---|
+| sel1, sel0 | corner A at 0 to 18, corner B at 19 to 39 | A at 0 to 9, B at 10 to 19 | corner select |
+| mreset | 0 to 1 | 0 | memory reset to the reset level |
+| samp1 | 0 to 7 | 0 to 4 | first (coarse) step |
+| boost | 9 to 39 | 6 to 19 | boost step after samp1 opens |
+| samp2 | 0 to 17, open at 450 ns | 0 to 8, open at 225 ns | second (fine) step through the divider |
+| thr_en, cmp_en | 20 to 39 | 11 to 19 | threshold leg and comparator input on X |
+| cpre | 0 to 20 | 0 to 11 | comparator preset |
+| count_b | 0 to 35 | 0 to 16 | counter refresh phase |
+| count | 37 to 38 | 18 | counter evaluates e |
+
+In the reset step mreset, samp1, samp2, cpre, count_b and frame_rst are high and the select lines hold step 1's corner A. A frame at 1 MHz is 13 us.
+
+| Sequencer port | Direction | Description |
+|---|---|---|
+| clk | in | 40 MHz phase clock |
+| rst_n | in | asynchronous reset, low active; the sequencer then holds the array in power-down |
+| pd_request | in | sampled at the end of a frame: high powers the array down after frame_done and the edge latch |
+| fast | in | selects the 2 MHz table for the next frame |
+| edge_in | in | the array edge's edge line |
+| phase lines | out | as in the table above |
+| frame_done | out | high for one tick after step 12 |
+| edge_latched | out | the edge bit latched at frame_done, held through power-down |
+
+## Electrical characteristics
+
+Every figure below comes from one `.ci/run` on a clean clone at commit 78717a5, which ran `signoff run signoff/ashlit.toml` at tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, passives high) and ff_hot (1.9 V, 70 C, passives low). Every drawn cell was simulated from its extracted layout (capacitance only), and the array-edge buffers from the kit's layout. A row marked missed stands in signoff/pending with its reason.
+
+| Row | Limit | Figure | Worst at | Netlist | Bench | Status |
+|---|---|---|---|---|---|---|
+| stored_current_error | at most 1 of limit | 3.74 of limit (1.48 at tt, 1.72 at ff_hot) | ss_cold, 10 nA | extracted cells | memory_error | missed |
+| memory_loop_stability | at least 45 deg | 85.6 deg | ff_hot, 350 nA | extracted cells | memory_loop | met |
+| comparator_loop_stability | at least 45 deg | 48.5 deg | ff_hot, 350 nA | extracted cells | comparator_loop | met |
+| main_function_tt | 0 wrong | 1 of 10 | pattern 2 | extracted pixel | frames | missed |
+| edge_bits | 0 wrong | 3 of 30 | pattern 2 at every corner | extracted pixel | frames | missed |
+| wakeup | at most 2 us | 1.45 us at tt and ff_hot, 2.45 us at ss_cold, at 350 nA; no figure at 10 nA | ss_cold, 350 nA | extracted pixel | wakeup | missed |
+| powerdown_current | at most 1 nA | 0.074 nA | ff_hot | extracted pixel | powerdown | met |
+| active_current | at most 2 uA | 0.62 uA | tt | extracted pixel | active | met |
+| active_current_stretch | at most 1 uA | 0.62 uA | tt | extracted pixel | active | met |
+| edge_bits_2mhz (stretch) | 0 wrong | 2 of 4 at every corner | patterns 2 and 10 | extracted pixel | frames_2mhz | missed |
+| threshold_sigma | at most 2 nA | 1.48 nA over 30 samples (trips 31.6 to 37.5 nA, mean 34.1 nA) | tt | extracted cells, schematic mismatch | comparator_threshold | met |
+| model_agreement | at most 0.3 nA | 0.173 nA (0.087 at ss_cold, 0.120 at ff_hot) | tt | model against extracted cells | model_agreement | met |
+| spurious_edges | at most 3 pixels | 0 and 0 | tt, both samples | model, spread from extracted block runs | array_model | met |
+| sequencer_bench | 0 checks | 0 | | RTL | sequencer_bench | met |
+| sequencer_reset | 0 outputs | 0 | | RTL | sequencer_reset | met |
+| sequencer_route | 0 violations | 0 | | routed sky130hd | sequencer_flow | met |
+| sequencer_slack_slow | at least 0 ns | 0.974 ns (hold) | ss, 100 C, 1.60 V | routed sky130hd | sequencer_flow | met |
+| sequencer_slack_fast | at least 0 ns | 0.304 ns (hold) | ff, -40 C, 1.95 V | routed sky130hd | sequencer_flow | met |
+| sequencer_derate | at least 5% | 5% | | routed sky130hd | sequencer_flow | met |
+
+The stored current, the edge bits and the wake-up time miss for two reasons that are understood. In the drawn pixel the node capacitance on x leaves the coarse step unsettled at 10 to 25 nA, so 10 nA is held as 11.5 nA at tt and 6.3 nA at ss_cold in memory_error, and as 13.7 to 14.0 nA at the first sample in wakeup. The drawn comparator trips at 31.6 to 37.5 nA of drawn current rather than 20 nA, and in a frame its trip also follows the level at which x sampled, so the 40 nA steps of pattern 2 (10 against 50 nA) are not detected at any corner. The design failure log holds the measurements behind both.
+
+`signoff run signoff/pixel.toml` ends SIGNOFF PASS in the same run: every drawn cell has no DRC violation and matches its schematic in LVS, and the extracted pixel sets the edge bit of pattern 10 at tt.
+
+| Cell | Area (um2) |
+|---|---|
+| memory | 176.4 |
+| comparator | 211.0 |
+| threshold_mirror | 217.7 |
+| switch_unit | 151.5 |
+| power_down | 108.3 |
+| pass_counter | 185.5 |
+| pixel | 1850.3 (45.35 by 41.10 um) |
+
+## Pixel model
+
+model/pixel_model.sv is a real-number SystemVerilog model of one pixel for Icarus, described in doc/pixel_model.md. It stores I_A (1 + gain_error) + injection_offset plus the residue of the two-step settling at the sample time, computed from the phase edges that it is given, and it compares I_B against the stored current plus the threshold and comparator_offset. The pass counter, its sticky flag and the power-down clamp are modelled too. The model's parameters are fitted in each model_agreement run from memory_error runs at 15 to 350 nA at the same corner, and the 10 nA run is held out of the fit.
+
+| Corner | Transistors at 10 nA | Model at 10 nA | delta_na |
+|---|---|---|---|
+| tt | 11.48 nA | 11.31 nA | 0.173 |
+| ss_cold | 6.26 nA | 6.35 nA | 0.087 |
+| ff_hot | 11.72 nA | 11.60 nA | 0.120 |
+
+The array model (doc/array_model.md) measures the spread of eight extracted memories and eight extracted comparators in one deck under the sample's mismatch, draws a 16x16 array of the pixel model from it inside a ring of lit dummy pixels, and runs one frame under 300 nA light with a 5 nA pixel spread. A pixel whose four corners differ by at least 40 nA holds a real edge and is not counted.
+
+| Figure | Sample 1 | Sample 2 |
+|---|---|---|
+| memory offset at 300 nA, mean and sigma | -1.57 nA, 3.67 nA | -1.33 nA, 4.06 nA |
+| comparator trip, mean and sigma | 34.53 nA, 2.26 nA | 34.56 nA, 1.37 nA |
+| pixels holding a real edge | 0 | 0 |
+| spurious edges | 0 | 0 |
+
+The memory's spread at 300 nA, about 4 nA sigma, is larger than the stored-current limit allows there at three sigma (6 nA). stored_current_error is judged without mismatch, so this stands as a listed item in signoff/pending.
+
+## Sequencer
+
+rtl/sequencer.sv is checked by a self-checking testbench in Icarus around the sequencer and the pixel model, which checks every line at every tick of both tick tables, the mask order, the reset step, the order of frame_done, the edge latch and pd, the first frame after release, pd requested in mid-frame, a change of fast in mid-frame, and the edge bits of the ten patterns in both tables. A reset test checks every output for x or z at every clock after reset. The stock OpenROAD flow takes the sequencer to a routed sky130hd layout, and OpenSTA times 6_final.odb with its extracted parasitics, one corner's Liberty at a time, with a 5% derate (set_timing_derate -early 0.95 -late 1.05).
+
+| Setting | Value |
+|---|---|
+| clock | 25 ns (40 MHz) |
+| input and output delay | 5 ns |
+| input driver | sky130_fd_sc_hd__buf_2 |
+| output load | 5 fF |
+| slow corner | sky130_fd_sc_hd__ss_100C_1v60 |
+| fast corner | sky130_fd_sc_hd__ff_n40C_1v95, hold margin 0.1 ns |
+
+The input delays, driver and load are the project's choice for the array edge and are not set by the specification. The worst setup slack is 15.0 ns at the slow corner and 18.6 ns at the fast corner, and hold sets both worst figures in the table above.
+
+## Crossings
+
+The crossings of the specification's ranges were run once on the schematic by `make crossings` (doc/crossings.md), and every row was met at each of them: ss at 1.7 V and 0 C, ff at 1.7 V and 70 C, ss at 1.9 V and 70 C, ff at 1.9 V and 0 C, and tt with the passives at either extreme. The closest figure was the stored-current error at 25 nA at ff, 1.7 V and 70 C (0.96 of the limit). The crossings have not been rerun on the extracted pixel.
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, and each fails a row or check that passes without it. The figures with the fault come from the fault runs of the same CI run.
+
+| Fault | Slip | Caught by | Figure with the fault |
+|---|---|---|---|
+| tests/faults/header_well_on_vddp.patch | the header and hold pfets' n-well tied to vddp, in the schematic and the layout | powerdown_current (ff_hot) | 45.8 uA against 0.074 nA |
+| tests/faults/samp2_dummy_full_width.patch | samp2's dummy drawn at the full width of its switch, in the schematic and the layout | spurious_edges, through the model's memory offset | 256 spurious edges in both samples, memory offset -89.5 nA |
+| tests/faults/memory_gate_contact.patch | the storage gate's poly contact left out of the memory layout | LVS in signoff/pixel.toml | memory layout does not match its schematic |
+| tests/faults/fast_samp2_late.patch | samp2 opening one tick late in the fast table, on the same edge as select B | sequencer_bench | 680 failed checks |
+
+The samp2 dummy fault also moves the stored-current error at 350 nA from 0.37 to 14.7 of the limit (memory_error, tt, a copy with the patch applied). Its entry on stored_current_error waits until that row is met, because signoff counts a fault only on an item that passes without it.
+
+## Bad inputs and mode changes
+
+`make robustness` runs five whole-pixel transients at tt on the extracted pixel, outside CI (doc/robustness.md). With every corner at 0 nA, with one corner at 1 uA beside three at 10 nA, with pd requested in mid-frame and with rst_n pulsed in mid-frame, the edge bit is right and the next frame is right. With every corner at 1 uA, above the specified range, the first frame sets a false edge and the next frame is right.
+
+## Plots
+
+The plots are made by `make plots` (scripts/plots.tcl with gnuplot) from the output folder of the CI run named above. The frame is one run of the frames deck of that run again, with x, e and edge written out.
+
+![stored-current error](plots/stored_error.png)
+
+Stored current less input against input at the three corners (memory_error, extracted cells), with the limit of the larger of 1 nA and 2% of the input.
+
+![one frame](plots/frame.png)
+
+x, the comparator output e and the edge bit over one frame of pattern 10 at tt on the extracted pixel. The passes of steps 5, 7, 9 and 12 raise e, and the edge bit sets on the fourth until pd clamps it after the edge latch.
+
+![threshold distribution](plots/threshold.png)
+
+The comparator's trip over 30 mismatch samples at tt (comparator_threshold, extracted cells with the schematic's mismatch).
+
+![pixel layout](pixel_layout.png)
+
+The drawn pixel, 45.35 by 41.10 um, rendered from build/layout/pixel.gds by `make doc/pixel_layout.png`.
