@@ -14,6 +14,7 @@ namespace eval array_model {
     # least spread in nA of a sampled run's figures
     variable least_sigma 0.05
 }
+source [file join [file dirname [file normalize [info script]]] figures.tcl]
 
 # deck
 
@@ -182,26 +183,6 @@ proc array_model::write_edge_copy {root path} {
 }
 
 # figures
-
-proc array_model::read_log {path} {
-    if {![file readable $path]} {
-        error "no log at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set values [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            continue
-        }
-        if {![string is double -strict $value]} {
-            error "value of $name is not a number: $value"
-        }
-        dict set values $name $value
-    }
-    return $values
-}
 
 proc array_model::figure {values name} {
     if {![dict exists $values $name]} {
@@ -383,12 +364,7 @@ proc array_model::write_parameters {path light memory_offsets trips} {
 
 # gmin stepping may fail and hand over to the next method, so only the last one counts
 proc array_model::check_log {path} {
-    if {![file readable $path]} {
-        error "no log at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [figures::read_text $path log]
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*error\M|source stepping failed|aborted|interrupted|timestep too small|iteration limit} $line]} {
             error "ngspice reported: [string trim $line]"
@@ -455,7 +431,7 @@ proc array_model::main {} {
     check_header $::env(SIGNOFF_HEADER) $sampled
 
     # block figures
-    set values [read_log [run_deck $root $directory]]
+    set values [figures::read_values [run_deck $root $directory]]
     set errors [errors [series $values stored $instances] $light]
     set trips [series $values trip $instances]
     set resolution [figure $values resolution]

@@ -3,13 +3,18 @@
 namespace eval figures {}
 source [file join [file dirname [file normalize [info script]]] patterns.tcl]
 
-proc figures::read_values {path} {
-    if {![file readable $path]} {
-        error "no log at $path"
+proc figures::read_text {path {kind file}} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "no $kind at $path"
     }
     set channel [open $path]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+proc figures::read_values {path} {
+    set text [read_text $path log]
     set values [dict create]
     foreach line [split $text \n] {
         if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {

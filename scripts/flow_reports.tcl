@@ -1,15 +1,10 @@
 # figures read from the stock flow's route reports and from the timing runs
 
 namespace eval flow_reports {}
+source [file join [file dirname [file normalize [info script]]] figures.tcl]
 
 proc flow_reports::read_text {path} {
-    if {![file isfile $path]} {
-        error "no report at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [figures::read_text $path report]
 }
 
 # The detailed router writes an empty report when the route is clean, so every line of a

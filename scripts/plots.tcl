@@ -5,16 +5,6 @@
 namespace eval plots {}
 source [file join [file dirname [file normalize [info script]]] figures.tcl]
 
-proc plots::read_file {path} {
-    if {![file readable $path]} {
-        error "no file at $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # corner of a run, from the name that signoff gives its folder (CORNER_iin_VALUE)
 proc plots::run_corner {folder} {
     if {![regexp {^([A-Za-z0-9_]+?)_iin_[0-9.e+-]+$} [file tail $folder] -> corner]} {
@@ -111,7 +101,7 @@ plot '$data' using (floor(\$1/0.5)*0.5+0.25):(1) smooth frequency with boxes tit
 # one frame again with x, the comparator's output e and the edge bit written out
 proc plots::frame {root outdir work pattern} {
     set source [file join $root spec frames tt_pattern_$pattern]
-    set deck [read_file [file join $source run.sp]]
+    set deck [figures::read_text [file join $source run.sp]]
     set start [string first ".control" $deck]
     if {$start < 0} {
         error "$source/run.sp has no control block"

@@ -103,21 +103,21 @@ test gaussian-draws {seeded draws have the asked mean and sigma} {
 
 # deck log
 test log-known {every instance read in order} {
-    set values [array_model::read_log [write_case deck.log "trip_1 = 3.1E-08\nnoise\ntrip_2 = 3.3E-08\n"]]
+    set values [figures::read_values [write_case deck.log "trip_1 = 3.1E-08\nnoise\ntrip_2 = 3.3E-08\n"]]
     array_model::series $values trip 2
 } {3.1E-08 3.3E-08}
 test log-missing-instance {} -body {
-    set values [array_model::read_log [write_case deck.log "stored_1 = 3.0E-07\n"]]
+    set values [figures::read_values [write_case deck.log "stored_1 = 3.0E-07\n"]]
     array_model::series $values stored 2
 } -returnCodes error -match glob -result {the deck printed no stored_2}
 test log-no-resolution {} -body {
-    array_model::figure [array_model::read_log [write_case deck.log "trip_1 = 3.1E-08\n"]] resolution
+    array_model::figure [figures::read_values [write_case deck.log "trip_1 = 3.1E-08\n"]] resolution
 } -returnCodes error -match glob -result {the deck printed no resolution}
 test log-garbled {} -body {
-    array_model::read_log [write_case deck.log "stored_1 = 3.0E-07x\n"]
+    figures::read_values [write_case deck.log "stored_1 = 3.0E-07x\n"]
 } -returnCodes error -match glob -result {value of stored_1 is not a number*}
 test log-missing {} -body {
-    array_model::read_log [file join $scratch no_such.log]
+    figures::read_values [file join $scratch no_such.log]
 } -returnCodes error -match glob -result {no log at*}
 
 test log-gmin-handed-over {a failed gmin step that another method finishes is no failure} {
