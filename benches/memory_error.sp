@@ -2,6 +2,7 @@ memory_error: stored current of the memory after a 450 ns sample, phase lines fr
 .include $ROOT/build/kit/buffers.spice
 .include $ROOT/benches/bench_lib.spice
 .include $ROOT/benches/array_edge.spice
+.include $ROOT/pixel/pixel.spice
 .option method=gear reltol=1e-4 abstol=1e-14
 
 * NW sits at the other end of the range, so step 1's compare leaves X at a clamp level
@@ -9,7 +10,6 @@ memory_error: stored current of the memory after a 450 ns sample, phase lines fr
 
 vdd vdd 0 {vdd}
 vbuf vbuf 0 {vdd}
-vmem vdd vddp_mem 0
 xref iref vdd 0 iref_sink
 vinput input_level 0 {iin}
 
@@ -20,20 +20,11 @@ vfast fast 0 0
 xedge rst_n pd_request fast edge sel1 sel1_b sel0 sel0_b mreset samp1 samp2 boost thr_en cmp_en
 + cpre count count_b frame_rst pd pd_b frame_done edge_latched vbuf 0 array_edge
 
-* device under test, the memory on its own supply and the blocks that share its X
-* no power-down stage is placed, so the bias starts from its operating point
-xmem x x mreset samp1 samp2 boost vcasp vreset vddp_mem vdd 0 memory
-xbias iref x thr_en vcas vcasp vreset vbn vbp vdd 0 threshold_mirror
-xcmp x cmp_en cpre e clamp clamp vbn vdd 0 comparator
-xcount e count count_b frame_rst edge vdd 0 pass_counter
-xsu photo line_nw line_ne line_sw line_se x sel1 sel1_b sel0 sel0_b vcas vdd 0 switch_unit
+* device under test, the drawn pixel once it is drawn
+xdut photo line_nw line_ne line_sw line_se iref sel1 sel1_b sel0 sel0_b mreset samp1 samp2 boost
++ thr_en cmp_en cpre count count_b frame_rst pd pd_b edge vdd 0 pixel
 xpd 0 photo sky130_fd_pr__photodiode area=400e-12 perim=80e-6
 iph photo 0 {iin}
-
-* pixel wire loads, as in the pixel netlist
-cwire_x x 0 2f
-cwire_e e 0 1f
-cwire_edge edge 0 2f
 
 * one more bias block stands in for the neighbours' own
 xstubbias iref_stub stub_x 0 vcas_stub vcasp_stub vreset_stub vbn_stub vbp_stub vdd 0 threshold_mirror
@@ -53,18 +44,20 @@ xl6 far_sw3 vcasp_stub vreset_stub vdd 0 load_stub
 xl7 line_ne vcasp_stub vreset_stub vdd 0 load_stub
 xl8 line_se vcasp_stub vreset_stub vdd 0 load_stub
 
-* the DUT's half of each diagonal line; the stubs carry the other half
-cline_nw line_nw 0 2.5f
-cline_ne line_ne 0 2.5f
-cline_sw line_sw 0 2.5f
-cline_se line_se 0 2.5f
+* replica of the storage pfet outside the pixel: its gate, source and drain follow the pixel's nodes,
+* so the current in vreplica is the held current, on the schematic and on the drawn pixel alike
+ereplica_g replica_g 0 xdut.xmemory.g 0 1
+ereplica_s replica_s 0 xdut.vddp 0 1
+ereplica_d replica_d 0 xdut.xmemory.d1 0 1
+vreplica replica_s replica_source 0
+xreplica replica_d replica_g replica_source replica_source sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .tran 2n 2.6u
 .control
 set num_threads=1
-save i(vmem) v(x) v(photo_sw) v(input_level) v(mreset) v(samp1) v(samp2) v(boost) v(sel0)
+save i(vreplica) v(xdut.x) v(photo_sw) v(input_level) v(mreset) v(samp1) v(samp2) v(boost) v(sel0)
 run
-let imem = i(vmem)
+let imem = i(vreplica)
 
 * edges counted from the frame start, step 2 sampling SW
 meas tran t_reset1 when v(mreset)=0.9 fall=1
@@ -75,7 +68,7 @@ meas tran t_boost when v(boost)=0.9 rise=2
 meas tran t_samp2 when v(samp2)=0.9 fall=2
 meas tran t_select when v(sel0)=0.9 rise=2
 
-* a window ends 1 ns before an edge because the switch kick reaches the supply current
+* a window ends 1 ns before an edge because the switch kick reaches the storage current
 * before the line crosses mid-rail
 let samp1_from = t_samp1 - 5n
 let samp1_to = t_samp1 - 1n
@@ -90,7 +83,7 @@ meas tran i_samp1 avg imem from=samp1_from to=samp1_to
 meas tran i_boost avg imem from=boost_from to=boost_to
 meas tran i_450 avg imem from=samp2_from to=samp2_to
 meas tran i_stored avg imem from=held_from to=held_to
-meas tran vx_reset find v(x) at=t_reset
+meas tran vx_reset find v(xdut.x) at=t_reset
 
 * SW photodiode against its level at the end of the reset step
 meas tran vphoto_dc avg v(photo_sw) from=dc_from to=t_reset1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and each finding in the first table was fixed in the plan. The first circuit was then reviewed by simulation, and the second table holds those findings (R1 to R9). The last column names the bench, row or run that covers each finding. Figures come from the schematic at tt unless a corner or the extracted layout is named, and a run not yet made is said to be open.
+The plan was reviewed before design work by reviewers who had no part in it, and each finding in the first table was fixed in the plan. The first circuit was then reviewed by simulation, and the second table holds those findings (R1 to R9). The third table holds the findings on the drawn pixel. The last column names the bench, row or run that covers each finding. Figures come from the schematic at tt unless a corner or the extracted layout is named, and a run not yet made is said to be open.
 
 Findings on the plan
 --------------------
@@ -80,4 +80,23 @@ R9   x leaves its window in compare and the          critical  class-AB first st
      photodiodes swing                                         thr_en held until the next reset               photodiode's lowest level: x 0.74 to 1.44 V,
                                                                                                               photodiodes at 0.20 V or more; x above the
                                                                                                               cascode window on large no-pass currents is open
+==== ============================================== ========= ============================================== ==============================================
+
+Findings on the drawn pixel
+---------------------------
+
+==== ============================================== ========= ============================================== ==============================================
+#    Failing case                                    Severity  Fix                                            Covered by
+==== ============================================== ========= ============================================== ==============================================
+R10  memory_error judged the six leaves with 2 fF    major     memory_error instantiates the drawn pixel      memory_error and model_agreement on the
+     of estimated wiring on x, not the drawn pixel,            with the array-edge lines and the opposite     extracted pixel at every corner (CI)
+     whose x alone carries 16.9 fF of extracted                extreme in the step before, and reads the
+     wiring; the leaves read 1.48 of the limit at              held current from the storage replica as
+     10 nA at tt where the drawn pixel reads 2.90              frames does; model_agreement follows it
+R11  the storage settles too slowly at 10 to 25 nA   critical  open: a standing current under the storage     memory_error on the drawn pixel at every
+     in the drawn pixel: C n U_T / I is about 330              from a bias node of its own (a copy on vbn     corner; wakeup at 10 nA
+     ns at 10 nA with an effective 97 fF on the                did not cancel, design-failure log 'Standing
+     joined nodes (model fit), so 10 nA is held as             current from vbn')
+     12.9 nA at tt and 13.4 nA at ff_hot, and 25
+     nA as 24.0 nA at ss_cold
 ==== ============================================== ========= ============================================== ==============================================

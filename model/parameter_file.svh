@@ -22,7 +22,7 @@ task automatic read_parameters(input string path);
     if (name == "gain_error") begin pixel.gain_error = value; given[0] = 1; end
     else if (name == "injection_offset") begin pixel.injection_offset = value; given[1] = 1; end
     else if (name == "reset_current") begin pixel.reset_current = value; given[2] = 1; end
-    else if (name == "reset_gain") begin pixel.reset_gain = value; given[3] = 1; end
+    else if (name == "reset_exponent") begin pixel.reset_exponent = value; given[3] = 1; end
     else if (name == "settling_capacitance") begin pixel.settling_capacitance = value; given[4] = 1; end
     else if (name == "slope_factor") begin pixel.slope_factor = value; given[5] = 1; end
     else if (name == "divider_ratio") begin pixel.divider_ratio = value; given[6] = 1; end

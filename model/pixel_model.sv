@@ -28,7 +28,7 @@ module pixel_model (
   real gain_error = 0.0;
   real injection_offset = 0.0;
   real reset_current = 0.0;
-  real reset_gain = 0.0;
+  real reset_exponent = 0.0;
   real settling_capacitance = 0.0;
   real capacitance_slope = 0.0;
   real slope_factor = 1.3;
@@ -121,9 +121,16 @@ module pixel_model (
     return ($realtime - last_edge) * 1e-9;
   endfunction
 
+  // The reset leaves the storage gate on a line in the input's own gate voltage, so the storage
+  // current is a power of the input, referred to settling_top.
+  function automatic real reset_level(input real current);
+    if (current <= 0.0) return reset_current;
+    return reset_current * (current / settling_top) ** reset_exponent;
+  endfunction
+
   // two-step sample
   always @(negedge mreset) begin
-    storage = reset_current + reset_gain * corner_current(sel1, sel0);
+    storage = reset_level(corner_current(sel1, sel0));
     last_edge = $realtime;
     coarse_running = 1'b1;
   end

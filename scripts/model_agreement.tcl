@@ -70,16 +70,21 @@ echo "time_at_450ns = $&time_at_450ns"
 
 # The memory_error deck with the signoff header and netlist in place of its own includes.
 # Its $ROOT includes are copied into the run folder with the path filled in, and the kit
-# buffer comes from the netlist, which holds it extracted.
+# buffer and the pixel come from the netlist, which holds them extracted. An extracted pixel is
+# flat, so a probe into one of its leaves names the leaf's net as extraction does (xmemory_g).
 proc agreement::deck {directory current} {
     variable root
     set source [file join $root benches memory_error.sp]
-    set lines [split [read_text $source] \n]
+    set text [read_text $source]
+    if {[regexp -line {^\* pixel, extracted} [read_text [environment SIGNOFF_NETLIST]]]} {
+        regsub -all {xdut\.(x[a-z_]+)\.} $text {xdut.\1_} text
+    }
+    set lines [split $text \n]
     set title [lindex $lines 0]
     set body {}
     set measured 0
     foreach line [lrange $lines 1 end] {
-        if {[regexp {^\.include\s+\$ROOT/build/kit/buffers\.spice\s*$} $line]} {
+        if {[regexp {^\.include\s+\$ROOT/(build/kit/buffers|pixel/pixel)\.spice\s*$} $line]} {
             continue
         }
         if {[regexp {^\.include\s+\$ROOT/(\S+)\s*$} $line -> path]} {
@@ -192,7 +197,7 @@ proc agreement::main {} {
             gain_error_pct [expr {$gain_error * 100}] \
             injection_offset_na [expr {$injection_offset * 1e9}] \
             reset_current_na [expr {$reset_current * 1e9}] \
-            reset_gain_pct [expr {$reset_gain * 100}] \
+            reset_exponent [expr {$reset_exponent}] \
             settling_capacitance_ff [expr {$settling_capacitance * 1e15}] \
             capacitance_slope_ff_per_na [expr {$capacitance_slope * 1e15 * 1e-9}] \
             divider_ratio_pct [expr {$divider_ratio * 100}] \

@@ -9,7 +9,7 @@ namespace eval model_fit {
     variable slope_factor 1.3
 
     # names that the model's parameter file must hold, in its order
-    variable names {gain_error injection_offset reset_current reset_gain settling_capacitance
+    variable names {gain_error injection_offset reset_current reset_exponent settling_capacitance
         capacitance_slope slope_factor divider_ratio divider_slope boost_step boost_slope settling_top
         leakage_current temperature}
 }
@@ -139,8 +139,8 @@ proc model_fit::settling_run {run temperature leakage} {
 }
 
 # The leakage run's fine step, which has all but settled by 450 ns, gives where the storage
-# settles. The settling runs give the capacitance, divider, boost and reset level, each as a line
-# in the input. Every run gives samp2's step, stored less the current at 450 ns carried
+# settles. The settling runs give the capacitance, divider and boost, each as a line in the input,
+# and the reset level as a line on logarithmic scales, referred to the highest of their currents. Every run gives samp2's step, stored less the current at 450 ns carried
 # on to the samp2 edge, as a line in the input (gain error and injection offset).
 proc model_fit::fit {leakage_run settling_runs injection_runs temperature} {
     set leakage [expr {[value $leakage_run iin] - [final_current \
@@ -155,13 +155,14 @@ proc model_fit::fit {leakage_run settling_runs injection_runs temperature} {
         lappend capacitances [dict get $one iin] [dict get $one settling_capacitance]
         lappend ratios [dict get $one iin] [dict get $one divider_ratio]
         lappend boosts [dict get $one iin] [dict get $one boost_step]
-        lappend resets [dict get $one iin] [dict get $one reset_level]
+        lappend resets [expr {log([dict get $one iin])}] [expr {log([dict get $one reset_level])}]
     }
     lassign [line $capacitances] capacitance_slope capacitance
     lassign [line $ratios] divider_slope divider
     lassign [line $boosts] boost_slope boost
     set top [tcl::mathfunc::max {*}[lmap {current value} $capacitances {set current}]]
-    lassign [line $resets] reset_gain reset_current
+    lassign [line $resets] reset_exponent reset_log
+    set reset_current [expr {exp($reset_log + $reset_exponent * log($top))}]
 
     set steps {}
     foreach run $injection_runs {
@@ -180,7 +181,7 @@ proc model_fit::fit {leakage_run settling_runs injection_runs temperature} {
         gain_error $gain_error \
         injection_offset $injection_offset \
         reset_current $reset_current \
-        reset_gain $reset_gain \
+        reset_exponent $reset_exponent \
         settling_capacitance $capacitance \
         capacitance_slope $capacitance_slope \
         slope_factor $slope_factor \
@@ -203,7 +204,7 @@ proc model_fit::stored {parameters target t_reset t_samp1 t_boost t_samp2} {
         set tau_coarse [expr {($settling_capacitance + $capacitance_slope * $bounded) * $slope / $target}]
         set tau_fine [expr {$tau_coarse / ($divider_ratio + $divider_slope * $bounded)}]
         set settled [expr {$target - $leakage_current}]
-        set level [expr {$reset_current + $reset_gain * $target}]
+        set level [expr {$reset_current * ($target / $settling_top) ** $reset_exponent}]
         set level [settle $level $settled [expr {$t_samp1 - $t_reset}] $tau_coarse]
         set level [settle $level $settled [expr {$t_boost - $t_samp1}] $tau_fine]
         set level [expr {$level * exp(-($boost_step + $boost_slope * $bounded) / $slope)}]

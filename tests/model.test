@@ -19,7 +19,7 @@ set t_boost 175e-9
 set t_samp2 400e-9
 
 proc parameters {args} {
-    return [dict merge {gain_error 0 injection_offset 0 reset_current 0 reset_gain 0
+    return [dict merge {gain_error 0 injection_offset 0 reset_current 0 reset_exponent 0
         settling_capacitance 0 capacitance_slope 0 slope_factor 1.3 divider_ratio 1 divider_slope 0 boost_step 0
         boost_slope 0 settling_top 1 leakage_current 0 temperature 27} $args]
 }
@@ -81,8 +81,8 @@ test gain-offset-negative {-1% and -0.2 nA on 100 nA} {
 test settling-one-step {30 nA reset, e^-1 over the 400 ns sample: 1 - 10/I = (2/3)(1/2)} {
     stored [parameters reset_current 30e-9 settling_capacitance [capacitance_for 400e-9 0.5 10e-9]] 10e-9
 } 1.500000e-08
-test settling-reset-gain {the reset level grows with the input: 10 + 2 x 10 nA} {
-    stored [parameters reset_current 10e-9 reset_gain 2.0 \
+test settling-reset-power {the reset level follows the input: 60 nA at 20 nA, halved at 10 nA} {
+    stored [parameters reset_current 60e-9 reset_exponent 1.0 settling_top 20e-9 \
         settling_capacitance [capacitance_for 400e-9 0.5 10e-9]] 10e-9
 } 1.500000e-08
 test settling-from-below {a reset below the input rises: 1 - 100/I = (1 - 2)(1/2)} {
@@ -98,13 +98,13 @@ test boost-frozen-fine-step {15 nA at samp1, boost to 0.8 of it, no fine step} {
 } 1.200000e-08
 test full-equations {every parameter set, against the equations} {
     set values [parameters gain_error -0.008 injection_offset 0.1e-9 reset_current 17e-9 \
-        reset_gain 0.7 settling_capacitance 80e-15 capacitance_slope 0.6e-6 slope_factor 1.4 divider_ratio 0.85 \
+        reset_exponent 0.7 settling_capacitance 80e-15 capacitance_slope 0.6e-6 slope_factor 1.4 divider_ratio 0.85 \
         divider_slope -3e6 boost_step 5e-3 boost_slope 5e4 settling_top 8e-9 \
         leakage_current 0.3e-9 temperature 70]
     set expected [model_fit::stored $values 10e-9 $t_reset $t_samp1 $t_boost $t_samp2]
     set got [lindex [dict get [sample $values 10e-9] stored] 0]
     list [format %.3f [expr {$expected * 1e9}]] [expr {abs($got - $expected) < 1e-6 * $expected}]
-} {11.621 1}
+} {11.159 1}
 
 # compare: a pass when I_B - stored > threshold + comparator_offset
 test compare-above {} {decision [parameters] 100e-9 120.5e-9} 1

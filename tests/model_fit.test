@@ -55,7 +55,7 @@ test line-same-x {} -body {
 } -returnCodes error -match glob -result {*two different x values*}
 
 # made-up runs from known parameters, with phase times as the memory_error deck reads them
-set known [dict create gain_error -0.008 injection_offset 0.12e-9 reset_current 17e-9 reset_gain 0.7 \
+set known [dict create gain_error -0.008 injection_offset 0.12e-9 reset_current 37e-9 reset_exponent 0.6 \
     settling_capacitance 80e-15 capacitance_slope 0.5e-6 divider_ratio 0.85 divider_slope -4e6 \
     boost_step 5e-3 boost_slope 4e4 settling_top 25e-9 leakage_current 0.4e-9]
 set slope [expr {1.3 * 1.380649e-23 * (27 + 273.15) / 1.602176634e-19}]
@@ -74,7 +74,7 @@ proc made_up_run {current} {
     set t_boost [expr {$t_samp1 + 25e-9}]
     set t_samp2 [expr {$t_reset + 400e-9}]
     set settled [expr {$current - $leakage_current}]
-    set reset [expr {$reset_current + $reset_gain * $current}]
+    set reset [expr {$reset_current * ($current / $settling_top) ** $reset_exponent}]
     set samp1 [relax $reset $settled 150e-9 $tau_coarse]
     set boosted [expr {[relax $samp1 $settled 25e-9 $tau_fine] \
         * exp(-($boost_step + $boost_slope * $bounded) / $::slope)}]
@@ -135,7 +135,7 @@ test write-parameters {every name in the model's order} {
     set names [lmap line [split [string trim [read $channel]] \n] {lindex $line 0}]
     close $channel
     set names
-} {gain_error injection_offset reset_current reset_gain settling_capacitance capacitance_slope slope_factor divider_ratio divider_slope boost_step boost_slope settling_top leakage_current temperature}
+} {gain_error injection_offset reset_current reset_exponent settling_capacitance capacitance_slope slope_factor divider_ratio divider_slope boost_step boost_slope settling_top leakage_current temperature}
 test write-parameters-incomplete {} -body {
     model_fit::write_parameters [makeFile {} fitted.txt] {gain_error 0}
 } -returnCodes error -match glob -result {no value for injection_offset}

@@ -12,7 +12,7 @@ where I_A is the current of the selected corner, I_S = I_A - I_leak, and U_T = k
 
 | Phase | Edge that ends it | What the model does |
 |---|---|---|
-| reset | mreset falls | the storage is left at I_0 = reset_current + reset_gain · I_A |
+| reset | mreset falls | the storage is left at I_0 = reset_current · (I_A / settling_top)^reset_exponent |
 | coarse step | samp1 falls | settles with tau = C(I_A) n U_T / I_A |
 | samp1 and boost | boost rises | settles with the fine time constant tau / D(I_A), then falls by the factor exp(-V_B(I_A) / (n U_T)) |
 | fine step | samp2 falls | settles with the fine time constant |
@@ -23,7 +23,7 @@ The stored current is then
 
 The last term is the residue of the two-step settling at the sample time and includes the leakage. With settling_capacitance at zero the settling is complete and the residue is zero.
 
-The storage's inversion level sets the capacitance that it charges, the share of the fine loop that the divider passes, and how far the boost moves its current. Each of the three is therefore a line in the input current, held at its value at settling_top above that current:
+The reset leaves the storage gate on a line in the input's own gate voltage, and in weak inversion the storage current is then a power of the input. The storage's inversion level sets the capacitance that it charges, the share of the fine loop that the divider passes, and how far the boost moves its current. Each of the three is therefore a line in the input current, held at its value at settling_top above that current:
 
     C(I_A) = settling_capacitance + capacitance_slope · min(I_A, settling_top)
     D(I_A) = divider_ratio + divider_slope · min(I_A, settling_top)
@@ -41,8 +41,8 @@ Benches set the parameters by hierarchical assignment to the instance's real var
 |---|---|---|---|
 | gain_error | 1 | 0 | samp2's step proportional to the input |
 | injection_offset | A | 0 | samp2's fixed step |
-| reset_current | A | 0 | storage current at the end of the reset with no input |
-| reset_gain | 1 | 0 | growth of that current with the input |
+| reset_current | A | 0 | storage current at the end of the reset for an input of settling_top |
+| reset_exponent | 1 | 0 | power of the input that the reset level follows |
 | settling_capacitance | F | 0 | node capacitance of the coarse step at zero current, at the slope factor below |
 | capacitance_slope | F/A | 0 | growth of that capacitance with the input |
 | slope_factor | 1 | 1.3 | n of the storage device |
@@ -69,7 +69,7 @@ The model_agreement bench (scripts/model_agreement.tcl) runs the memory_error de
 | divider_ratio, divider_slope | 15 and 25 nA | coarse over fine time constant, the fine one between the windows after the boost and at 450 ns, as a line in the input |
 | boost_step, boost_slope | 15 and 25 nA | ratio of the current just after the boost to that just before samp1 opened, each carried to its edge, as a line in the input |
 | settling_top | 15 and 25 nA | the higher of the two currents |
-| reset_current, reset_gain | 15 and 25 nA | the current after mreset carried back to the mreset edge, as a line in the input |
+| reset_current, reset_exponent | 15 and 25 nA | the current after mreset carried back to the mreset edge, as a line on logarithmic scales |
 | gain_error, injection_offset | 15 to 350 nA | stored less the current at 450 ns carried to the samp2 edge, as a least-squares line in the input |
 
 The bench writes the parameters to model_parameters.txt in its run folder and runs model/stored_current_bench.sv, which drives the model from rtl/sequencer.sv with NW at the opposite extreme in step 1 and SW at 10 nA in step 2, as memory_error does. It prints delta_na, the absolute difference of the model's and the transistors' stored-current errors at 10 nA, the two stored currents, and the fitted parameters in unit-bearing names.
