@@ -72,7 +72,7 @@ proc plots::stored_error {root outdir work} {
         "(x < 50 ? -1 : -0.02*x) with lines dashtype 2 lc 'black' notitle"
     gnuplot "set terminal pngcairo size 640,420 font ',10' noenhanced
 set output '[file join $outdir stored_error.png]'
-set title 'memory_error, extracted cells'
+set title 'memory_error, extracted pixel'
 set logscale x
 set xrange \[8:400\]
 set xtics (10, 25, 60, 150, 350)

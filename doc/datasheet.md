@@ -76,11 +76,11 @@ In the reset step mreset, samp1, samp2, cpre, count_b and frame_rst are high and
 
 ## Electrical characteristics
 
-Every figure below comes from one `.ci/run` on a clean clone at commit 78717a5, which ran `signoff run signoff/ashlit.toml` at tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, passives high) and ff_hot (1.9 V, 70 C, passives low). Every drawn cell was simulated from its extracted layout (capacitance only), and the array-edge buffers from the kit's layout. A row marked missed stands in signoff/pending with its reason.
+Every figure below comes from one `.ci/run` on a clean clone at commit da4dbae, which ran `signoff run signoff/ashlit.toml` at tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, passives high) and ff_hot (1.9 V, 70 C, passives low). Every drawn cell was simulated from its extracted layout (capacitance only), and the array-edge buffers from the kit's layout. A row marked missed stands in signoff/pending with its reason.
 
 | Row | Limit | Figure | Worst at | Netlist | Bench | Status |
 |---|---|---|---|---|---|---|
-| stored_current_error | at most 1 of limit | 3.74 of limit (1.48 at tt, 1.72 at ff_hot) | ss_cold, 10 nA | extracted cells | memory_error | missed |
+| stored_current_error | at most 1 of limit | 3.35 of limit (2.90 at tt at 10 nA, 1.24 at ss_cold at 60 nA) | ff_hot, 10 nA | extracted pixel | memory_error | missed |
 | memory_loop_stability | at least 45 deg | 85.6 deg | ff_hot, 350 nA | extracted cells | memory_loop | met |
 | comparator_loop_stability | at least 45 deg | 48.5 deg | ff_hot, 350 nA | extracted cells | comparator_loop | met |
 | main_function_tt | 0 wrong | 1 of 10 | pattern 2 | extracted pixel | frames | missed |
@@ -91,7 +91,7 @@ Every figure below comes from one `.ci/run` on a clean clone at commit 78717a5, 
 | active_current_stretch | at most 1 uA | 0.62 uA | tt | extracted pixel | active | met |
 | edge_bits_2mhz (stretch) | 0 wrong | 2 of 4 at every corner | patterns 2 and 10 | extracted pixel | frames_2mhz | missed |
 | threshold_sigma | at most 2 nA | 1.48 nA over 30 samples (trips 31.6 to 37.5 nA, mean 34.1 nA) | tt | extracted cells, schematic mismatch | comparator_threshold | met |
-| model_agreement | at most 0.3 nA | 0.173 nA (0.087 at ss_cold, 0.120 at ff_hot) | tt | model against extracted cells | model_agreement | met |
+| model_agreement | at most 0.3 nA | 0.254 nA (0.075 at tt, 0.044 at ff_hot) | ss_cold | model against the extracted pixel | model_agreement | met |
 | spurious_edges | at most 3 pixels | 0 and 0 | tt, both samples | model, spread from extracted block runs | array_model | met |
 | sequencer_bench | 0 checks | 0 | | RTL | sequencer_bench | met |
 | sequencer_reset | 0 outputs | 0 | | RTL | sequencer_reset | met |
@@ -100,7 +100,7 @@ Every figure below comes from one `.ci/run` on a clean clone at commit 78717a5, 
 | sequencer_slack_fast | at least 0 ns | 0.304 ns (hold) | ff, -40 C, 1.95 V | routed sky130hd | sequencer_flow | met |
 | sequencer_derate | at least 5% | 5% | | routed sky130hd | sequencer_flow | met |
 
-The stored current, the edge bits and the wake-up time miss for two reasons that are understood. In the drawn pixel the node capacitance on x leaves the coarse step unsettled at 10 to 25 nA, so 10 nA is held as 11.5 nA at tt and 6.3 nA at ss_cold in memory_error, and as 13.7 to 14.0 nA at the first sample in wakeup. The drawn comparator trips at 31.6 to 37.5 nA of drawn current rather than 20 nA, and in a frame its trip also follows the level at which x sampled, so the 40 nA steps of pattern 2 (10 against 50 nA) are not detected at any corner. The design failure log holds the measurements behind both.
+The stored current, the edge bits and the wake-up time miss for two reasons that are understood. In the drawn pixel the storage settles from a reset level well above the input with a time constant of about 330 ns at 10 nA, so 10 nA is held as 12.9 nA at tt and 13.4 nA at ff_hot in memory_error, and as 13.7 to 14.0 nA at the first sample in wakeup. At ss_cold samp2's step adds about 1.1% of the input, which misses at 25 to 150 nA. The drawn comparator trips at 31.6 to 37.5 nA of drawn current rather than 20 nA, and in a frame its trip also follows the level at which x sampled, so the 40 nA steps of pattern 2 (10 against 50 nA) are not detected at any corner. The design failure log holds the measurements behind both.
 
 `signoff run signoff/pixel.toml` ends SIGNOFF PASS in the same run: every drawn cell has no DRC violation and matches its schematic in LVS, and the extracted pixel sets the edge bit of pattern 10 at tt.
 
@@ -116,13 +116,13 @@ The stored current, the edge bits and the wake-up time miss for two reasons that
 
 ## Pixel model
 
-model/pixel_model.sv is a real-number SystemVerilog model of one pixel for Icarus, described in doc/pixel_model.md. It stores I_A (1 + gain_error) + injection_offset plus the residue of the two-step settling at the sample time, computed from the phase edges that it is given, and it compares I_B against the stored current plus the threshold and comparator_offset. The pass counter, its sticky flag and the power-down clamp are modelled too. The model's parameters are fitted in each model_agreement run from memory_error runs at 15 to 350 nA at the same corner, and the 10 nA run is held out of the fit.
+model/pixel_model.sv is a real-number SystemVerilog model of one pixel for Icarus, described in doc/pixel_model.md. It stores I_A (1 + gain_error) + injection_offset plus the residue of the two-step settling at the sample time, computed from the phase edges that it is given, and it compares I_B against the stored current plus the threshold and comparator_offset. The pass counter, its sticky flag and the power-down clamp are modelled too. The model's parameters are fitted in each model_agreement run from memory_error runs on the drawn pixel at 15 to 350 nA at the same corner, and the 10 nA run is held out of the fit.
 
 | Corner | Transistors at 10 nA | Model at 10 nA | delta_na |
 |---|---|---|---|
-| tt | 11.48 nA | 11.31 nA | 0.173 |
-| ss_cold | 6.26 nA | 6.35 nA | 0.087 |
-| ff_hot | 11.72 nA | 11.60 nA | 0.120 |
+| tt | 12.90 nA | 12.82 nA | 0.075 |
+| ss_cold | 9.61 nA | 9.86 nA | 0.254 |
+| ff_hot | 13.35 nA | 13.40 nA | 0.044 |
 
 The array model (doc/array_model.md) measures the spread of eight extracted memories and eight extracted comparators in one deck under the sample's mismatch, draws a 16x16 array of the pixel model from it inside a ring of lit dummy pixels, and runs one frame under 300 nA light with a 5 nA pixel spread. A pixel whose four corners differ by at least 40 nA holds a real edge and is not counted.
 
@@ -177,7 +177,7 @@ The plots are made by `make plots` (scripts/plots.tcl with gnuplot) from the out
 
 ![stored-current error](plots/stored_error.png)
 
-Stored current less input against input at the three corners (memory_error, extracted cells), with the limit of the larger of 1 nA and 2% of the input.
+Stored current less input against input at the three corners (memory_error, extracted pixel), with the limit of the larger of 1 nA and 2% of the input.
 
 ![one frame](plots/frame.png)
 

@@ -183,9 +183,9 @@ With the settling capacitance, divider share and boost averaged over the 15 and 
 
 The first array_model deck held 16 memories and 16 comparators, each with its own bias block, and changed the drawn currents with alterparam. Every run of the bisection then parsed the whole deck again, the memory run took 226 s of analysis time, and each trip run about 90 s (tt, extracted, no mismatch), because every run evaluates every instance, idle or not, and the sequencer makes ngspice cut trtol to 1. The deck now holds eight of each, each memory shares the bias block of its comparator as in a pixel, the comparators wait in preset during the memory run, and the trip runs change the currents with alter, set xtrtol back to 7 and take steps of up to 10 ns. The trip of a comparator is unchanged by the longer steps (34.49 nA at 1 ns and at 10 ns, one comparator, tt, extracted, no mismatch), and one run now takes 110 to 150 s of analysis time (tt, two samples).
 
-## memory_error judges the leaves rather than the drawn pixel
+## memory_error judged the leaves rather than the drawn pixel
 
-memory_error runs the six extracted leaves with 2 fF of estimated wiring on x, while frames runs the extracted pixel. A copy of memory_error with the extracted pixel in place of the leaves (same array-edge lines, same opposite extreme in step 1, the held current read by the storage replica as in frames) read, as a fraction of the limit at 10, 25, 60, 150 and 350 nA:
+memory_error ran the six extracted leaves with 2 fF of estimated wiring on x, while frames runs the extracted pixel, and at 10 nA at tt the leaves read 1.48 of the limit. memory_error now instantiates the extracted pixel in place of the leaves, with the same array-edge lines and the same opposite extreme in step 1, and reads the held current from the storage replica as frames does. It reads, as a fraction of the limit at 10, 25, 60, 150 and 350 nA:
 
 | Corner | 10 nA | 25 nA | 60 nA | 150 nA | 350 nA |
 |---|---|---|---|---|---|
@@ -193,7 +193,7 @@ memory_error runs the six extracted leaves with 2 fF of estimated wiring on x, w
 | ss_cold | 0.39 | 1.00 | 1.24 | 1.14 | 0.63 |
 | ff_hot | 3.35 | 0.52 | 0.02 | 0.30 | 0.09 |
 
-At tt 10 nA was held as 12.90 nA, inside the 12.2 to 14.2 nA that frames holds after other step histories. With model_agreement run on the same copy, the model agreed within 0.031 nA at tt and 0.079 nA at ff_hot but missed at ss_cold (0.389 nA), where the reset leaves the storage at about the input and the fitted reset line places it 0.7 nA lower. The copy was not kept, because the bench, the memory's settling and the model's fit must move together.
+At tt 10 nA is held as 12.90 nA, inside the 12.2 to 14.2 nA that frames holds after other step histories. model_agreement follows memory_error onto the drawn pixel. With the model's fit of the leaves it agreed within 0.031 nA at tt and 0.079 nA at ff_hot but missed at ss_cold (0.389 nA), where the reset leaves the storage at about the input and the fitted reset line placed it 0.7 nA lower. With the reset level as a power of the input it agrees within 0.26 nA at every corner (doc/pixel_model.md).
 
 The extracted pixel carries 16.92 fF of wiring capacitance on x (5.3 fF of it to vss, 1.5 to 1.6 fF each to vbp and vcas), 5.74 fF on the storage gate g and 4.47 fF on the divider node h, besides the devices and the 34 fF divider (sum of the extracted capacitors on each net, frames at tt).
 

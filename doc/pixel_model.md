@@ -60,7 +60,7 @@ Only the products C n U_T and boost_step / (n U_T) reach the stored current, so 
 
 ## Fit and agreement
 
-The model_agreement bench (scripts/model_agreement.tcl) runs the memory_error deck, set up exactly as that bench sets it up, at 10, 15, 25, 60, 150 and 350 nA on the cells that the bench lists (extracted where they are drawn), one ngspice run at a time. Besides the figures of memory_error it reads the storage current 25 to 30 ns after mreset falls (after the switch's kick), in the middle of the coarse step and in the middle of the fine step, and the time of every window. The fit never reads the 10 nA run.
+The model_agreement bench (scripts/model_agreement.tcl) runs the memory_error deck, set up exactly as that bench sets it up on the drawn pixel, at 10, 15, 25, 60, 150 and 350 nA, one ngspice run at a time. The pixel and the neighbours' cells come from the netlist that the bench lists, extracted where they are drawn. Besides the figures of memory_error it reads the storage current 25 to 30 ns after mreset falls (after the switch's kick), in the middle of the coarse step and in the middle of the fine step, and the time of every window. The fit never reads the 10 nA run.
 
 | Parameter | Runs | Method |
 |---|---|---|
@@ -78,18 +78,22 @@ The bench writes the parameters to model_parameters.txt in its run folder and ru
 
 | Corner | Transistors at 10 nA | Model at 10 nA | delta_na |
 |---|---|---|---|
-| tt | 11.48 nA | 11.31 nA | 0.173 |
-| ss_cold | 6.26 nA | 6.35 nA | 0.087 |
-| ff_hot | 11.72 nA | 11.60 nA | 0.120 |
+| tt | 12.90 nA | 12.82 nA | 0.075 |
+| ss_cold | 9.61 nA | 9.86 nA | 0.254 |
+| ff_hot | 13.35 nA | 13.40 nA | 0.044 |
 
-The figures come from `signoff sim signoff/ashlit.toml model_agreement --corner tt,ss_cold,ff_hot` on the extracted cells, with the fit described above. The limit is 0.3 nA at each corner.
+The figures come from `signoff sim signoff/ashlit.toml model_agreement --corner tt,ss_cold,ff_hot` on the extracted pixel, with the fit described above. The limit is 0.3 nA at each corner.
 
-The fit took three attempts, each run at the three corners on the extracted cells.
+The fit took four attempts. The first three were run at the three corners on the six extracted leaves with estimated wiring, the set-up in which memory_error then ran, and the fourth on the extracted pixel.
 
-| Attempt | Settling parameters | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| 1 | capacitance, divider and boost averaged over the 15 and 25 nA runs | 0.005 | 0.713 | 0.109 |
-| 2 | capacitance as a line in the input, divider and boost averaged | 0.021 | 0.934 | not run |
-| 3 | capacitance, divider and boost each a line in the input | 0.173 | 0.087 | 0.120 |
+| Attempt | Set-up | Fit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| 1 | leaves | capacitance, divider and boost averaged over the 15 and 25 nA runs, reset level a line in the input | 0.005 | 0.713 | 0.109 |
+| 2 | leaves | capacitance as a line in the input, divider and boost averaged | 0.021 | 0.934 | not run |
+| 3 | leaves | capacitance, divider and boost each a line in the input | 0.173 | 0.087 | 0.120 |
+| 3 | drawn pixel | the same | 0.031 | 0.389 | 0.079 |
+| 4 | drawn pixel | the same, with the reset level a power of the input | 0.075 | 0.254 | 0.044 |
 
-At ss_cold the reset leaves the storage at 1 to 5 nA, below every input, and the effective capacitance, divider share and boost of the one-pole description all grow with the input (51 and 72 fF, 41% and 65%, 3.1 and 4.5 mV at 15 and 25 nA). Averaged, they describe 10 nA as a 61 fF node and the model stores 5.55 nA against 6.26 nA. The capacitance line alone overshoots to 7.20 nA, because the slower fine step that the divider line gives at 10 nA is then missing. With all three as lines ss_cold agrees within 0.09 nA, and tt moves from 0.005 to 0.173 nA, still within the limit.
+On the leaves at ss_cold the reset leaves the storage at 1 to 5 nA, below every input, and the effective capacitance, divider share and boost of the one-pole description all grow with the input (51 and 72 fF, 41% and 65%, 3.1 and 4.5 mV at 15 and 25 nA). Averaged, they describe 10 nA as a 61 fF node and the model stores 5.55 nA against 6.26 nA. The capacitance line alone overshoots to 7.20 nA, because the slower fine step that the divider line gives at 10 nA is then missing. With all three as lines ss_cold agrees within 0.09 nA.
+
+On the drawn pixel at ss_cold the reset leaves the storage close to the input, and a reset level on a line in the input put it 0.7 nA too low at 10 nA, so the model settled to 10.00 nA against 9.61 nA. The reset gate voltage follows the input's own gate voltage, so the reset level is now a power of the input, fitted on logarithmic scales. The same fit on the logs of attempt 3 on the leaves gives 0.235, 0.024 and 0.167 nA (a calculation with the fit's own equations, not a model run).
