@@ -200,3 +200,15 @@ The extracted pixel carries 16.92 fF of wiring capacitance on x (5.3 fF of it to
 ## Standing current from vbn
 
 A standing sink under the storage, two W=1 L=2 nfets on vbn (about 40 nA) under a W=1 L=1 cascode on vcas, was added to a copy of the extracted pixel in frames at tt (patterns 2 and 7). The held currents less 40 nA then ranged from -6 to 47 nA for inputs of 10 and 50 nA, and the edge bit of pattern 2 was still missing. With vbn saved in the same run, vbn fell from 0.500 V to 0.470 V over the first three steps and moved by 4 mV between the end of the sample and the compare in step 1. A sink mirrored from vbn therefore changes by about 5 nA within a step and does not cancel. How far the sink's own gate load adds to vbn's drift was not separated by a run. A standing current needs a bias node of its own that no switch touches.
+
+## Standing current and reset sink on the drawn pixel
+
+Three cures of the slow low-current settling were tried as edits of the extracted pixel netlist in copies of memory_error (every corner, 10 to 350 nA). The added devices carry no drawn wiring. Each figure below is the held current less the standing current J read in the hold window, with its fraction of the limit.
+
+| Trial | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| reset sink at W=0.42 (about 42 nA) in place of W=1 | 10.04 nA at 10 nA (0.04), 23.6 nA at 25 nA (1.40) | 4.06 nA at 10 nA (5.94), 17.3 nA at 25 nA (7.71) | 11.64 nA at 10 nA (1.64) |
+| J from vreset, a W=0.42 L=1 nfet under a W=1 L=0.5 cascode on vcas | 4 to 9 nA high at every current (up to 5.1) | up to 6.4 | up to 4.7 |
+| J from a diode of its own (two W=1 L=2 pfets on vbp into a W=1 L=2 nfet), mirrored 1:1 under the same cascode | 7.77 nA at 10 nA (2.23), 60.13 nA at 60 nA (0.11), 351.6 nA at 350 nA (0.23) | 8.31 nA at 10 nA (1.69), 1.40 at 150 nA | 8.20 nA at 10 nA (1.80) |
+
+None is kept. The smaller reset sink leaves the storage below the input at ss_cold, where it then rises too slowly. With either standing current the storage settled fast, but J read in the hold window was 4 to 7 nA lower at 150 and 350 nA than at 10 to 60 nA, so it is not yet independent of x's level or of its bias, and the low currents then settle from below. A standing current needs an output that does not move with x over the memory's range and a bias that has settled by step 1, and the reset level has to be set again for I_A + J.
