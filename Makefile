@@ -80,13 +80,14 @@ CROSS_SIM  = signoff sim crossings/crossings.toml --corner $(CROSSINGS) --sample
 
 .PHONY: crossings
 
+# a missed row does not stop the other crossings; the summary lists what each run gave
 crossings: all
-	$(CROSS_SIM) memory_loop comparator_loop powerdown --out build/crossings/blocks
-	$(CROSS_SIM) memory_error --at iin=2.5e-8 --out build/crossings/memory
-	$(CROSS_SIM) wakeup --at iin=1e-8 --out build/crossings/wakeup
-	$(CROSS_SIM) frames --at pattern=10 --out build/crossings/frames
-	tclsh scripts/crossings.tcl build/crossings > build/crossings/summary.md
-	cat build/crossings/summary.md
+	-$(CROSS_SIM) memory_loop comparator_loop powerdown --out build/crossings/blocks
+	-$(CROSS_SIM) memory_error --at iin=2.5e-8 --out build/crossings/memory
+	-$(CROSS_SIM) wakeup --at iin=1e-8 --out build/crossings/wakeup
+	-$(CROSS_SIM) frames --at pattern=10 --out build/crossings/frames
+	tclsh scripts/crossings.tcl build/crossings > build/crossings/summary.md; status=$$?; \
+	cat build/crossings/summary.md; exit $$status
 
 # the pixel places the leaves as the leaf scripts wrote them
 build/layout/pixel.gds: $(addprefix build/layout/,$(addsuffix .gds,$(filter-out pixel,$(LAYOUTS))))

@@ -33,15 +33,24 @@ if {[llength $files] == 0} {
 
 puts "| Row | Corner and point | Value | Unit | Netlist | Run |"
 puts "|---|---|---|---|---|---|"
+# a run whose every sample gave no value still gets a line, and the table then ends in failure
+set empty {}
 foreach path $files {
     set run [file tail [file dirname [file dirname $path]]]
     set rows [read_values $path]
     if {[llength $rows] == 0} {
-        puts stderr "$path: no figures"
-        exit 1
+        puts "| no figure | every crossing | - | - | - | $run |"
+        lappend empty $path
+        continue
     }
     foreach fields $rows {
         lassign $fields row where value unit netlist
         puts "| $row | $where | $value | $unit | $netlist | $run |"
     }
+}
+foreach path $empty {
+    puts stderr "$path: no figures"
+}
+if {[llength $empty]} {
+    exit 1
 }

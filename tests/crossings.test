@@ -36,6 +36,10 @@ test table-header {a file of another format fails} -body {
 test table-empty {a run with no figures fails} -body {
     run_on [list memory $header]
 } -returnCodes error -match glob -result {*no figures*}
+test table-empty-listed {a run with no figures still gets its line before the failure} {
+    catch {run_on [list wakeup $header blocks "${header}powerdown_current,ss_1v9_70c,0.02,nA,schematic\n"]} output
+    lindex [split $output \n] 3
+} {| no figure | every crossing | - | - | - | wakeup |}
 test table-missing {a folder with no runs fails} -body {
     run_on {}
 } -returnCodes error -match glob -result {*no values.csv*}

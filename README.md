@@ -38,7 +38,7 @@ Every figure below comes from one `.ci/run` on a clean clone at commit da4dbae, 
 | sequencer_slack_slow, sequencer_slack_fast | at least 0 ns | 0.974 ns and 0.304 ns, both hold | sequencer_flow | |
 | sequencer_derate | at least 5% | 5% | sequencer_flow | |
 
-`signoff run signoff/pixel.toml` ends SIGNOFF PASS: every drawn cell is clean in DRC and matches in LVS, and the extracted pixel sets the edge bit of pattern 10 at tt. The crossings (doc/crossings.md) were run on the schematic and met every row. The four planted faults (two in circuits, one in the layout, one in the sequencer) are each caught in the same run. The whole of CI took 11 min 23 s on 8 cores. Every open row and part is listed with its reason in signoff/pending, which CI prints.
+`signoff run signoff/pixel.toml` ends SIGNOFF PASS: every drawn cell is clean in DRC and matches in LVS, and the extracted pixel sets the edge bit of pattern 10 at tt. The crossings (doc/crossings.md) were last run on the extracted pixel, where the stored-current error at 25 nA misses at ss, 1.7 V and 0 C and wakeup has no figure at 10 nA, as at the signed-off corners. The four planted faults (two in circuits, one in the layout, one in the sequencer) are each caught in the same run. The whole of CI took 11 min 23 s on 8 cores. Every open row and part is listed with its reason in signoff/pending, which CI prints.
 
 ## Layout
 
@@ -80,7 +80,7 @@ The 16x16 array model at the typical corner, both mismatch samples of the spurio
 
     make array
 
-The crossings of the specification's ranges, outside CI (about 10 minutes on four cores; doc/crossings.md holds the last results):
+The crossings of the specification's ranges, outside CI (about 4 minutes on four cores; doc/crossings.md holds the last results):
 
     make crossings
 

@@ -13,7 +13,24 @@ The specification holds the pixel over 1.7 to 1.9 V and 0 to 70 C. The three sig
 
 `make crossings` runs them through crossings/crossings.toml, which adds these corners to the signed-off configuration, and writes build/crossings/summary.md. The run takes about 20 minutes of analysis time, 10 minutes on four cores.
 
-## Results
+## Results on the extracted pixel
+
+The figures come from one `make crossings` run with the benches and circuits of commit da4dbae, on the extracted layout of every cell (capacitance only). memory_error and wakeup run on the drawn pixel.
+
+| Row | Point | Limit | Unit | ss_1v7_0c | ff_1v7_70c | ss_1v9_70c | ff_1v9_0c | tt_rc_high | tt_rc_low |
+|---|---|---|---|---|---|---|---|---|---|
+| memory_loop_stability | 1e-08 | at least 45 | deg | 87.5 | 86.4 | 83.8 | 86.7 | 86.7 | 86.7 |
+| memory_loop_stability | 3.5e-07 | at least 45 | deg | 86.1 | 85.7 | 86.7 | 85.6 | 85.9 | 85.9 |
+| comparator_loop_stability | 1e-08 | at least 45 | deg | 53.2 | 73.0 | 78.9 | 88.0 | 78.2 | 73.3 |
+| comparator_loop_stability | 3.5e-07 | at least 45 | deg | 71.7 | 52.7 | 52.3 | 49.0 | 52.6 | 52.5 |
+| powerdown_current | - | at most 1 | nA | 0.163 | 0.0547 | 0.0207 | 0.0195 | 0.0137 | 0.0136 |
+| edge_bits | pattern 10 | at most 0 | frames | 0 | 0 | 0 | 0 | 0 | 0 |
+| stored_current_error | 2.5e-08 | at most 1 | of limit | 1.20 | 0.334 | 0.515 | 0.336 | 0.486 | 0.496 |
+| wakeup | 1e-08 | at most 2 | us | no figure | no figure | no figure | no figure | no figure | no figure |
+
+The stored-current error at 25 nA misses at ss_1v7_0c (23.8 nA held), as it does at ss_cold, and stands in signoff/pending. wakeup gives no figure at 10 nA at any crossing, because the first sample after release is held 3.0 to 4.6 nA high (13.0 to 14.6 nA) and the second 1.1 to 2.7 nA high, as at the signed-off corners. Every other row is met. No block was mended for a crossing.
+
+## Results on the schematic
 
 All figures come from the schematic, in one `make crossings` run at commit d26d846 (the comparator with two L=0.18 sinking clamp units and the o2 preset, and the memory with the W=0.5 boost). Every crossing meets every row.
 

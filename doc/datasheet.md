@@ -152,7 +152,7 @@ The input delays, driver and load are the project's choice for the array edge an
 
 ## Crossings
 
-The crossings of the specification's ranges were run once on the schematic by `make crossings` (doc/crossings.md), and every row was met at each of them: ss at 1.7 V and 0 C, ff at 1.7 V and 70 C, ss at 1.9 V and 70 C, ff at 1.9 V and 0 C, and tt with the passives at either extreme. The closest figure was the stored-current error at 25 nA at ff, 1.7 V and 70 C (0.96 of the limit). The crossings have not been rerun on the extracted pixel.
+`make crossings` runs each block's shortest bench once at the crossings of the specification's ranges: ss at 1.7 V and 0 C, ff at 1.7 V and 70 C, ss at 1.9 V and 70 C, ff at 1.9 V and 0 C, and tt with the passives at either extreme (doc/crossings.md). On the extracted pixel, with the circuits of commit da4dbae, both loops keep at least 49.0 deg of phase margin, power-down current is at most 0.163 nA, and pattern 10 gives the right edge bit at every crossing. The stored-current error at 25 nA misses at ss, 1.7 V and 0 C (1.20 of the limit), and wakeup gives no figure at 10 nA at any crossing, for the reasons given above. An earlier run on the schematic met every row.
 
 ## Planted faults
 
