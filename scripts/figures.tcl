@@ -106,21 +106,25 @@ proc figures::edge_bits {values} {
     return [list wrong_bits [wrong_bits $bits $expected]]
 }
 
-# one 1 MHz frame: its edge bit, the held current of each step against that step's corner A,
-# and the range of x over the compare windows
+# one 1 MHz frame: its edge bit, the held current of each step against that step's corner A
+# (in nA and as a fraction of the stored-current limit), and the range of x over the compares
 proc figures::frames {values} {
     set corners [dict create]
     foreach corner $::patterns::corners {
         dict set corners $corner [value $values corner_na_$corner]
     }
     set worst 0.0
+    set worst_ratio 0.0
     set step 0
     foreach mask $::patterns::masks {
         incr step
-        set error [expr {[value $values stored_na_$step] - [dict get $corners [lindex $mask 0]]}]
+        set input [dict get $corners [lindex $mask 0]]
+        set stored [value $values stored_na_$step]
+        set error [expr {$stored - $input}]
         if {abs($error) > abs($worst)} {
             set worst $error
         }
+        set worst_ratio [expr {max($worst_ratio, [error_ratio [expr {$stored * 1e-9}] [expr {$input * 1e-9}]])}]
     }
     if {$step != 12} {
         error "the mask table holds $step steps, not 12"
@@ -133,6 +137,7 @@ proc figures::frames {values} {
     }
     return [concat [edge_bits $values] \
         [list stored_error_na $worst \
+            stored_error_ratio $worst_ratio \
             x_compare_low_v [tcl::mathfunc::min {*}$lows] \
             x_compare_high_v [tcl::mathfunc::max {*}$highs]]]
 }

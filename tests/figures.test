@@ -104,6 +104,26 @@ test frames-worst-orders {the larger error wins whichever step holds it} {
     dict set second stored_na_3 21.5
     list [dict get [figures::frames $first] stored_error_na] [dict get [figures::frames $second] stored_error_na]
 } {1.5 1.5}
+test frames-ratio-exact {} {
+    dict get [figures::frames [frame_values]] stored_error_ratio
+} 0.0
+test frames-ratio {198 nA held for 200 nA is half the 4 nA limit} {
+    set values [frame_values]
+    dict set values stored_na_5 198
+    format %.3f [dict get [figures::frames $values] stored_error_ratio]
+} 0.500
+test frames-ratio-orders {1.5 nA at 20 nA outweighs 3 nA at 200 nA, whichever step holds it} {
+    set first [frame_values]
+    dict set first stored_na_1 203.0
+    dict set first stored_na_3 21.5
+    set second [frame_values]
+    dict set second stored_na_1 201.5
+    dict set second stored_na_3 23.0
+    set a [figures::frames $first]
+    set b [figures::frames $second]
+    list [format %.2f [dict get $a stored_error_ratio]] [dict get $a stored_error_na] \
+        [format %.2f [dict get $b stored_error_ratio]] [dict get $b stored_error_na]
+} {1.50 3.0 3.00 3.0}
 test frames-x-range {lowest and highest x over the twelve compares} {
     set values [frame_values]
     dict set values x_low_v_4 0.62
