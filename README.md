@@ -16,11 +16,11 @@ Ashlit is an edge-detecting pixel macro for an always-on vision-sensor chip, in 
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone at commit da4dbae, whose `signoff run signoff/ashlit.toml` ran at tt, ss_cold and ff_hot on the extracted layout of every cell (capacitance only); the array-edge buffers are the kit's cells extracted from the kit's layout. The schematic figures in the last column come from the runs named in doc/failures.md. doc/datasheet.md holds the same figures with the corner of each worst case.
+Every figure below comes from one `.ci/run` on a clean clone at commit fa6f70a, whose `signoff run signoff/ashlit.toml` ran at tt, ss_cold and ff_hot on the extracted layout of every cell (capacitance only); the array-edge buffers are the kit's cells extracted from the kit's layout. The schematic figures in the last column come from the runs named in doc/failures.md. doc/datasheet.md holds the same figures with the corner of each worst case.
 
 | Row | Limit | Figure, extracted | Bench | Schematic |
 |---|---|---|---|---|
-| stored_current_error | at most 1 of limit | on the drawn pixel, worst 2.90 at tt and 3.35 at ff_hot at 10 nA, 1.24 at ss_cold at 60 nA (missed) | memory_error | worst 0.92 (ff_hot) |
+| stored_current_error | at most 1 of limit | on the drawn pixel, worst 2.90 at tt and 3.35 at ff_hot at 10 nA, 1.24 at ss_cold at 60 nA (missed); in frames the held current of any step, worst over the patterns, is 4.25 of the limit at tt, 7.11 at ss_cold and 4.36 at ff_hot | memory_error | worst 0.92 (ff_hot) |
 | memory_loop_stability | at least 45 deg | 85.6 to 87.5 deg | memory_loop | 82 to 86 deg |
 | comparator_loop_stability | at least 45 deg | lowest 48.5 deg (ff_hot, 350 nA) | comparator_loop | lowest 50.8 deg |
 | main_function_tt | 0 wrong | 1 of 10 (pattern 2, missed) | frames, tt | 0 of 10 |
@@ -38,7 +38,7 @@ Every figure below comes from one `.ci/run` on a clean clone at commit da4dbae, 
 | sequencer_slack_slow, sequencer_slack_fast | at least 0 ns | 0.974 ns and 0.304 ns, both hold | sequencer_flow | |
 | sequencer_derate | at least 5% | 5% | sequencer_flow | |
 
-`signoff run signoff/pixel.toml` ends SIGNOFF PASS: every drawn cell is clean in DRC and matches in LVS, and the extracted pixel sets the edge bit of pattern 10 at tt. The crossings (doc/crossings.md) were last run on the extracted pixel, where the stored-current error at 25 nA misses at ss, 1.7 V and 0 C and wakeup has no figure at 10 nA, as at the signed-off corners. The four planted faults (two in circuits, one in the layout, one in the sequencer) are each caught in the same run. The whole of CI took 11 min 23 s on 8 cores. Every open row and part is listed with its reason in signoff/pending, which CI prints.
+`signoff run signoff/pixel.toml` ends SIGNOFF PASS: every drawn cell is clean in DRC and matches in LVS, and the extracted pixel sets the edge bit of pattern 10 at tt. The crossings (doc/crossings.md) were last run on the extracted pixel, where the stored-current error at 25 nA misses at ss, 1.7 V and 0 C and wakeup has no figure at 10 nA, as at the signed-off corners. The four planted faults (two in circuits, one in the layout, one in the sequencer) are each caught in the same run. The whole of CI took 11 min 53 s on 8 cores. Every open row and part is listed with its reason in signoff/pending, which CI prints.
 
 ## Layout
 

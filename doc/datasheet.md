@@ -76,7 +76,7 @@ In the reset step mreset, samp1, samp2, cpre, count_b and frame_rst are high and
 
 ## Electrical characteristics
 
-Every figure below comes from one `.ci/run` on a clean clone at commit da4dbae, which ran `signoff run signoff/ashlit.toml` at tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, passives high) and ff_hot (1.9 V, 70 C, passives low). Every drawn cell was simulated from its extracted layout (capacitance only), and the array-edge buffers from the kit's layout. A row marked missed stands in signoff/pending with its reason.
+Every figure below comes from one `.ci/run` on a clean clone at commit fa6f70a, which ran `signoff run signoff/ashlit.toml` at tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, passives high) and ff_hot (1.9 V, 70 C, passives low). Every drawn cell was simulated from its extracted layout (capacitance only), and the array-edge buffers from the kit's layout. A row marked missed stands in signoff/pending with its reason.
 
 | Row | Limit | Figure | Worst at | Netlist | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -100,7 +100,7 @@ Every figure below comes from one `.ci/run` on a clean clone at commit da4dbae, 
 | sequencer_slack_fast | at least 0 ns | 0.304 ns (hold) | ff, -40 C, 1.95 V | routed sky130hd | sequencer_flow | met |
 | sequencer_derate | at least 5% | 5% | | routed sky130hd | sequencer_flow | met |
 
-The stored current, the edge bits and the wake-up time miss for two reasons that are understood. In the drawn pixel the storage settles from a reset level well above the input with a time constant of about 330 ns at 10 nA, so 10 nA is held as 12.9 nA at tt and 13.4 nA at ff_hot in memory_error, and as 13.7 to 14.0 nA at the first sample in wakeup. At ss_cold samp2's step adds about 1.1% of the input, which misses at 25 to 150 nA. The drawn comparator trips at 31.6 to 37.5 nA of drawn current rather than 20 nA, and in a frame its trip also follows the level at which x sampled, so the 40 nA steps of pattern 2 (10 against 50 nA) are not detected at any corner. The design failure log holds the measurements behind both.
+The stored current, the edge bits and the wake-up time miss for two reasons that are understood. In the drawn pixel the storage settles from a reset level well above the input with a time constant of about 330 ns at 10 nA, so 10 nA is held as 12.9 nA at tt and 13.4 nA at ff_hot in memory_error, and as 13.7 to 14.0 nA at the first sample in wakeup. At ss_cold samp2's step adds about 1.1% of the input, which misses at 25 to 150 nA. In frames, where every step follows another step's history, the worst held current over the pattern set is 4.25 of the limit at tt (pattern 2), 7.11 at ss_cold (pattern 1) and 4.36 at ff_hot (pattern 8). The drawn comparator trips at 31.6 to 37.5 nA of drawn current rather than 20 nA, and in a frame its trip also follows the level at which x sampled, so the 40 nA steps of pattern 2 (10 against 50 nA) are not detected at any corner. The design failure log holds the measurements behind both.
 
 `signoff run signoff/pixel.toml` ends SIGNOFF PASS in the same run: every drawn cell has no DRC violation and matches its schematic in LVS, and the extracted pixel sets the edge bit of pattern 10 at tt.
 
