@@ -212,3 +212,17 @@ Three cures of the slow low-current settling were tried as edits of the extracte
 | J from a diode of its own (two W=1 L=2 pfets on vbp into a W=1 L=2 nfet), mirrored 1:1 under the same cascode | 7.77 nA at 10 nA (2.23), 60.13 nA at 60 nA (0.11), 351.6 nA at 350 nA (0.23) | 8.31 nA at 10 nA (1.69), 1.40 at 150 nA | 8.20 nA at 10 nA (1.80) |
 
 None is kept. The smaller reset sink leaves the storage below the input at ss_cold, where it then rises too slowly. With either standing current the storage settled fast, but J read in the hold window was 4 to 7 nA lower at 150 and 350 nA than at 10 to 60 nA, so it is not yet independent of x's level or of its bias, and the low currents then settle from below. A standing current needs an output that does not move with x over the memory's range and a bias that has settled by step 1, and the reset level has to be set again for I_A + J.
+
+## Sample timing against the low-current settling
+
+The 1 MHz tick table was varied in copies of memory_error on the extracted pixel (every corner, 10 to 350 nA), with samp2 kept at tick 18. Each entry is the worst fraction of the limit, with the current where it falls.
+
+| Table change | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| none (mreset to tick 2, samp1 to tick 8) | 2.90 at 10 nA | 1.24 at 60 nA | 3.35 at 10 nA |
+| mreset to tick 1 | 1.03 at 25 nA | 5.85 at 25 nA | 1.73 at 10 nA |
+| mreset to tick 3 | 4.20 at 10 nA | 2.63 at 10 nA | 4.45 at 10 nA |
+| samp1 to tick 12, boost at 13 | 2.19 at 10 nA | 1.67 at 25 nA | 2.52 at 10 nA |
+| samp1 to tick 5, boost at 6 | 3.42 at 10 nA | 1.38 at 60 nA | 3.98 at 10 nA |
+
+A shorter reset leaves the storage nearer the input at tt and ff_hot but below it at ss_cold, where it then rises too slowly, and moving samp1 only trades the coarse step against the fine one. No timing of the present memory meets the row at every corner, and the table is unchanged.
