@@ -211,6 +211,8 @@ Three cures of the slow low-current settling were tried as edits of the extracte
 | J from vreset, a W=0.42 L=1 nfet under a W=1 L=0.5 cascode on vcas | 4 to 9 nA high at every current (up to 5.1) | up to 6.4 | up to 4.7 |
 | J from a diode of its own (two W=1 L=2 pfets on vbp into a W=1 L=2 nfet), mirrored 1:1 under the same cascode | 7.77 nA at 10 nA (2.23), 60.13 nA at 60 nA (0.11), 351.6 nA at 350 nA (0.23) | 8.31 nA at 10 nA (1.69), 1.40 at 150 nA | 8.20 nA at 10 nA (1.80) |
 
+With an ideal 40 nA sink from x to vss in the same copies, the storage settles at every corner (10 nA held as 10.41, 10.80 and 9.89 nA at tt, ss_cold and ff_hot), but samp2's step is then left: 60 nA is held as 61.37 nA at tt (1.14 of the limit) and 62.53 nA at ss_cold (2.11), and 150 nA as 153.76 nA at ss_cold (1.25). The dummies and the boost must therefore be trimmed again for I_A + J once a real sink is in.
+
 None is kept. The smaller reset sink leaves the storage below the input at ss_cold, where it then rises too slowly. With either standing current the storage settled fast, but J read in the hold window was 4 to 7 nA lower at 150 and 350 nA than at 10 to 60 nA, so it is not yet independent of x's level or of its bias, and the low currents then settle from below. A standing current needs an output that does not move with x over the memory's range and a bias that has settled by step 1, and the reset level has to be set again for I_A + J.
 
 ## Sample timing against the low-current settling
