@@ -61,6 +61,6 @@ tests/faults/samp2_dummy_full_width.patch draws samp2's dummy at the full width 
 
 | Figure | Design | With the fault |
 |---|---|---|
-| stored-current error at 350 nA (memory_error) | 0.374 of limit | 14.7 of limit (247.2 nA stored) |
+| stored-current error at 350 nA (memory_error on the drawn pixel) | 0.24 of limit | 14.0 of limit (251.8 nA stored) |
 | memory_offset_mean_na (array_model, samples 1 and 2) | -1.57, -1.33 | -89.45, -89.63 |
 | spurious_edges (array_model, samples 1 and 2) | 0, 0 | 256, 256 |

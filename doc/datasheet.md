@@ -165,7 +165,7 @@ Each fault is a patch that signoff applies to a copy of the project, and each fa
 | tests/faults/memory_gate_contact.patch | the storage gate's poly contact left out of the memory layout | LVS in signoff/pixel.toml | memory layout does not match its schematic |
 | tests/faults/fast_samp2_late.patch | samp2 opening one tick late in the fast table, on the same edge as select B | sequencer_bench | 680 failed checks |
 
-The samp2 dummy fault also moves the stored-current error at 350 nA from 0.37 to 14.7 of the limit (memory_error, tt, a copy with the patch applied). Its entry on stored_current_error waits until that row is met, because signoff counts a fault only on an item that passes without it.
+The samp2 dummy fault also moves the stored-current error at 350 nA from 0.24 to 14.0 of the limit (251.8 nA held; memory_error on the drawn pixel, tt, a copy with the patch applied). Its entry on stored_current_error waits until that row is met, because signoff counts a fault only on an item that passes without it.
 
 ## Bad inputs and mode changes
 
