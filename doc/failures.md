@@ -213,7 +213,7 @@ Three cures of the slow low-current settling were tried as edits of the extracte
 
 With an ideal 40 nA sink from x to vss in the same copies, the storage settles at every corner (10 nA held as 10.41, 10.80 and 9.89 nA at tt, ss_cold and ff_hot), but samp2's step is then left: 60 nA is held as 61.37 nA at tt (1.14 of the limit) and 62.53 nA at ss_cold (2.11), and 150 nA as 153.76 nA at ss_cold (1.25). The dummies and the boost must therefore be trimmed again for I_A + J once a real sink is in.
 
-None is kept. The smaller reset sink leaves the storage below the input at ss_cold, where it then rises too slowly. With either standing current the storage settled fast, but J read in the hold window was 4 to 7 nA lower at 150 and 350 nA than at 10 to 60 nA, so it is not yet independent of x's level or of its bias, and the low currents then settle from below. A standing current needs an output that does not move with x over the memory's range and a bias that has settled by step 1, and the reset level has to be set again for I_A + J.
+None is kept. The smaller reset sink leaves the storage below the input at ss_cold, where it then rises too slowly. With either standing current the storage settled fast, but J read in the hold window was 4 to 7 nA lower at 150 and 350 nA than at 10 to 60 nA, so it is not yet independent of x's level or of its bias, and the low currents then settle from below. A copy of the 60 nA and 150 nA runs of the diode-biased trial with the bias nodes saved showed why J moved: at the end of the sample vbp sat at 0.9015 V and 0.9099 V and vcas at 0.8645 V and 0.8795 V in the two runs, whose step 1 differ (350 nA before 60 nA, 10 nA before 150 nA), and J's own diode followed by 5 mV. The pixel's bias nodes thus carry millivolts of the previous step's history. A weak-inversion sink at 40 nA moves by 0.1 nA for about 0.1 mV on its gate, so a standing current that cancels within 0.1 nA needs a gate that is held still for the whole step (a sampled bias, for example), or a source outside the pixel, and the reset level has to be set again for I_A + J.
 
 ## Sample timing against the low-current settling
 
