@@ -94,9 +94,10 @@ R10  memory_error judged the six leaves with 2 fF    major     memory_error inst
      wiring; the leaves read 1.48 of the limit at              held current from the storage replica as
      10 nA at tt where the drawn pixel reads 2.90              frames does; model_agreement follows it
 R11  the storage settles too slowly at 10 to 25 nA   critical  open: a standing current under the storage     memory_error on the drawn pixel at every
-     in the drawn pixel: C n U_T / I is about 330              from a bias node of its own (a copy on vbn     corner; wakeup at 10 nA
-     ns at 10 nA with an effective 97 fF on the                did not cancel, design-failure log 'Standing
-     joined nodes (model fit), so 10 nA is held as             current from vbn')
-     12.9 nA at tt and 13.4 nA at ff_hot, and 25
-     nA as 24.0 nA at ss_cold
+     in the drawn pixel: C n U_T / I is about 330              needs a gate held still for the step, because  corner; wakeup at 10 nA
+     ns at 10 nA with an effective 97 fF on the                the bias nodes carry millivolts of the
+     joined nodes (model fit), so 10 nA is held as             previous step's history, and samp2's step
+     12.9 nA at tt and 13.4 nA at ff_hot, and 25 nA            must then be trimmed again (design-failure
+     as 24.0 nA at ss_cold                                     log, 'Standing current and reset sink on the
+                                                               drawn pixel')
 ==== ============================================== ========= ============================================== ==============================================
