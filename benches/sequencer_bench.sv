@@ -90,10 +90,11 @@ module sequencer_bench;
   endfunction
 
   // patterns
+  localparam int PATTERNS = 12;
   int pattern_count = 0;
-  real pattern_current [1:10][0:3];
-  bit pattern_edge [1:10];
-  bit pattern_read [1:10];
+  real pattern_current [1:PATTERNS][0:3];
+  bit pattern_edge [1:PATTERNS];
+  bit pattern_read [1:PATTERNS];
 
   task automatic read_patterns(input string path);
     int fd, fields, number, edge_expected;
@@ -104,7 +105,7 @@ module sequencer_bench;
     while ($fgets(line, fd)) begin
       if (line.len() < 2 || line[0] == "#") continue;
       fields = $sscanf(line, "%d %s %f %f %f %f %d", number, kind, nw, ne, sw, se, edge_expected);
-      if (fields != 7 || number < 1 || number > 10 || edge_expected > 1 || edge_expected < 0)
+      if (fields != 7 || number < 1 || number > PATTERNS || edge_expected > 1 || edge_expected < 0)
         $fatal(1, "unreadable pattern line: %s", line);
       if (pattern_read[number]) $fatal(1, "pattern %0d appears twice", number);
       pattern_read[number] = 1'b1;
@@ -116,7 +117,8 @@ module sequencer_bench;
       pattern_count++;
     end
     $fclose(fd);
-    if (pattern_count != 10) $fatal(1, "the pattern table holds %0d patterns, not 10", pattern_count);
+    if (pattern_count != PATTERNS)
+      $fatal(1, "the pattern table holds %0d patterns, not %0d", pattern_count, PATTERNS);
   endtask
 
   // expected phase lines at one tick of a frame, step 0 being the reset step
@@ -355,7 +357,7 @@ module sequencer_bench;
 
     // every pattern in both tables, pd requested at a different step each time
     for (int fast_mode = 0; fast_mode < 2; fast_mode++)
-      for (int number = 1; number <= 10; number++) begin
+      for (int number = 1; number <= PATTERNS; number++) begin
         frame_from_power_down(number, fast_mode, (number + 5 * fast_mode) % 13);
         frames_run++;
       end

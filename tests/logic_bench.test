@@ -34,7 +34,7 @@ set short [makeFile "1 sharp_vertical 200 20 200 20 1\n" short_patterns]
 test bench-patterns-garbled {} -body {
     logic_bench::run $root sequencer_bench [makeDirectory garbled] [list patterns $garbled]
 } -returnCodes error -match glob -result {vvp stopped*}
-test bench-patterns-short {a table with one pattern of ten} -body {
+test bench-patterns-short {a table with one pattern of twelve} -body {
     logic_bench::run $root sequencer_bench [makeDirectory short] [list patterns $short]
 } -returnCodes error -match glob -result {vvp stopped*}
 test bench-patterns-missing {} -body {

@@ -96,7 +96,7 @@ The sequencer's benches need Icarus, and the flow needs OpenROAD under $FLOW_HOM
 
 | Target | Run | Figures |
 |---|---|---|
-| `make sequencer_bench` | self-checking testbench around rtl/sequencer.sv and the pixel model at zero error parameters, covering both tick tables, the mask order, the reset step, frame end and power-down, and the ten patterns in both tables. A failed check prints a FAIL line. | failures |
+| `make sequencer_bench` | self-checking testbench around rtl/sequencer.sv and the pixel model at zero error parameters, covering both tick tables, the mask order, the reset step, frame end and power-down, and the twelve patterns in both tables. A failed check prints a FAIL line. | failures |
 | `make sequencer_reset` | every output checked for x or z at every clock from the first reset, including a reset in mid-frame | unknown_outputs |
 | `make sequencer_flow` | the stock OpenROAD flow on sky130hd (about 2 minutes on 2 cores), then OpenSTA on 6_final.odb at the slow and the fast corner, one at a time, with a 5% derate | route_violations, worst_slack_slow_ns, worst_slack_fast_ns, derate_pct |
 

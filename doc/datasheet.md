@@ -137,7 +137,7 @@ The memory's spread at 300 nA, about 4 nA sigma, is larger than the stored-curre
 
 ## Sequencer
 
-rtl/sequencer.sv is checked by a self-checking testbench in Icarus around the sequencer and the pixel model, which checks every line at every tick of both tick tables, the mask order, the reset step, the order of frame_done, the edge latch and pd, the first frame after release, pd requested in mid-frame, a change of fast in mid-frame, and the edge bits of the ten patterns in both tables. A reset test checks every output for x or z at every clock after reset. The stock OpenROAD flow takes the sequencer to a routed sky130hd layout, and OpenSTA times 6_final.odb with its extracted parasitics, one corner's Liberty at a time, with a 5% derate (set_timing_derate -early 0.95 -late 1.05).
+rtl/sequencer.sv is checked by a self-checking testbench in Icarus around the sequencer and the pixel model, which checks every line at every tick of both tick tables, the mask order, the reset step, the order of frame_done, the edge latch and pd, the first frame after release, pd requested in mid-frame, a change of fast in mid-frame, and the edge bits of the twelve patterns in both tables. A reset test checks every output for x or z at every clock after reset. The stock OpenROAD flow takes the sequencer to a routed sky130hd layout, and OpenSTA times 6_final.odb with its extracted parasitics, one corner's Liberty at a time, with a 5% derate (set_timing_derate -early 0.95 -late 1.05).
 
 | Setting | Value |
 |---|---|
