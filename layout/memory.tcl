@@ -117,11 +117,11 @@ proc tap_strip {kind x1 x2 y} {
 }
 
 # kit transistor centred on (x, y), gate contacts drawn by the caller
-proc fet {kind wl x y} {
+proc fet {kind wl x y {extra {}}} {
     lassign $wl w l
     box values 0 0 0 0
     set inst [magic::gencell_create sky130_fd_pr__${kind}_01v8 sky130 \
-        [dict create w $w l $l nf 1 guard 0 topc 0 botc 0]]
+        [dict merge [dict create w $w l $l nf 1 guard 0 topc 0 botc 0] $extra]]
     select clear
     select cell $inst
     lassign [select bbox] x1 y1 x2 y2
@@ -227,7 +227,9 @@ foreach dev $row {
     lassign $size($dev) w l
     set x [expr {$sw_x0 + $i * $sw_pitch}]
     set pos($dev) $x
-    fet nfet $size($dev) $x [expr {$sw_yb + $w / 2.0}]
+    # samp2's x side keeps to local interconnect: its metal1 beside the h side coupled x into h
+    set extra [expr {$dev eq "m3" ? {viasrc 0} : {}}]
+    fet nfet $size($dev) $x [expr {$sw_yb + $w / 2.0}] $extra
     rect poly [expr {$x - $l / 2.0}] $sw_gate [expr {$x + $l / 2.0}] [expr {$sw_yb - 0.05}]
     poly_contact $x $sw_gate
     foreach side {-1 1} {
@@ -314,6 +316,24 @@ lassign [terminal $x2 $size(m2) 1] o1 o2
 rect metal1 $o1 [expr {$x_y - 0.15}] [expr {$exit_x + 0.16}] [expr {$x_y + 0.15}]
 rect metal1 $x2 [expr {$vcasp_y - 0.1}] [expr {$exit_x + 0.16}] [expr {$vcasp_y + 0.1}]
 rect metal1 [expr {$x2 - 0.145}] $gate_m2 [expr {$x2 + 0.145}] $vcasp_y
+# vddp metal2 over the x track and the cascode drain, between x and the
+# capacitor's plates and h's stack: x swings about 0.2 V between sampling and
+# compare, and every 0.1 fF from x into g or h moved the held current by about
+# 4 nA at 300 nA (design review R13)
+set shield_x1 [expr {$o1 - 0.3}]
+set shield_x2 [expr {$exit_x - 0.16 - 0.14}]
+set shield_y1 [expr {$bus_y2 + 0.4}]
+set shield_y2 [expr {$vcasp_y - 0.25}]
+rect metal2 $shield_x1 $shield_y1 $shield_x2 $shield_y2
+# and a metal1 guard on it between the x track and the switch row's h bus
+set guard_y [expr {$shield_y1 + 0.16}]
+rect metal1 [expr {$o2 + 0.2}] [expr {$guard_y - 0.15}] $shield_x2 [expr {$guard_y + 0.15}]
+via1 [expr {$o2 + 0.4}] $guard_y
+via1 [expr {$shield_x2 - 0.2}] $guard_y
+set tie_x [expr {$x1 + 0.55}]
+rect metal2 [expr {$tie_x - 0.16}] [expr {$shield_y2 - 0.2}] $shield_x1 $shield_y2
+rect metal2 [expr {$tie_x - 0.16}] [expr {$shield_y2 - 0.2}] [expr {$tie_x + 0.16}] [expr {$st_tap + 0.16}]
+via1 $tie_x $st_tap
 via1 $exit_x $x_y
 pin x metal2 $exit_x [expr {$x_y - 0.1}] $width [expr {$x_y + 0.1}]
 via1 $exit_x $vcasp_y
@@ -336,7 +356,8 @@ set cap_bottom [expr {$mim_y + 0.2}]
 set g_x $pos(m6)
 set g_y $gate_m1
 set h_x [expr {$cap_right + 1.38 + 0.3}]
-set h_y [expr {$cap_bottom + 0.4}]
+# h's stack sits on the switch row's bus, 1.3 um below the x track
+set h_y [expr {$bus_y1 + 0.16}]
 
 # vddp from the tap up to the rail
 set jumper [expr {$x1 - 0.4}]
@@ -356,6 +377,7 @@ via3 $h_x $h_y
 via2 $h_x $h_y
 via1 $h_x $h_y
 rect metal4 [expr {$cap_right - 0.6}] [expr {$h_y - 0.3}] [expr {$h_x + 0.3}] [expr {$h_y + 0.3}]
+rect metal4 [expr {$cap_right - 0.6}] [expr {$h_y - 0.3}] [expr {$cap_right - 0.1}] [expr {$cap_bottom + 0.8}]
 
 # reset path: m13 then m12 beside it, xs up to the switch row
 lassign $size(m12) w12 l12
@@ -377,7 +399,13 @@ rect metal1 $r1 [expr {$m12_y - 0.21}] $r4 [expr {$m12_y + 0.09}]
 
 set xs_low [terminal_centre $x12 $size(m12) 1]
 set xs_row [expr {$sw_yb + 0.4}]
-set xs_top [terminal_centre $pos(m3) $size(m3) 1]
+# x leaves the samp2 switch on local interconnect and rises 0.55 um to the
+# right, away from the switch's h side (its via beside the gate put 0.08 fF
+# between x and h)
+set xs_contact [terminal_centre $pos(m3) $size(m3) 1]
+set xs_top [expr {$xs_contact + 0.55}]
+rect locali [expr {$xs_contact - 0.085}] [expr {$xs_row - 0.085}] [expr {$xs_top + 0.085}] [expr {$xs_row + 0.085}]
+square mcon $xs_top $xs_row 0.085
 via1 $xs_low $m12_y
 via1 $xs_top $xs_row
 rect metal2 [expr {$xs_low - 0.1}] $m12_y [expr {$xs_low + 0.1}] $xs_row
