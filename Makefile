@@ -85,7 +85,7 @@ crossings: all
 	-$(CROSS_SIM) memory_loop comparator_loop powerdown --out build/crossings/blocks
 	-$(CROSS_SIM) memory_error --at iin=2.5e-8 --out build/crossings/memory
 	-$(CROSS_SIM) wakeup --at iin=1e-8 --out build/crossings/wakeup
-	-$(CROSS_SIM) frames --at pattern=10 --out build/crossings/frames
+	-$(CROSS_SIM) frames --at pattern=10,11 --out build/crossings/frames
 	tclsh scripts/crossings.tcl build/crossings > build/crossings/summary.md; status=$$?; \
 	cat build/crossings/summary.md; exit $$status
 

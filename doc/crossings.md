@@ -1,6 +1,6 @@
 # Crossings
 
-The specification holds the pixel over 1.7 to 1.9 V and 0 to 70 C. The three signed-off corners pair the slow process with the low supply and the cold end, and the fast process with the high supply and the hot end. The crossings below take the other pairings, and typical devices with the resistors and capacitors at either extreme. Each block's shortest bench runs once at each crossing: memory_loop and comparator_loop at 10 and 350 nA, powerdown, memory_error at 25 nA (the current where the fine step has least margin), wakeup at 10 nA, and one frame of pattern 10.
+The specification holds the pixel over 1.7 to 1.9 V and 0 to 70 C. The three signed-off corners pair the slow process with the low supply and the cold end, and the fast process with the high supply and the hot end. The crossings below take the other pairings, and typical devices with the resistors and capacitors at either extreme. Each block's shortest bench runs once at each crossing: memory_loop and comparator_loop at 10 and 350 nA, powerdown, memory_error at 25 nA (the current where the fine step has least margin), wakeup at 10 nA, and one frame each of patterns 10 and 11.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -11,24 +11,25 @@ The specification holds the pixel over 1.7 to 1.9 V and 0 to 70 C. The three sig
 | tt_rc_high | tt | 1.8 V | 27 C | high |
 | tt_rc_low | tt | 1.8 V | 27 C | low |
 
-`make crossings` runs them through crossings/crossings.toml, which adds these corners to the signed-off configuration, and writes build/crossings/summary.md. The run takes about 20 minutes of analysis time, 10 minutes on four cores.
+`make crossings` runs them through crossings/crossings.toml, which adds these corners to the signed-off configuration, and writes build/crossings/summary.md. The run takes about 19 minutes of analysis time, 6 minutes on four cores.
 
 ## Results on the extracted pixel
 
-The figures come from one `make crossings` run with the benches and circuits of commit da4dbae, on the extracted layout of every cell (capacitance only). memory_error and wakeup run on the drawn pixel.
+The figures come from one `make crossings` run at commit 65bab33 (the memory with x shielded from g and h), on the extracted layout of every cell (capacitance only). memory_error and wakeup run on the drawn pixel. Each edge_bits entry counts the frames of one pattern with a wrong edge bit.
 
 | Row | Point | Limit | Unit | ss_1v7_0c | ff_1v7_70c | ss_1v9_70c | ff_1v9_0c | tt_rc_high | tt_rc_low |
 |---|---|---|---|---|---|---|---|---|---|
-| memory_loop_stability | 1e-08 | at least 45 | deg | 87.5 | 86.4 | 83.8 | 86.7 | 86.7 | 86.7 |
-| memory_loop_stability | 3.5e-07 | at least 45 | deg | 86.1 | 85.7 | 86.7 | 85.6 | 85.9 | 85.9 |
-| comparator_loop_stability | 1e-08 | at least 45 | deg | 53.2 | 73.0 | 78.9 | 88.0 | 78.2 | 73.3 |
-| comparator_loop_stability | 3.5e-07 | at least 45 | deg | 71.7 | 52.7 | 52.3 | 49.0 | 52.6 | 52.5 |
-| powerdown_current | - | at most 1 | nA | 0.163 | 0.0547 | 0.0207 | 0.0195 | 0.0137 | 0.0136 |
+| memory_loop_stability | 1e-08 | at least 45 | deg | 87.5 | 86.4 | 83.8 | 86.8 | 86.7 | 86.7 |
+| memory_loop_stability | 3.5e-07 | at least 45 | deg | 86.1 | 85.7 | 86.6 | 85.6 | 85.9 | 85.9 |
+| comparator_loop_stability | 1e-08 | at least 45 | deg | 53.0 | 72.9 | 78.7 | 87.9 | 78.1 | 73.2 |
+| comparator_loop_stability | 3.5e-07 | at least 45 | deg | 71.6 | 52.6 | 52.2 | 48.9 | 52.5 | 52.4 |
+| powerdown_current | - | at most 1 | nA | 0.162 | 0.0548 | 0.0223 | 0.0192 | 0.0138 | 0.0138 |
 | edge_bits | pattern 10 | at most 0 | frames | 0 | 0 | 0 | 0 | 0 | 0 |
-| stored_current_error | 2.5e-08 | at most 1 | of limit | 1.20 | 0.334 | 0.515 | 0.336 | 0.486 | 0.496 |
+| edge_bits | pattern 11 | at most 0 | frames | 0 | 0 | 0 | 1 | 0 | 0 |
+| stored_current_error | 2.5e-08 | at most 1 | of limit | 2.14 | 0.299 | 0.436 | 0.314 | 0.388 | 0.414 |
 | wakeup | 1e-08 | at most 2 | us | no figure | no figure | no figure | no figure | no figure | no figure |
 
-The stored-current error at 25 nA misses at ss_1v7_0c (23.8 nA held), as it does at ss_cold, and stands in signoff/pending. wakeup gives no figure at 10 nA at any crossing, because the first sample after release is held 3.0 to 4.6 nA high (13.0 to 14.6 nA) and the second 1.1 to 2.7 nA high, as at the signed-off corners. Every other row is met. No block was mended for a crossing.
+Three entries miss, and each stands in signoff/pending. At ff_1v9_0c pattern 11 (300, 310, 300 and 310 nA) sets a false edge. There vbn moves by 20 to 30 mV within a step, because the comparator's presets join g2 and g4 to it while x joins, and vcasp's sink, whose gate is on vbn, carries that into the storage, so the held current drifts by 2 to 4 nA within the compare (design-failure log, 'x coupled into the storage's floating nodes'). The stored-current error at 25 nA misses at ss_1v7_0c (22.9 nA held), as it does at ss_cold: the storage settles too slowly at low currents (design review R11), and since x no longer couples into g and h, the settling that went on after samp2 opened no longer hides part of that error. wakeup gives no figure at 10 nA at any crossing, because the first sample after release is held high, as at the signed-off corners. Every other entry is met. No block was mended for a crossing.
 
 ## Results on the schematic
 
