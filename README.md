@@ -27,7 +27,7 @@ Every figure below comes from one `.ci/run` on a clean clone at commit fa6f70a, 
 | edge_bits | 0 wrong | 3 of 30 (pattern 2 at every corner, missed) | frames | 0 of 20 at tt and ff_hot |
 | wakeup | at most 2 us | no figure at 10 nA (10 nA held as 13.7 to 14.0 nA); 1.45 us at 350 nA at tt and ff_hot, 2.45 us at ss_cold (missed) | wakeup | 1.45 us at tt, 10 nA |
 | powerdown_current | at most 1 nA | 0.074 nA | powerdown, ff_hot | 0.074 nA |
-| active_current | at most 2 uA (stretch 1 uA) | 0.62 uA | active, tt | 0.47 uA |
+| active_current | at most 2 uA (stretch 1 uA) | 0.62 uA, the pixel's supply plus 1/16 of the row buffers, whose bench lines carry 3 fF for each other pixel of the row, less than the 13.5 to 19.9 fF of extracted wiring on each phase-line pin of the drawn pixel | active, tt | 0.47 uA |
 | threshold_sigma | at most 2 nA | 1.48 nA over 30 samples | comparator_threshold, tt | 1.09 nA |
 | edge_bits_2mhz (stretch) | 0 wrong | 2 of 4 at every corner | frames_2mhz | 2 of 4 |
 | model_agreement | at most 0.3 nA | 0.075 nA at tt, 0.254 nA at ss_cold, 0.044 nA at ff_hot (model against the extracted pixel) | model_agreement | |

@@ -87,8 +87,8 @@ Every figure below comes from one `.ci/run` on a clean clone at commit fa6f70a, 
 | edge_bits | 0 wrong | 3 of 30 | pattern 2 at every corner | extracted pixel | frames | missed |
 | wakeup | at most 2 us | 1.45 us at tt and ff_hot, 2.45 us at ss_cold, at 350 nA; no figure at 10 nA | ss_cold, 350 nA | extracted pixel | wakeup | missed |
 | powerdown_current | at most 1 nA | 0.074 nA | ff_hot | extracted pixel | powerdown | met |
-| active_current | at most 2 uA | 0.62 uA | tt | extracted pixel | active | met |
-| active_current_stretch | at most 1 uA | 0.62 uA | tt | extracted pixel | active | met |
+| active_current | at most 2 uA | 0.62 uA, line-buffer share included (note below the table) | tt | extracted pixel | active | met |
+| active_current_stretch | at most 1 uA | 0.62 uA, line-buffer share included (note below the table) | tt | extracted pixel | active | met |
 | edge_bits_2mhz (stretch) | 0 wrong | 2 of 4 at every corner | patterns 2 and 10 | extracted pixel | frames_2mhz | missed |
 | threshold_sigma | at most 2 nA | 1.48 nA over 30 samples (trips 31.6 to 37.5 nA, mean 34.1 nA) | tt | extracted cells, schematic mismatch | comparator_threshold | met |
 | model_agreement | at most 0.3 nA | 0.254 nA (0.075 at tt, 0.044 at ff_hot) | ss_cold | model against the extracted pixel | model_agreement | met |
