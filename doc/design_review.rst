@@ -100,7 +100,7 @@ R11  the storage settles too slowly at 10 to 25 nA   critical  open: a standing 
      12.9 nA at tt and 13.4 nA at ff_hot, and 25 nA            must then be trimmed again (design-failure
      as 24.0 nA at ss_cold                                     log, 'Standing current and reset sink on the
                                                                drawn pixel')
-R13  x coupled 0.45 fF into floating g and h: 300   critical  shield and guard over x's track; h's stack,    frames patterns 7, 9, 11, every corner
-     nA fell 17 to 22 nA at compare, setting edges            samp2's via moved
-     in bright flat scenes
+R13  sel1_b's track put 4.8 fF on iref, so the      critical  vss track between iref and sel1_b; vddp        frames patterns 7, 9, 11, every corner
+     threshold followed the select direction; x               shield over x's track
+     coupled 0.45 fF into g and h
 ==== ============================================== ========= ============================================== ==============================================

@@ -148,7 +148,7 @@ dict for {net x} $lane_bias {
 set width [expr {$mirror_edge + $right_margin}]
 
 # the second row sits over the lower band and its shield
-set lower_top [expr {$track_y0 + ([llength $tracks] - 1) * $track_pitch + $track_w / 2.0}]
+set lower_top [expr {$track_y0 + [llength $tracks] * $track_pitch + $track_w / 2.0}]
 set shield_high [expr {$lower_top + $shield_over}]
 set row2_y [expr {$shield_high + $row2_gap}]
 
@@ -460,6 +460,12 @@ foreach {band y0} [list $tracks $track_y0 $upper_tracks $upper_y0] {
     foreach net $band {
         set track_y($net) [expr {$y0 + $i * $track_pitch}]
         incr i
+        # a vss track keeps sel1_b's swing off the reference: at 4.8 fF beside it, iref moved
+        # by 70 mV at every select change and the threshold leg with it
+        if {$net eq "iref"} {
+            set iref_guard_y [expr {$y0 + $i * $track_pitch}]
+            incr i
+        }
     }
 }
 set upper_top [expr {$track_y([lindex $upper_tracks end]) + $track_w / 2.0}]
@@ -481,6 +487,7 @@ rect metal4 0 $vdd_y1 $width $vdd_y2
 foreach net $tracks {
     hwire metal4 $track_y($net) 0 $width $track_w
 }
+hwire metal4 $iref_guard_y 0 $width $track_w
 
 # --- switch unit: diagonals and photo to the pixel edges, selects onto tracks
 foreach net {nw ne se sw} {
@@ -686,6 +693,12 @@ hwire metal2 $bar_y $vss_left_x $vss_right_x $bar_w
 mcon_via1 [expr {$vss_left_x + 0.05}] $bar_y
 mcon_via1 $vss_right_x $bar_y
 shield $shield_low $shield_high $lane_w [expr {$width - $lane_w}] $bar_y $shield_split
+foreach span [free_spans $shield_low $shield_high $lane_w [expr {$width - $lane_w}]] {
+    lassign $span a c
+    if {$c - $a >= 0.6} {
+        via3 [expr {($a + $c) / 2.0}] $iref_guard_y
+    }
+}
 
 if {[drawn power_down]} {
     set upper_low [expr {$vdd_y2 + $bar_gap}]

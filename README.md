@@ -42,7 +42,7 @@ Every figure below comes from one `.ci/run` on a clean clone at commit fa6f70a, 
 
 ## Layout
 
-The pixel core is drawn by Magic Tcl scripts under layout/: one script a leaf cell, and layout/pixel.tcl, which places the six leaves in two columns and wires them by coordinates read from the leaves' port labels. Devices come from the kit's generators, and layout/draw.tcl holds the few drawing primitives that the leaf scripts share. The sequencer lines cross the pixel as horizontal metal4 tracks over the first row, on a vss metal3 shield that also covers the bias rows. `signoff run signoff/pixel.toml` checks every drawn cell with the kit's KLayout deck and Magic's full rules, matches it against its schematic with netgen, and simulates pattern 10 on the extracted pixel. signoff/ashlit.toml simulates the same extracted netlists (capacitance only) in every row.
+The pixel core is drawn by Magic Tcl scripts under layout/: one script a leaf cell, and layout/pixel.tcl, which places the six leaves in two columns and wires them by coordinates read from the leaves' port labels. Devices come from the kit's generators, and layout/draw.tcl holds the few drawing primitives that the leaf scripts share. The sequencer lines cross the pixel as horizontal metal4 tracks over the first row, on a vss metal3 shield that also covers the bias rows, with a vss track between the reference line iref and sel1_b. `signoff run signoff/pixel.toml` checks every drawn cell with the kit's KLayout deck and Magic's full rules, matches it against its schematic with netgen, and simulates pattern 10 on the extracted pixel. signoff/ashlit.toml simulates the same extracted netlists (capacitance only) in every row.
 
 The areas are the lvs check's figures in the last CI run of signoff/pixel.toml.
 
@@ -54,7 +54,7 @@ The areas are the lvs check's figures in the last CI run of signoff/pixel.toml.
 | switch_unit | 151.5 | each ring of four pass gates laid as a chain, shields between unrelated tracks |
 | power_down | 108.3 | header on its side, 4 um of metal to both rails |
 | pass_counter | 185.5 | two nfet rows and one pfet row |
-| pixel | 1850.3 | 45.35 um by 41.10 um, over the 40 um aim |
+| pixel | 1878.9 | 45.35 um by 41.73 um, over the 40 um aim |
 
 ![pixel layout](doc/pixel_layout.png)
 

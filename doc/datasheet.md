@@ -112,7 +112,7 @@ The stored current, the edge bits and the wake-up time miss for two reasons that
 | switch_unit | 151.5 |
 | power_down | 108.3 |
 | pass_counter | 185.5 |
-| pixel | 1850.3 (45.35 by 41.10 um) |
+| pixel | 1878.9 (45.35 by 41.73 um) |
 
 ## Pixel model
 
@@ -189,4 +189,4 @@ The comparator's trip over 30 mismatch samples at tt (comparator_threshold, extr
 
 ![pixel layout](pixel_layout.png)
 
-The drawn pixel, 45.35 by 41.10 um, rendered from build/layout/pixel.gds by `make doc/pixel_layout.png`.
+The drawn pixel, 45.35 by 41.73 um, rendered from build/layout/pixel.gds by `make doc/pixel_layout.png`.

@@ -237,4 +237,10 @@ The path was wiring capacitance from x into the floating nodes: 0.342 fF to h an
 
 The memory now has a vddp metal2 shield over the x track and the cascode drain, with a metal1 guard on it between the track and h's bus, h's via stack on the bus instead of beside the track, and samp2's x side on local interconnect with its via 0.55 um clear of the h side. The extracted pixel carries 0.116 fF from x to h and 0.017 fF from x to g, and g and h gain 0.8 fF and 0.3 fF to vddp. Pattern 11 gives no edge at tt, ss_cold and ff_hot, and patterns 7 and 9, a flat 350 nA scene and, with the far lines and the neighbours' x held at 1.0 V, flat 300 nA, patterns 7, 9 and 11 and 300, 300, 300 and 340 nA give no edge at ff_hot (frames on the extracted pixel and copies of its ff_hot run with the corner currents or the far lines changed). memory_error on the extracted pixel reads 2.97 of the limit at 10 nA at tt, from 2.90, and at ss_cold 1.96 at 25 nA and 1.15 at 10 nA, from 1.00 and 0.39, while 60 to 350 nA improve to 0.44 to 0.88. At low currents the storage has not settled when samp2 opens (design review R11), and x, still moving with the difference, used to pull g and h after it, which hid part of that error in the hold window.
 
-What is left is smaller, and it fails at one crossing. At ff, 1.9 V and 0 C pattern 11 still passes in steps 5, 7, 9 and 12 (frames on the extracted pixel, crossings configuration). With the same signals saved there, samp2's step left 300 nA held as 296.7 nA, x's rise to the compare level took it to 289 to 290 nA, and within the compare it drifted by 2 to 4 nA, down where sel1 fell and up where it rose. The drift follows vbn. vbn moves by 20 to 30 mV at the end of the preset, where the comparator's preset switches join the floating gates g2 and g4 to it, and in the opposite sense in the next step. vcasp's 8 nA sink has its gate on vbn, so vcasp followed by up to 40 mV, and the storage drain and gate with it. With vbn held by an ideal source in a copy of that run the drift was gone and pattern 11 passed once, in step 7. A 5 times stronger vcasp bias made the drift larger, and an ideal 50 fF on vcasp did not clear the edge, so neither was drawn. The fix belongs with the comparator's preset, which must stay off vbn (design review R12 of the plan).
+With the shield alone, pattern 11 still set the edge at ff, 1.9 V and 0 C (crossings configuration). With the same signals saved there, samp2's step left 300 nA held as 296.7 nA, x's rise to the compare level took it to 289 to 290 nA, and within the compare it drifted by 2 to 4 nA, down where sel1 fell and up where it rose, following vcasp, whose 8 nA sink has its gate on vbn. With vbn held by an ideal source in a copy of that run the drift was gone and pattern 11 passed once, in step 7. A 5 times stronger vcasp bias made the drift larger, and an ideal 50 fF on vcasp did not clear the edge, so neither was drawn. The section below finds what moved vbn.
+
+## sel1_b's track beside the reference
+
+The metal4 track of sel1_b ran beside iref's at the bottom of the sequencer band, 0.33 um apart across the whole pixel, which put 4.8 fF between them in the extracted pixel. Every select change in which sel1 falls lifted iref by about 70 mV, and every one in which it rises pulled it down by as much, and iref then took the whole compare to recover (frames, ff at 1.9 V and 0 C, pattern 11). iref is the gate of the threshold leg's mirror and of the pair that makes vbn, so the threshold current fell in the steps where sel1 falls and rose in the others, and vbn, vbp, vcas, vcasp and vreset moved with it. That is why the trip in a frame followed the direction of the select change. With that one capacitor removed from copies of the extracted netlist, pattern 11 gave no edge at ff, 1.9 V and 0 C, and at tt pattern 12 set its edge while pattern 10 lost it, since the low threshold in its four passing steps, all of them steps where sel1 falls, had been what let its 50 nA steps at 10 nA pass. A vss track now runs between iref and sel1_b, tied to the shield under the band, and the band is one track taller.
+
+With the vss track drawn, frames on the extracted pixel give patterns 2 and 10 wrong at tt and ff_hot and pattern 2 wrong at ss_cold, and pattern 11 is right at every corner and at all six crossings (commit of the track, frames and the crossings configuration). Pattern 10 now misses where it used to pass. In its four passing steps x falls from the start of the compare, but slowly at 10 nA, and o2 is still at 0.88 to 1.20 V when the counter reads e at tt, against the output inverter's trip near 0.8 V (a copy of the tt run with o2 and e saved). This is the comparator's low-current trip, which stays open (the sections on the comparator threshold above), and it reaches patterns 2 and 10 alike now that the select change no longer lowers the threshold in one direction.
