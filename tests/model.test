@@ -59,6 +59,15 @@ proc decision {values a b} {
     lindex [dict get [sample $values $a $b] decision] 0
 }
 
+# one step from corner A to corner B, as sel1 sel0
+proc step_decision {values from to a b} {
+    set output [exec vvp -n $::bench +parameters=[write_values $values] +a=$a +b=$b +from=$from +to=$to 2>@1]
+    if {![regexp -line {^decision = (\d)$} $output -> decision]} {
+        error "no decision in: $output"
+    }
+    return $decision
+}
+
 # exact time constant for a wanted exp(-duration / tau)
 proc capacitance_for {duration factor current} {
     set tau [expr {-$duration / log($factor)}]
@@ -121,6 +130,26 @@ test compare-against-stored {a 10% gain error moves the trip with the stored cur
     list [decision [parameters gain_error 0.1] 100e-9 130.5e-9] \
         [decision [parameters gain_error 0.1] 100e-9 129.5e-9]
 } {1 0}
+
+# falling_offset: 10 nA on a 20 nA threshold, so a 25 nA difference passes only where it is not added
+proc select_edges {} {
+    set values [parameters falling_offset 10e-9]
+    lmap {from to} {11 01 01 11 10 00 00 10 11 10 10 11 11 00 00 11 01 10 10 01} {
+        step_decision $values $from $to 100e-9 125e-9
+    }
+}
+test falling-by-select-edge {sel1's edge where it changes, else sel0's} {
+    select_edges
+} {0 1 0 1 0 1 0 1 1 0}
+test falling-offset-lowers {a negative offset makes a falling step pass below the threshold} {
+    list [step_decision [parameters falling_offset -10e-9] 11 01 100e-9 111e-9] \
+        [step_decision [parameters falling_offset -10e-9] 01 11 100e-9 111e-9]
+} {1 0}
+test falling-offset-adds {falling_offset adds to comparator_offset in a falling step only} {
+    set values [parameters falling_offset 10e-9 comparator_offset -5e-9]
+    list [step_decision $values 11 01 100e-9 124e-9] [step_decision $values 11 01 100e-9 126e-9] \
+        [step_decision $values 01 11 100e-9 116e-9] [step_decision $values 01 11 100e-9 114e-9]
+} {0 1 1 0}
 
 # pass counter
 proc edge_after {steps} {

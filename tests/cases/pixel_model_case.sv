@@ -1,12 +1,16 @@
 `timescale 1ns / 1ps
 
-// Steps of 1 us on the 1 MHz tick table, with corner A on NW and corner B on SW.
+// Steps of 1 us on the 1 MHz tick table, with corner A on NW and corner B on SW unless +from and
+// +to give other corners (as sel1 sel0, 11 for NW).
 module pixel_model_case;
 
   real corner_a;
   real corner_b;
   integer steps;
   string parameters;
+  logic [1:0] from = 2'b11;
+  logic [1:0] to = 2'b10;
+  real currents [4];
 
   logic sel1 = 1'b1, sel1_b = 1'b0, sel0 = 1'b1, sel0_b = 1'b0;
   logic mreset = 1'b1, samp1 = 1'b1, samp2 = 1'b1, boost = 1'b0;
@@ -18,7 +22,7 @@ module pixel_model_case;
   `include "parameter_file.svh"
 
   pixel_model pixel (
-      .i_nw(corner_a), .i_ne(0.0), .i_sw(corner_b), .i_se(0.0),
+      .i_nw(currents[3]), .i_ne(currents[1]), .i_sw(currents[2]), .i_se(currents[0]),
       .sel1, .sel1_b, .sel0, .sel0_b, .mreset, .samp1, .samp2, .boost,
       .thr_en, .cmp_en, .cpre, .count, .count_b, .frame_rst, .pd, .pd_b,
       .edge_bit
@@ -34,6 +38,12 @@ module pixel_model_case;
     if (!$value$plusargs("a=%f", corner_a)) $fatal(1, "no +a=AMPERES");
     if (!$value$plusargs("b=%f", corner_b)) $fatal(1, "no +b=AMPERES");
     if (!$value$plusargs("steps=%d", steps)) steps = 1;
+    void'($value$plusargs("from=%b", from));
+    void'($value$plusargs("to=%b", to));
+    if (from == to) $fatal(1, "corners A and B are both %b", from);
+    currents = '{0.0, 0.0, 0.0, 0.0};
+    currents[from] = corner_a;
+    currents[to] = corner_b;
     read_parameters(parameters);
 
     // reset step
@@ -41,14 +51,14 @@ module pixel_model_case;
     #999 frame_rst = 1'b0;
 
     repeat (steps) begin
-      select(2'b11);
+      select(from);
       {mreset, samp1, samp2, boost} = 4'b1110;
       #50 mreset = 1'b0;
       #150 samp1 = 1'b0;
       #25 boost = 1'b1;
       #225 samp2 = 1'b0;
       #1 $display("stored = %.12e", pixel.stored);
-      #24 select(2'b10);
+      #24 select(to);
       #25 {thr_en, cmp_en} = 2'b11;
       #25 cpre = 1'b0;
       #375 count_b = 1'b0;
