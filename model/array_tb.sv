@@ -8,7 +8,8 @@ module array_tb;
   // light on the array and its ring of dummy pixels, and the offsets of the array's own pixels
   real light [GRID][GRID];
   real memory_offset [SIZE][SIZE];
-  real trip [SIZE][SIZE];
+  real trip_rising [SIZE][SIZE];
+  real trip_falling [SIZE][SIZE];
   logic parameters_read = 1'b0;
 
   logic clk = 1'b0;
@@ -74,16 +75,18 @@ module array_tb;
           .edge_bit (edge_bits[r][c])
       );
 
-      // the trip is the drawn current at which e rises, threshold leg included
+      // a trip is I_B less the stored current at which e rises, by the step's select edge
       initial begin
         wait (parameters_read);
         pixel.injection_offset = memory_offset[r][c];
-        pixel.comparator_offset = trip[r][c] - pixel.threshold;
+        pixel.comparator_offset = trip_rising[r][c] - pixel.threshold;
+        pixel.falling_offset = trip_falling[r][c] - trip_rising[r][c];
       end
     end
   end
 
-  // parameter file: light row by row over the grid, then memory offsets and trips row by row
+  // parameter file: light row by row over the grid, then memory offsets, rising trips and falling
+  // trips row by row
   task automatic read_values(input int file, output real value);
     int count;
     count = $fscanf(file, "%f", value);
@@ -110,7 +113,9 @@ module array_tb;
     for (int r = 0; r < SIZE; r++)
       for (int c = 0; c < SIZE; c++) read_values(file, memory_offset[r][c]);
     for (int r = 0; r < SIZE; r++)
-      for (int c = 0; c < SIZE; c++) read_values(file, trip[r][c]);
+      for (int c = 0; c < SIZE; c++) read_values(file, trip_rising[r][c]);
+    for (int r = 0; r < SIZE; r++)
+      for (int c = 0; c < SIZE; c++) read_values(file, trip_falling[r][c]);
     $fclose(file);
     parameters_read = 1'b1;
   end

@@ -3,183 +3,416 @@
 
 namespace eval array_model {
     variable size 16
-    variable instances 8
+    variable instances 7
     variable light 300e-9
     variable light_sigma 5e-9
     variable edge_step 40e-9
-    # trip bisection: bounds and halvings, 0.25 nA resolution
-    variable trip_low 0.0
-    variable trip_high 64e-9
-    variable halvings 8
+    # sel1 rises in step 6 (NE to NW) and falls in step 7 (SW to SE), whose four corners differ
+    variable rising_step 6
+    variable falling_step 7
+    # trip bisection on corner B less the light: bounds and halvings, 1 nA resolution
+    variable trip_low -16e-9
+    variable trip_high 48e-9
+    variable halvings 6
     # least spread in nA of a sampled run's figures
     variable least_sigma 0.05
+    # pixel lines, in the order of the pixel's ports and of the logic bench's words
+    variable lines {sel1 sel1_b sel0 sel0_b mreset samp1 samp2 boost thr_en cmp_en cpre count count_b
+        frame_rst pd pd_b}
+    variable tick 25e-9
+    variable ramp 200e-12
 }
 source [file join [file dirname [file normalize [info script]]] figures.tcl]
 
+# phase lines
+
+# Frame ticks as benches/phase_lines.sv prints them, "tick STEP TICK WORD", one list of words a
+# step, the reset step included
+proc array_model::read_phases {text} {
+    variable lines
+    set width [llength $lines]
+    set table [dict create]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {![string match "tick *" $line]} {
+            continue
+        }
+        if {![regexp "^tick (\\d+) (\\d+) (\[01\]{$width})\$" $line -> step tick word]} {
+            error "garbled tick line: $line"
+        }
+        scan $step %d step
+        scan $tick %d tick
+        set seen [expr {[dict exists $table $step] ? [llength [dict get $table $step]] : 0}]
+        if {$tick != $seen} {
+            error "step $step: tick $tick follows tick [expr {$seen - 1}]"
+        }
+        dict lappend table $step $word
+    }
+    if {![dict exists $table 0]} {
+        error "the logic bench printed no reset step"
+    }
+    set length [llength [dict get $table 0]]
+    dict for {step words} $table {
+        if {[llength $words] != $length} {
+            error "step $step has [llength $words] ticks, the reset step $length"
+        }
+    }
+    return $table
+}
+
+proc array_model::run_phases {root directory} {
+    set image [file join $directory phase_lines.vvp]
+    set log [file join $directory phase_lines.log]
+    set sources [lmap file {benches/phase_lines.sv rtl/sequencer.sv} {file join $root $file}]
+    if {[catch {exec iverilog -g2012 -o $image {*}$sources > $log 2>@1}]} {
+        error "iverilog failed on the phase-line bench: see $log"
+    }
+    if {[catch {exec vvp -n $image} output]} {
+        error "the phase-line bench failed: $output"
+    }
+    read_phases $output
+}
+
+# corner on the pass gates in a word, from sel1 and sel0 and their complements
+proc array_model::corner {word} {
+    lassign [split [string range $word 0 3] ""] sel1 sel1_b sel0 sel0_b
+    if {$sel1 eq $sel1_b || $sel0 eq $sel0_b} {
+        error "select lines are not complementary in $word"
+    }
+    dict get {11 nw 01 ne 10 sw 00 se} $sel1$sel0
+}
+
+# corner A at the step's first tick and corner B at its last
+proc array_model::corners {table step} {
+    if {![dict exists $table $step]} {
+        error "the frame has no step $step"
+    }
+    set words [dict get $table $step]
+    list [corner [lindex $words 0]] [corner [lindex $words end]]
+}
+
+proc array_model::direction {table step} {
+    lassign [corners $table $step] a b
+    set from [expr {$a in {nw sw}}]
+    set to [expr {$b in {nw sw}}]
+    if {$from == $to} {
+        return steady
+    }
+    expr {$to ? "rising" : "falling"}
+}
+
+# Corner A of both steps carries the light and corner B of each the light plus the difference of
+# its direction, so the steps must not share a corner.
+proc array_model::corner_currents {table light differences} {
+    variable rising_step
+    variable falling_step
+    set currents [dict create nw $light ne $light sw $light se $light]
+    set used {}
+    foreach direction {rising falling} step [list $rising_step $falling_step] {
+        if {[direction $table $step] ne $direction} {
+            error "sel1 is not $direction in step $step"
+        }
+        lassign [corners $table $step] a b
+        foreach corner [list $a $b] {
+            if {$corner in $used} {
+                error "steps $rising_step and $falling_step share corner $corner"
+            }
+            lappend used $corner
+        }
+        dict set currents $b [expr {$light + [dict get $differences $direction]}]
+    }
+    return $currents
+}
+
+# the reset step, then the two steps in frame order
+proc array_model::spliced_steps {} {
+    variable rising_step
+    variable falling_step
+    lsort -integer -unique [list 0 $rising_step $falling_step]
+}
+
+proc array_model::splice {table} {
+    set words {}
+    foreach step [spliced_steps] {
+        if {![dict exists $table $step]} {
+            error "the frame has no step $step"
+        }
+        lappend words {*}[dict get $table $step]
+    }
+    return $words
+}
+
+# first tick of a step in the splice, and the tick in it where a line first changes
+proc array_model::step_start {table step} {
+    set start 0
+    foreach spliced [spliced_steps] {
+        if {$spliced == $step} {
+            return $start
+        }
+        incr start [llength [dict get $table $spliced]]
+    }
+    error "step $step is not spliced"
+}
+
+proc array_model::first_change {words index from to} {
+    for {set position 1} {$position < [llength $words]} {incr position} {
+        if {[string index [lindex $words $position-1] $index] eq $from
+                && [string index [lindex $words $position] $index] eq $to} {
+            return $position
+        }
+    }
+    error "line $index never goes from $from to $to"
+}
+
+# one PWL source a line into the array-edge buffer; a word holds from the start of its tick, and
+# each change ramps over ramp like the array edge's bridges
+proc array_model::sources {words supply} {
+    variable lines
+    variable tick
+    variable ramp
+    set text ""
+    set index 0
+    foreach line $lines {
+        set previous [string index [lindex $words 0] $index]
+        set points [list 0 [format %g [expr {$previous * $supply}]]]
+        set position 0
+        foreach word $words {
+            set bit [string index $word $index]
+            if {$bit ne $previous} {
+                set start [expr {$position * $tick}]
+                lappend points [format %.8g $start] [format %g [expr {$previous * $supply}]] \
+                    [format %.8g [expr {$start + $ramp}]] [format %g [expr {$bit * $supply}]]
+                set previous $bit
+            }
+            incr position
+        }
+        append text "v$line ${line}_in 0 pwl([join $points])\n"
+        incr index
+    }
+    return $text
+}
+
+# The array edge's line buffers and row loads, as one part for each pixel: every element of
+# array_edge.spice that names a LINE or LINE_near node, with LINE_in and LINE as ports.
+proc array_model::line_loads {edge_text} {
+    variable lines
+    set body {}
+    set nodes {}
+    foreach line [split $edge_text \n] {
+        set tokens [regexp -all -inline {\S+} $line]
+        if {[llength $tokens] < 3 || [string match {[*.+]*} [lindex $tokens 0]]} {
+            continue
+        }
+        switch -glob -- [string tolower [lindex $tokens 0]] {
+            x* {set element_nodes [lrange $tokens 1 end-1]}
+            c* - r* {set element_nodes [lrange $tokens 1 2]}
+            default {continue}
+        }
+        set named [lmap node $element_nodes {
+            regsub {_near$} $node "" name
+            if {$name in $lines} {set node} else continue
+        }]
+        if {![llength $named]} {
+            continue
+        }
+        lappend body $line
+        lappend nodes {*}$element_nodes
+    }
+    set ports {}
+    foreach suffix {_in {}} {
+        foreach line $lines {
+            if {"$line$suffix" ni $nodes} {
+                error "array_edge.spice has no $line$suffix on its line buffers"
+            }
+            lappend ports $line$suffix
+        }
+    }
+    foreach node $nodes {
+        if {$node ni $ports && $node ni {vbuf vss} && ![regexp {^(.+)_near$} $node]} {
+            error "array_edge.spice line load names an unknown node $node"
+        }
+    }
+    return ".subckt phase_line_loads $ports vbuf vss\n[join $body \n]\n.ends\n"
+}
+
+# pixel netlist
+
+# A 0 V source in series with the storage pfet's source reads the held current of each pixel's
+# own storage device, mismatch included, where a replica outside the pixel would draw its own.
+# Returns the netlist and the probe below a pixel instance.
+proc array_model::add_ammeter {text} {
+    set found {}
+    set lines [split $text \n]
+    set index 0
+    foreach line $lines {
+        if {[regexp -nocase {^(x\S*)\s+(xmemory_d1|d1)\s+(xmemory_g|g)\s+(\S+)\s+\S+\s+sky130_fd_pr__pfet_01v8\M} \
+                $line -> name drain gate source]} {
+            lappend found $index $drain $source
+        }
+        incr index
+    }
+    if {[llength $found] != 3} {
+        error "[expr {[llength $found] / 3}] storage pfets with gate g and drain d1 in the netlist, not one"
+    }
+    lassign $found index drain source
+    set line [lindex $lines $index]
+    regexp -nocase {^(\S+\s+\S+\s+\S+\s+)\S+(.*)$} $line -> before after
+    lset lines $index "${before}held_source$after"
+    set next [expr {$index + 1}]
+    while {$next < [llength $lines] && [string match +* [lindex $lines $next]]} {
+        incr next
+    }
+    set lines [linsert $lines $next "vheld $source held_source 0"]
+    set probe [expr {$drain eq "d1" ? "xmemory.vheld" : "vheld"}]
+    list [join $lines \n] $probe
+}
+
 # deck
 
-proc array_model::memory_site {k} {
-    return [string map [list @k $k] {
-* memory @k: samples the NW neighbour's light in step 1, its storage supply on its own 0 V source
-vmem@k vdd vddp_m@k 0
-xmem_m@k x_m@k x_m@k mreset samp1 samp2 boost vcasp_c@k vreset_c@k vddp_m@k vdd 0 memory
-xsu_m@k photo_m@k nw_m@k ne_m@k sw_m@k se_m@k x_m@k sel1 sel1_b sel0 sel0_b vcas_c@k vdd 0 switch_unit
-xpd_m@k 0 photo_m@k sky130_fd_pr__photodiode area=400e-12 perim=80e-6
-iph_m@k photo_m@k 0 {light}
-xnw_m@k far1_m@k far2_m@k far3_m@k nw_m@k photo_nw_m@k sel1 sel1_b sel0 sel0_b vcas_c@k vcasp_c@k vreset_c@k vdd 0 neighbour_stub iph={light}
-xsink_m@k se_m@k vcasp_c@k vreset_c@k vdd 0 load_stub
-cwire_x_m@k x_m@k 0 2f
-cline_nw_m@k nw_m@k 0 2.5f
-cline_ne_m@k ne_m@k 0 2.5f
-cline_sw_m@k sw_m@k 0 2.5f
-cline_se_m@k se_m@k 0 2.5f
-}]
+proc array_model::pixel_site {currents light} {
+    variable lines
+    set inputs [join [lmap line $lines {set line ${line}_in}]]
+    set lines [join $lines]
+    set text "\n* the pixel, its lines through the array edge's buffers and row load\n"
+    append text "xref iref vdd 0 iref_sink\n"
+    append text "xloads $inputs $lines vbuf 0 phase_line_loads\n"
+    append text "xpix photo nw ne sw se iref $lines edge vdd 0 pixel\n"
+    append text "xpd 0 photo sky130_fd_pr__photodiode area=400e-12 perim=80e-6\n"
+    append text "iph photo 0 $light\n"
+    append text "\n* one more bias block stands in for the neighbours' own\n"
+    append text "xstubbias iref_stub stub_x 0 vcas_stub vcasp_stub vreset_stub vbn_stub vbp_stub vdd 0 threshold_mirror\n"
+    append text "xrefstub iref_stub vdd 0 iref_sink\n"
+    append text "\n* each neighbour faces the pixel with its opposite corner, its other lines on load stubs\n"
+    set bias "vcasp_stub vreset_stub vdd 0"
+    foreach corner {nw ne sw se} facing {se sw ne nw} {
+        set ports {}
+        set far 0
+        foreach side {nw ne sw se} {
+            if {$side eq $facing} {
+                lappend ports $corner
+            } else {
+                lappend ports far_$corner[incr far]
+                append text "xload_$corner$far far_$corner$far $bias load_stub\n"
+            }
+        }
+        append text "x$corner $ports photo_$corner [lrange $lines 0 3] vcas_stub $bias neighbour_stub iph=[dict get $currents $corner]\n"
+    }
+    return $text
 }
 
-proc array_model::comparator_site {k} {
-    set s "c$k"
-    return [string map [list @k $k @ $s] {
-* comparator @k with its own threshold leg and reference sink, the drawn current on its x; its bias
-* block also biases memory @k, as in a pixel
-xref_@ iref_@ vdd 0 iref_sink
-xbias_@ iref_@ x_@ c_thr_en vcas_@ vcasp_@ vreset_@ vbn_@ vbp_@ vdd 0 threshold_mirror
-xcmp_@ x_@ c_cmp_en c_cpre e_@ clamp_@ clamp_@ vbn_@ vdd 0 comparator
-ce_@ e_@ 0 3f
-xheld_@ x_@ vcasp_@ vdd memory_held
-xsu_@ photo_@ nw_@ ne_@ sw_@ se_@ x_@ c_sel1 c_sel1_b c_sel0 c_sel0_b vcas_@ vdd 0 switch_unit
-xpd_@ 0 photo_@ sky130_fd_pr__photodiode area=400e-12 perim=80e-6
-iph_@ photo_@ 0 10n
-xnw_@ far1_@ far2_@ far3_@ nw_@ photo_nw_@ c_sel1 c_sel1_b c_sel0 c_sel0_b vcas_@ vcasp_@ vreset_@ vdd 0 neighbour_stub iph=1p
-xsink_@ se_@ vcasp_@ vreset_@ vdd 0 load_stub
-cwire_x_@ x_@ 0 2f
-cline_nw_@ nw_@ 0 2.5f
-cline_ne_@ ne_@ 0 2.5f
-cline_sw_@ sw_@ 0 2.5f
-cline_se_@ se_@ 0 2.5f
-idraw@k x_@ 0 {idraw@k}
-}]
+# times in a measured step: the held current 15 ns after samp2 opens and before corner B, e at
+# the count edge
+proc array_model::step_times {table step} {
+    variable lines
+    variable tick
+    set words [dict get $table $step]
+    set start [step_start $table $step]
+    set samp2 [first_change $words [lsearch $lines samp2] 1 0]
+    set count [first_change $words [lsearch $lines count] 0 1]
+    set select [lsearch -exact [lmap word $words {corner $word}] [lindex [corners $table $step] 1]]
+    if {!($samp2 < $select && $select < $count) || ($select - $samp2) * $tick < 20e-9} {
+        error "step $step: samp2 opens at tick $samp2, corner B at $select, count at $count"
+    }
+    dict create \
+        held_at [expr {($start + $samp2) * $tick + 15e-9}] \
+        count_after [expr {($start + $count - 1) * $tick}] \
+        end [expr {($start + $count) * $tick}]
 }
 
-proc array_model::deck_text {root header netlist edge_copy supply} {
-    variable instances
+proc array_model::deck_text {paths supply table difference probe} {
     variable light
-    variable trip_low
-    variable trip_high
-    variable halvings
+    variable rising_step
+    variable falling_step
+    variable tick
 
-    append text "array_model: stored-current error and comparator trip of $instances instances each\n"
-    append text ".include $header\n"
-    append text ".include $netlist\n"
-    append text ".include [file join $root benches bench_lib.spice]\n"
-    append text ".include $edge_copy\n"
-    append text ".option method=gear reltol=1e-4 abstol=1e-14 noinit\n"
-    append text ".param light = $light\n"
-    for {set k 1} {$k <= $instances} {incr k} {
-        append text ".param idraw$k = [expr {($trip_low + $trip_high) / 2.0}]\n"
+    append text "array_model: e of one pixel at the count edge of a step where sel1 rises and one where it falls\n"
+    foreach path $paths {
+        append text ".include $path\n"
     }
-    append text {
-vdd vdd 0 {vdd}
-vbuf vbuf 0 {vdd}
+    append text ".option method=gear reltol=5e-4 abstol=1e-14\n"
+    append text "\nvdd vdd 0 {vdd}\nvbuf vbuf 0 {vdd}\n"
+    append text "\n* sequencer lines from its logic simulation: the reset step, then steps $rising_step and $falling_step\n"
+    append text [sources [splice $table] $supply]
+    append text [pixel_site [corner_currents $table $light $difference] $light]
 
-* what a memory offers the x of a comparator while it holds no current: storage pfet off, cascode
-* drain on x
-.subckt memory_held x vcasp vdd
-xstore drain vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcascode x vcasp drain vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends
-
-* memory phase lines from the sequencer; the trip runs hold it in reset, so these lines stay still
-vrst rst_n 0 pwl(0 0 20n 0 21n {vdd})
-vpdreq pd_request 0 pwl(0 {vdd} 32n {vdd} 42n 0)
-vfast fast 0 0
-xedge rst_n pd_request fast edge sel1 sel1_b sel0 sel0_b mreset samp1 samp2 boost thr_en cmp_en
-+ cpre count count_b frame_rst pd pd_b frame_done edge_latched vbuf 0 array_edge
-vedge edge 0 0
-
-* comparator lines as in comparator_threshold in the trip runs: corner NW selected, threshold leg
-* and input switch on from the start, preset released at 100 ns
-vhigh high_in 0 {vdd}
-vlow low_in 0 0
-vpreset preset_in 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
-xd1 high_in c_sel1 vbuf 0 line_driver
-xd2 low_in c_sel1_b vbuf 0 line_driver
-xd3 high_in c_sel0 vbuf 0 line_driver
-xd4 low_in c_sel0_b vbuf 0 line_driver
-vthreshold threshold_in 0 {vdd}
-xd5 threshold_in c_thr_en vbuf 0 line_driver
-xd6 high_in c_cmp_en vbuf 0 line_driver
-xd7 preset_in c_cpre vbuf 0 line_driver
-}
-    for {set k 1} {$k <= $instances} {incr k} {
-        append text [memory_site $k]
+    set end 0.0
+    foreach direction {rising falling} step [list $rising_step $falling_step] {
+        dict set times $direction [step_times $table $step]
+        set end [expr {max($end, [dict get $times $direction end])}]
     }
-    for {set k 1} {$k <= $instances} {incr k} {
-        append text [comparator_site $k]
+    append text "\n.control\nset num_threads=1\nsave v(count) v(xpix.e) v.xpix.$probe#branch\n"
+    append text "tran 5n [format %.8g [expr {$end + $tick / 2}]] 0 10n\n"
+    set half [expr {$supply / 2.0}]
+    dict for {direction window} $times {
+        dict with window {}
+        append text "meas tran count_$direction when v(count)=$half rise=1 td=[format %.8g $count_after]\n"
+        append text "meas tran e_$direction find v(xpix.e) at=count_$direction\n"
+        append text "meas tran held_$direction find i(v.xpix.$probe) at=[format %.8g $held_at]\n"
+        append text "echo \"e_$direction = \$&e_$direction\"\n"
+        append text "echo \"held_$direction = \$&held_$direction\"\n"
     }
-
-    append text "\n.control\nset num_threads=1\n"
-    append text "save v(samp2) v(sel0)"
-    for {set k 1} {$k <= $instances} {incr k} {
-        append text " vmem$k#branch v(e_c$k)"
-    }
-    append text "\n"
-
-    # memory run: reset step, then step 1 samples NW while the comparators wait in preset with
-    # their threshold legs off, as in a pixel that samples
-    append text "alter @vpreset\[pwl\] = \[ 0 $supply 1 $supply \]\n"
-    append text "alter vthreshold dc = 0\n"
-    append text "tran 5n 1.55u\n"
-    append text "meas tran t_samp2 when v(samp2)=0.9 fall=1\n"
-    append text "meas tran t_select when v(sel0)=0.9 fall=1\n"
-    append text "let held_from = t_samp2 + 10n\nlet held_to = t_select - 2n\n"
-    for {set k 1} {$k <= $instances} {incr k} {
-        append text "meas tran stored$k avg vmem$k#branch from=held_from to=held_to\n"
-        append text "echo \"stored_$k = \$&stored$k\"\n"
-    }
-
-    # trip runs: the sequencer held in reset, one bisection for every comparator at once, and
-    # alter rather than alterparam because a reset would parse the whole deck again. The held
-    # sequencer still makes ngspice cut trtol to 1, which comparator_threshold does not see, so
-    # xtrtol puts back the default.
-    append text "rusage time\n"
-    append text "alter @vrst\[pwl\] = \[ 0 0 1 0 \]\n"
-    append text "alter @vpreset\[pwl\] = \[ 0 $supply 100n $supply 100.2n 0 \]\n"
-    append text "alter vthreshold dc = $supply\n"
-    append text "set xtrtol=7\n"
-    for {set k 1} {$k <= $instances} {incr k} {
-        append text "set low$k = $trip_low\nset high$k = $trip_high\n"
-    }
-    append text "repeat $halvings\n"
-    for {set k 1} {$k <= $instances} {incr k} {
-        append text "  let middle = (\$low$k + \$high$k) / 2\n"
-        append text "  set middle$k = \"\$&middle\"\n"
-        append text "  alter idraw$k dc = \$middle$k\n"
-    }
-    append text "  tran 1n 500n 0 10n\n"
-    for {set k 1} {$k <= $instances} {incr k} {
-        append text "  meas tran level$k find v(e_c$k) at=495n\n"
-        append text "  if level$k gt 0.9\n    set high$k = \"\$middle$k\"\n  else\n    set low$k = \"\$middle$k\"\n  end\n"
-    }
-    append text "end\n"
-    for {set k 1} {$k <= $instances} {incr k} {
-        append text "let trip = (\$low$k + \$high$k) / 2\necho \"trip_$k = \$&trip\"\n"
-    }
-    append text "let resolution = \$high1 - \$low1\necho \"resolution = \$&resolution\"\n"
     append text "rusage time\n.endc\n.end\n"
     return $text
 }
 
-# the deck's d_cosim model needs the absolute path of the sequencer library
-proc array_model::write_edge_copy {root path} {
-    set channel [open [file join $root benches array_edge.spice]]
-    set text [read $channel]
-    close $channel
-    if {[string first {$ROOT} $text] < 0} {
-        error "array_edge.spice names no \$ROOT path"
+# bisection
+
+proc array_model::middles {bounds} {
+    dict map {direction ranges} $bounds {
+        lmap range $ranges {expr {([lindex $range 0] + [lindex $range 1]) / 2.0}}
     }
-    set channel [open $path w]
-    puts -nonewline $channel [string map [list {$ROOT} $root] $text]
-    close $channel
+}
+
+# a pass (e high at the count edge) puts the trip below the difference tried
+proc array_model::halve {bounds passes} {
+    dict map {direction ranges} $bounds {
+        set outcomes [dict get $passes $direction]
+        if {[llength $outcomes] != [llength $ranges]} {
+            error "[llength $outcomes] $direction outcomes for [llength $ranges] pixels"
+        }
+        lmap range $ranges passed $outcomes {
+            lassign $range low high
+            set middle [expr {($low + $high) / 2.0}]
+            if {$passed} {
+                list $low $middle
+            } else {
+                list $middle $high
+            }
+        }
+    }
+}
+
+# Both directions of every pixel are halved together, one simulation a halving. simulate gets the
+# differences to try, one dict of rising and falling a pixel, and returns the passes and held
+# currents by direction; the held currents of the last halving are kept.
+proc array_model::bisect {count simulate} {
+    variable trip_low
+    variable trip_high
+    variable halvings
+    set range [list $trip_low $trip_high]
+    set bounds [dict create rising [lrepeat $count $range] falling [lrepeat $count $range]]
+    set held {}
+    for {set halving 1} {$halving <= $halvings} {incr halving} {
+        set middles [middles $bounds]
+        set differences [lmap rising [dict get $middles rising] falling [dict get $middles falling] {
+            dict create rising $rising falling $falling
+        }]
+        set result [{*}$simulate $differences $halving]
+        set bounds [halve $bounds [dict get $result passes]]
+        set held [dict get $result held]
+    }
+    list $bounds $held
+}
+
+# e at the count edge as a pass, and the held current, in both directions
+proc array_model::read_pixel {path supply} {
+    set values [figures::read_values $path]
+    set result [dict create]
+    foreach direction {rising falling} {
+        dict set result passes $direction [expr {[figure $values e_$direction] > $supply / 2.0}]
+        dict set result held $direction [figure $values held_$direction]
+    }
+    return $result
 }
 
 # figures
@@ -257,14 +490,14 @@ proc array_model::check_independent {name values} {
 }
 
 # a trip within one step of a bound never decided inside the bisection's range
-proc array_model::check_bounds {trips resolution} {
+proc array_model::check_bounds {name trips resolution} {
     variable trip_low
     variable trip_high
     set k 0
     foreach trip $trips {
         incr k
         if {$trip - $trip_low < $resolution || $trip_high - $trip < $resolution} {
-            error "trip_$k = $trip A ran into a bound of the bisection"
+            error "${name}_$k = $trip A ran into a bound of the bisection"
         }
     }
 }
@@ -350,9 +583,10 @@ proc array_model::read_edges {path size} {
     return $edges
 }
 
-proc array_model::write_parameters {path light memory_offsets trips} {
+# light, memory offsets, rising trips, falling trips, one grid row a line
+proc array_model::write_parameters {path grids} {
     set channel [open $path w]
-    foreach grid [list $light $memory_offsets $trips] {
+    foreach grid $grids {
         foreach line $grid {
             puts $channel [join [lmap value $line {format %.6e $value}] " "]
         }
@@ -372,32 +606,6 @@ proc array_model::check_log {path} {
     }
 }
 
-proc array_model::run_deck {root directory} {
-    variable instances
-    set deck [file join $directory array_model.sp]
-    set edge_copy [file join $directory array_edge.spice]
-    set log [file join $directory array_model.log]
-    write_edge_copy $root $edge_copy
-    set channel [open $deck w]
-    puts -nonewline $channel [deck_text $root $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $edge_copy $::env(SIGNOFF_VDD)]
-    close $channel
-
-    # ngspice reads its settings from the working folder
-    set channel [open [file join $directory .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
-    close $channel
-
-    set here [pwd]
-    cd $directory
-    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
-    cd $here
-    if {$status} {
-        error "ngspice failed on [file tail $deck]: [lindex [split $message \n] 0]"
-    }
-    check_log $log
-    return $log
-}
-
 proc array_model::run_array {root directory parameters} {
     set binary [file join $directory array_tb.vvp]
     set edges [file join $directory edge_bits.txt]
@@ -413,6 +621,72 @@ proc array_model::run_array {root directory parameters} {
     return $edges
 }
 
+proc array_model::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Each pixel is simulated on its own, because one deck of several takes the union of their time
+# steps and grows with the square of the count. ngspice keeps the first seed that it reads, so
+# every pixel gets a header copy whose seed line is replaced, and so its own mismatch draw.
+proc array_model::instance_header {text seed} {
+    set count [regsub -all -line {^\.option\s+seed\s*=.*$} $text ".option seed=$seed" text]
+    if {$count != 1} {
+        error "the header sets the seed $count times, not once"
+    }
+    return $text
+}
+
+# the parts that every deck includes, written once into the run folder
+proc array_model::prepare {root directory base_seed} {
+    variable instances
+    lassign [add_ammeter [figures::read_text $::env(SIGNOFF_NETLIST) netlist]] netlist probe
+    set cells [file join $directory pixels.spice]
+    write_text $cells $netlist
+    set loads [file join $directory phase_line_loads.spice]
+    write_text $loads [line_loads [figures::read_text [file join $root benches array_edge.spice]]]
+
+    # ngspice reads its settings from the working folder
+    write_text [file join $directory .spiceinit] \
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+    set header [figures::read_text $::env(SIGNOFF_HEADER) header]
+    set pixels {}
+    for {set k 1} {$k <= $instances} {incr k} {
+        set copy [file join $directory header_$k.spice]
+        write_text $copy [instance_header $header [expr {1000 * $base_seed + $k}]]
+        lappend pixels [list $copy $cells [file join $root benches bench_lib.spice] $loads]
+    }
+    list $pixels $probe
+}
+
+proc array_model::run_halving {directory pixels supply table probe differences halving} {
+    set result [dict create passes {rising {} falling {}} held {rising {} falling {}}]
+    set k 0
+    foreach paths $pixels difference $differences {
+        set name halving_${halving}_pixel_[incr k]
+        set deck [file join $directory $name.sp]
+        set log [file join $directory $name.log]
+        write_text $deck [deck_text $paths $supply $table $difference $probe]
+        set here [pwd]
+        cd $directory
+        set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+        cd $here
+        if {$status} {
+            error "ngspice failed on $name.sp: [lindex [split $message \n] 0]"
+        }
+        check_log $log
+        set pixel [read_pixel $log $supply]
+        foreach kind {passes held} {
+            foreach direction {rising falling} {
+                dict set result $kind $direction \
+                    [linsert [dict get $result $kind $direction] end [dict get $pixel $kind $direction]]
+            }
+        }
+    }
+    return $result
+}
+
 proc array_model::main {} {
     variable size
     variable instances
@@ -420,48 +694,69 @@ proc array_model::main {} {
     variable light_sigma
 
     set root [pwd]
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             error "$name is not set"
         }
     }
     set directory $::env(SIGNOFF_DIR)
+    set supply $::env(SIGNOFF_VDD)
     set seed [expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : ""}]
     set sampled [expr {$seed ne ""}]
     check_header $::env(SIGNOFF_HEADER) $sampled
 
     # block figures
-    set values [figures::read_values [run_deck $root $directory]]
-    set errors [errors [series $values stored $instances] $light]
-    set trips [series $values trip $instances]
-    set resolution [figure $values resolution]
-    check_bounds $trips $resolution
-    if {$sampled} {
-        check_independent memory_offset $errors
-        check_independent trip $trips
+    set table [run_phases $root $directory]
+    lassign [prepare $root $directory [expr {$sampled ? $seed : 0}]] pixels probe
+    lassign [bisect $instances [list array_model::run_halving $directory $pixels $supply $table $probe]] \
+        bounds held
+    set differences [middles $bounds]
+    lassign [lindex [dict get $bounds rising] 0] low high
+    set resolution [expr {$high - $low}]
+    set offsets {}
+    foreach direction {rising falling} {
+        check_bounds difference_$direction [dict get $differences $direction] $resolution
+        set errors [errors [dict get $held $direction] $light]
+        dict set trips $direction [lmap difference [dict get $differences $direction] error $errors {
+            expr {$difference - $error}
+        }]
+        lappend offsets $errors
     }
-    lassign [spread $errors] memory_mean memory_sigma
-    lassign [spread $trips] trip_mean trip_sigma
+    set offsets [lmap rising [lindex $offsets 0] falling [lindex $offsets 1] {
+        expr {($rising + $falling) / 2.0}
+    }]
+    if {$sampled} {
+        check_independent memory_offset $offsets
+        check_independent trip_rising [dict get $trips rising]
+        check_independent trip_falling [dict get $trips falling]
+    }
+    lassign [spread $offsets] memory_mean memory_sigma
+    lassign [spread [dict get $trips rising]] rising_mean rising_sigma
+    lassign [spread [dict get $trips falling]] falling_mean falling_sigma
 
     # array: light, memory offsets and trips drawn with a seed fixed by the run's own
     expr {srand(7919 + ($sampled ? $seed : 0))}
-    set light_grid [grid [expr {$size + 2}] [expr {$size + 2}] $light $light_sigma]
-    set offset_grid [grid $size $size $memory_mean $memory_sigma]
-    set trip_grid [grid $size $size $trip_mean $trip_sigma]
+    set grids [list \
+        [grid [expr {$size + 2}] [expr {$size + 2}] $light $light_sigma] \
+        [grid $size $size $memory_mean $memory_sigma] \
+        [grid $size $size $rising_mean $rising_sigma] \
+        [grid $size $size $falling_mean $falling_sigma]]
     set parameters [file join $directory array_parameters.txt]
-    write_parameters $parameters $light_grid $offset_grid $trip_grid
+    write_parameters $parameters $grids
     set edges [read_edges [run_array $root $directory $parameters] $size]
-    lassign [count_spurious $light_grid $edges] spurious excluded
+    lassign [count_spurious [lindex $grids 0] $edges] spurious excluded
 
     set ones 0
     foreach line $edges {
         incr ones [llength [lsearch -all $line 1]]
     }
-    puts [format "memory_offset_mean_na = %.4f" [expr {$memory_mean * 1e9}]]
-    puts [format "memory_offset_sigma_na = %.4f" [expr {$memory_sigma * 1e9}]]
-    puts [format "trip_mean_na = %.4f" [expr {$trip_mean * 1e9}]]
-    puts [format "trip_sigma_na = %.4f" [expr {$trip_sigma * 1e9}]]
-    puts [format "trip_resolution_na = %.4f" [expr {$resolution * 1e9}]]
+    foreach {name value} [list \
+            memory_offset_mean_na $memory_mean memory_offset_sigma_na $memory_sigma \
+            trip_rising_mean_na $rising_mean trip_rising_sigma_na $rising_sigma \
+            trip_falling_mean_na $falling_mean trip_falling_sigma_na $falling_sigma \
+            trip_resolution_na $resolution] {
+        puts [format "%s = %.4f" $name [expr {$value * 1e9}]]
+    }
     puts "edge_bits_set = $ones"
     puts "real_edge_pixels = $excluded"
     puts "spurious_edges = $spurious"

@@ -33,6 +33,213 @@ for {set r 0} {$r < 18} {incr r} {
     }
 }
 
+# a word of the 16 pixel lines with corner sel1 sel0 and every other line low
+proc word {corner {rest 000000000000}} {
+    set select [dict get {nw 1010 ne 0110 sw 1001 se 0101} $corner]
+    return $select$rest
+}
+
+# a logic bench's ticks: steps given as lists of words
+proc tick_text {steps} {
+    set text "VCD info: dumping is off\n"
+    set step 0
+    foreach words $steps {
+        set tick 0
+        foreach word $words {
+            append text "tick $step $tick $word\n"
+            incr tick
+        }
+        incr step
+    }
+    return $text
+}
+
+# a frame whose steps 6 and 7 go from one corner to another, every other step from NW to NW
+proc frame {six seven} {
+    set steps {}
+    for {set step 0} {$step <= 12} {incr step} {
+        switch $step {
+            6 {lassign $six a b}
+            7 {lassign $seven a b}
+            default {set a nw; set b nw}
+        }
+        lappend steps [list [word $a] [word $a] [word $b] [word $b]]
+    }
+    array_model::read_phases [tick_text $steps]
+}
+
+set table [array_model::run_phases $root [makeDirectory phases]]
+
+# phase lines
+test phases-sequencer {the sequencer's frame: reset step and twelve steps of 40 ticks} {
+    list [lsort -integer [dict keys $table]] [llength [dict get $table 0]] [llength [dict get $table 12]]
+} {{0 1 2 3 4 5 6 7 8 9 10 11 12} 40 40}
+test phases-measured-steps {sel1 rises from NE to NW in step 6 and falls from SW to SE in step 7} {
+    list [array_model::corners $table 6] [array_model::direction $table 6] \
+        [array_model::corners $table 7] [array_model::direction $table 7]
+} {{ne nw} rising {sw se} falling}
+test phases-other-steps {sel1 falls in step 5, holds in step 1 and rises in step 11} {
+    lmap step {5 1 11} {array_model::direction $table $step}
+} {falling steady rising}
+test phases-known {ticks of a printed frame, other lines skipped} {
+    set parsed [array_model::read_phases [tick_text [list [list [word nw] [word nw]] [list [word ne] [word se]]]]]
+    list [dict get $parsed 1] [array_model::corners $parsed 1] [array_model::direction $parsed 1]
+} {{0110000000000000 0101000000000000} {ne se} steady}
+test phases-garbled {} -body {
+    array_model::read_phases "tick 0 0 1010x00000000000\n"
+} -returnCodes error -match glob -result {garbled tick line*}
+test phases-short-word {} -body {
+    array_model::read_phases "tick 0 0 101000000000000\n"
+} -returnCodes error -match glob -result {garbled tick line*}
+test phases-order {} -body {
+    array_model::read_phases "tick 0 0 [word nw]\ntick 0 2 [word nw]\n"
+} -returnCodes error -match glob -result {step 0: tick 2 follows tick 0}
+test phases-length {every step as long as the reset step} -body {
+    array_model::read_phases [tick_text [list [list [word nw] [word nw]] [list [word nw]]]]
+} -returnCodes error -match glob -result {step 1 has 1 ticks, the reset step 2}
+test phases-empty {} -body {
+    array_model::read_phases "phase_lines: no frame_done within 20 us\n"
+} -returnCodes error -match glob -result {*no reset step}
+test phases-select-lines {} -body {
+    array_model::corner 1110000000000000
+} -returnCodes error -match glob -result {select lines are not complementary*}
+
+# corner currents
+test currents-known {corner B of step 6 takes the rising difference, of step 7 the falling one} {
+    set currents [array_model::corner_currents $table 300e-9 {rising 12e-9 falling -3e-9}]
+    lmap corner {nw ne sw se} {format %.1f [expr {[dict get $currents $corner] * 1e9}]}
+} {312.0 300.0 300.0 297.0}
+test currents-swapped-differences {the other order of the same differences} {
+    set currents [array_model::corner_currents $table 300e-9 {rising -3e-9 falling 12e-9}]
+    lmap corner {nw ne sw se} {format %.1f [expr {[dict get $currents $corner] * 1e9}]}
+} {297.0 300.0 300.0 312.0}
+test currents-swapped-steps {a frame whose steps 6 and 7 have the other edges} -body {
+    array_model::corner_currents [frame {nw ne} {se sw}] 300e-9 {rising 1e-9 falling 2e-9}
+} -returnCodes error -match glob -result {sel1 is not rising in step 6}
+test currents-shared-corner {} -body {
+    array_model::corner_currents [frame {ne nw} {nw se}] 300e-9 {rising 1e-9 falling 2e-9}
+} -returnCodes error -match glob -result {steps 6 and 7 share corner nw}
+test currents-steady {} -body {
+    array_model::corner_currents [frame {ne nw} {sw nw}] 300e-9 {rising 1e-9 falling 2e-9}
+} -returnCodes error -match glob -result {sel1 is not falling in step 7}
+
+# splice and sources
+test splice-steps {the reset step, step 6 and step 7} {
+    set words [array_model::splice $table]
+    list [llength $words] [array_model::step_start $table 6] [array_model::step_start $table 7] \
+        [array_model::corner [lindex $words 40]] [array_model::corner [lindex $words 119]]
+} {120 40 80 ne se}
+test step-times {held current 15 ns after samp2 opens at tick 18, count at tick 37} {
+    lmap step {6 7} {
+        dict map {name time} [array_model::step_times $table $step] {format %.4f [expr {$time * 1e6}]}
+    }
+} {{held_at 1.4650 count_after 1.9000 end 1.9250} {held_at 2.4650 count_after 2.9000 end 2.9250}}
+test sources-known {a line changes at the start of its tick and ramps over 200 ps} {
+    set words [list 0000000000000000 1000000000000000 1000000000000000 0000000000000001]
+    set text [array_model::sources $words 1.8]
+    list [lindex [split $text \n] 0] [lindex [split $text \n] 15]
+} {{vsel1 sel1_in 0 pwl(0 0 2.5e-08 0 2.52e-08 1.8 7.5e-08 1.8 7.52e-08 0)} {vpd_b pd_b_in 0 pwl(0 0 7.5e-08 0 7.52e-08 1.8)}}
+test sources-sequencer {samp2 opens at tick 18 of step 6, 1.45 us into the splice} {
+    regexp -line {^vsamp2 samp2_in 0 pwl\(0 1.8 (\S+) 1.8 (\S+) 0 } [array_model::sources [array_model::splice $table] 1.8] -> start end
+    list $start $end
+} {1.45e-06 1.4502e-06}
+
+# line loads
+set edge_text [figures::read_text [file join $root benches array_edge.spice]]
+test loads-edge {every line's buffer and row load, with LINE_in and LINE as ports} {
+    set loads [array_model::line_loads $edge_text]
+    set header [lindex [split $loads \n] 0]
+    list [llength $header] [lrange $header 2 3] [lrange $header 18 19] [lrange $header end-1 end] \
+        [llength [lsearch -all -regexp [split $loads \n] {^(xbuffer|cnear|rwire|cfar)_}]]
+} {36 {sel1_in sel1_b_in} {sel1 sel1_b} {vbuf vss} 64}
+test loads-missing-line {} -body {
+    array_model::line_loads [regsub -all -line {^.*pd_b_near.*$} $edge_text ""]
+} -returnCodes error -match glob -result {array_edge.spice has no pd_b* on its line buffers}
+test loads-unknown-node {} -body {
+    array_model::line_loads [string map {{cfar_pd pd vss} {cfar_pd pd other}} $edge_text]
+} -returnCodes error -match glob -result {*unknown node other}
+
+# ammeter
+set flat_pixel {.subckt pixel photo x vddp vss
+X12 xmemory_h xmemory_g vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+X124 xmemory_d1 xmemory_g vddp vddp sky130_fd_pr__pfet_01v8 ad=0.29 w=1 l=1
+C1 x vss 1f
+.ends}
+set schematic_memory {.subckt memory x g d1 vddp vss
+XM1 d1 g vddp vddp sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1
++ ps=2.58 m=1
+XM2 x vcasp d1 vddp sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1
+.ends}
+test ammeter-flat {the storage pfet's source through vheld, in the extracted pixel} {
+    lassign [array_model::add_ammeter $flat_pixel] text probe
+    list $probe [lrange [split $text \n] 2 3]
+} {vheld {{X124 xmemory_d1 xmemory_g held_source vddp sky130_fd_pr__pfet_01v8 ad=0.29 w=1 l=1} {vheld vddp held_source 0}}}
+test ammeter-schematic {after the continuation lines, inside the memory} {
+    lassign [array_model::add_ammeter $schematic_memory] text probe
+    list $probe [lrange [split $text \n] 1 3]
+} {xmemory.vheld {{XM1 d1 g held_source vddp sky130_fd_pr__pfet_01v8 L=1 W=1 nf=1} {+ ps=2.58 m=1} {vheld vddp held_source 0}}}
+test ammeter-none {} -body {
+    array_model::add_ammeter [string map {xmemory_d1 xmemory_d2} $flat_pixel]
+} -returnCodes error -match glob -result {0 storage pfets*}
+test ammeter-two {} -body {
+    array_model::add_ammeter "$flat_pixel\n$flat_pixel"
+} -returnCodes error -match glob -result {2 storage pfets*}
+
+# seeds
+test header-seed {} {
+    array_model::instance_header ".param MC_MM_SWITCH=1\n.option seed=2 \n.temp 27\n" 2003
+} ".param MC_MM_SWITCH=1\n.option seed=2003\n.temp 27\n"
+test header-no-seed {} -body {
+    array_model::instance_header ".param MC_MM_SWITCH=1\n" 2003
+} -returnCodes error -match glob -result {the header sets the seed 0 times*}
+
+# bisection: a comparator with known trips, the held current 2 nA high in rising steps and 1 nA
+# low in falling ones
+proc known_pixels {trips differences halving} {
+    set result [dict create passes {} held {}]
+    foreach direction {rising falling} {
+        dict set result passes $direction [lmap difference $differences trip [dict get $trips $direction] {
+            expr {[dict get $difference $direction] > $trip}
+        }]
+        dict set result held $direction [lrepeat [llength $differences] \
+            [expr {$direction eq "rising" ? 302e-9 : 299e-9}]]
+    }
+    return $result
+}
+set known_trips {rising {12.3e-9 -3.1e-9 40.2e-9} falling {-7.4e-9 20.6e-9 5.0e-9}}
+test bisect-known {every trip within half the 1 nA resolution, both directions, both signs} {
+    lassign [array_model::bisect 3 [list known_pixels $known_trips]] bounds held
+    set middles [array_model::middles $bounds]
+    lassign [lindex [dict get $bounds rising] 0] low high
+    list [dict map {direction values} $middles {lmap value $values {format %.1f [expr {$value * 1e9}]}}] \
+        [format %.3f [expr {($high - $low) * 1e9}]] [dict get $held falling]
+} {{rising {12.5 -3.5 40.5} falling {-7.5 20.5 5.5}} 1.000 {2.99e-7 2.99e-7 2.99e-7}}
+test halve-pass {a pass lowers the upper bound, a fail raises the lower} {
+    array_model::halve {rising {{0 8} {0 8}} falling {{-4 4} {-4 4}}} {rising {1 0} falling {0 1}}
+} {rising {{0 4.0} {4.0 8}} falling {{0.0 4} {-4 0.0}}}
+test halve-count {} -body {
+    array_model::halve {rising {{0 8} {0 8}} falling {{0 8} {0 8}}} {rising {1} falling {0 1}}
+} -returnCodes error -match glob -result {1 rising outcomes for 2 pixels}
+
+# one pixel's log
+test pixel-log {e above half the supply is a pass} {
+    array_model::read_pixel [write_case pixel.log \
+        "e_rising = 1.79\nheld_rising = 3.02E-07\ne_falling = 0.05\nheld_falling = 2.99E-07\n"] 1.8
+} {passes {rising 1 falling 0} held {rising 3.02E-07 falling 2.99E-07}}
+test pixel-log-other-order {} {
+    dict get [array_model::read_pixel [write_case pixel.log \
+        "e_rising = 0.05\nheld_rising = 3.02E-07\ne_falling = 1.79\nheld_falling = 2.99E-07\n"] 1.8] passes
+} {rising 0 falling 1}
+test pixel-log-missing {} -body {
+    array_model::read_pixel [write_case pixel.log "e_rising = 1.79\nheld_rising = 3.02E-07\ne_falling = 0.05\n"] 1.8
+} -returnCodes error -match glob -result {the deck printed no held_falling}
+test pixel-log-garbled {} -body {
+    array_model::read_pixel [write_case pixel.log "e_rising = 1.7.9\n"] 1.8
+} -returnCodes error -match glob -result {value of e_rising is not a number*}
+test pixel-log-no-file {} -body {
+    array_model::read_pixel [file join $scratch no_such.log] 1.8
+} -returnCodes error -match glob -result {no log at*}
+
 # counting
 test count-flat {a flat array has no spurious edge} {
     array_model::count_spurious $light $clear
@@ -148,14 +355,14 @@ test independent-spread {} {
 } {}
 
 test bounds-inside {} {
-    array_model::check_bounds {34e-9 36e-9} 0.25e-9
+    array_model::check_bounds difference_rising {34e-9 -14e-9 46e-9} 1e-9
 } {}
 test bounds-low {} -body {
-    array_model::check_bounds {34e-9 0.125e-9} 0.25e-9
-} -returnCodes error -match glob -result {trip_2 = * ran into a bound*}
+    array_model::check_bounds difference_falling {34e-9 -15.5e-9} 1e-9
+} -returnCodes error -match glob -result {difference_falling_2 = * ran into a bound*}
 test bounds-high {} -body {
-    array_model::check_bounds {63.875e-9 34e-9} 0.25e-9
-} -returnCodes error -match glob -result {trip_1 = * ran into a bound*}
+    array_model::check_bounds difference_rising {47.5e-9 34e-9} 1e-9
+} -returnCodes error -match glob -result {difference_rising_1 = * ran into a bound*}
 
 # edge bits
 test edges-known {} {
@@ -173,12 +380,20 @@ test edges-missing {} -body {
     array_model::read_edges [file join $scratch no_edges.txt] 16
 } -returnCodes error -match glob -result {no edge bits at*}
 
-# the array testbench on made-up parameters: trips of 30 nA, no memory offset
-proc run_array {light offsets} {
+# the array testbench on made-up parameters: no memory offset, trips of 30 nA unless given
+proc run_array {light offsets {rising 30e-9} {falling 30e-9}} {
     set directory [makeDirectory array]
     set parameters [file join $directory parameters.txt]
-    array_model::write_parameters $parameters $light $offsets [flat 16 16 30e-9]
+    array_model::write_parameters $parameters [list $light $offsets [flat 16 16 $rising] [flat 16 16 $falling]]
     array_model::read_edges [array_model::run_array $::root $directory $parameters] 16
+}
+
+proc ones {edges} {
+    set ones 0
+    foreach line $edges {
+        incr ones [llength [lsearch -all $line 1]]
+    }
+    return $ones
 }
 
 test array-flat {a flat array sets no edge} {
@@ -204,12 +419,37 @@ test array-ring {two bright ring pixels set the edge of the one pixel whose corn
     # a lone bright corner passes only three compares, so two ring pixels share pixel (0, 0)
     set bright [plant [plant $light 0 0 360e-9] 2 0 360e-9]
     set edges [run_array $bright [flat 16 16 0.0]]
-    set ones 0
-    foreach line $edges {
-        incr ones [llength [lsearch -all $line 1]]
-    }
-    list [lindex $edges 0 0] $ones
+    list [lindex $edges 0 0] [ones $edges]
 } {1 1}
+
+# East corners 15 nA brighter than west ones give +15 nA in the four steps where sel1 falls
+# (5, 7, 9, 12) and -15 nA where it rises, so only a falling trip under 15 nA sets an edge; west
+# corners brighter do the same for the rising trip.
+set east $light
+set west $light
+for {set r 0} {$r < 18} {incr r} {
+    for {set c 9} {$c < 18} {incr c} {
+        lset east $r $c 315e-9
+    }
+    for {set c 0} {$c < 9} {incr c} {
+        lset west $r $c 315e-9
+    }
+}
+test array-falling-trip {a low falling trip sets the pixels with brighter east corners} {
+    set edges [run_array $east [flat 16 16 0.0] 30e-9 10e-9]
+    list [ones $edges] [lindex $edges 5 7] [lindex $edges 5 8] [array_model::count_spurious $east $edges] \
+        [ones [run_array $west [flat 16 16 0.0] 30e-9 10e-9]]
+} {32 1 1 {32 0} 0}
+test array-rising-trip {the same trips the other way round} {
+    list [ones [run_array $east [flat 16 16 0.0] 10e-9 30e-9]] \
+        [ones [run_array $west [flat 16 16 0.0] 10e-9 30e-9]]
+} {0 32}
+test array-short-file {a parameter file without the falling trips ends the run} -body {
+    set directory [makeDirectory array]
+    set parameters [file join $directory parameters.txt]
+    array_model::write_parameters $parameters [list $light [flat 16 16 0.0] [flat 16 16 30e-9]]
+    array_model::run_array $::root $directory $parameters
+} -returnCodes error -match glob -result {the array simulation failed*}
 
 cleanupTests
 file delete -force $scratch
