@@ -142,7 +142,7 @@ proc array_model::splice {table} {
     return $words
 }
 
-# first tick of a step in the splice, and the tick in it where a line first changes
+# first tick of a step in the splice
 proc array_model::step_start {table step} {
     set start 0
     foreach spliced [spliced_steps] {
@@ -154,6 +154,7 @@ proc array_model::step_start {table step} {
     error "step $step is not spliced"
 }
 
+# first tick of a step at which a line changes as asked
 proc array_model::first_change {words index from to} {
     for {set position 1} {$position < [llength $words]} {incr position} {
         if {[string index [lindex $words $position-1] $index] eq $from
@@ -272,11 +273,11 @@ proc array_model::add_ammeter {text} {
 proc array_model::pixel_site {currents light} {
     variable lines
     set inputs [join [lmap line $lines {set line ${line}_in}]]
-    set lines [join $lines]
+    set names [join $lines]
     set text "\n* the pixel, its lines through the array edge's buffers and row load\n"
     append text "xref iref vdd 0 iref_sink\n"
-    append text "xloads $inputs $lines vbuf 0 phase_line_loads\n"
-    append text "xpix photo nw ne sw se iref $lines edge vdd 0 pixel\n"
+    append text "xloads $inputs $names vbuf 0 phase_line_loads\n"
+    append text "xpix photo nw ne sw se iref $names edge vdd 0 pixel\n"
     append text "xpd 0 photo sky130_fd_pr__photodiode area=400e-12 perim=80e-6\n"
     append text "iph photo 0 $light\n"
     append text "\n* one more bias block stands in for the neighbours' own\n"
@@ -295,7 +296,7 @@ proc array_model::pixel_site {currents light} {
                 append text "xload_$corner$far far_$corner$far $bias load_stub\n"
             }
         }
-        append text "x$corner $ports photo_$corner [lrange $lines 0 3] vcas_stub $bias neighbour_stub iph=[dict get $currents $corner]\n"
+        append text "x$corner $ports photo_$corner [lrange $names 0 3] vcas_stub $bias neighbour_stub iph=[dict get $currents $corner]\n"
     }
     return $text
 }
