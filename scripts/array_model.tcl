@@ -3,16 +3,18 @@
 
 namespace eval array_model {
     variable size 16
-    variable instances 7
+    variable instances 5
     variable light 300e-9
     variable light_sigma 5e-9
     variable edge_step 40e-9
     # sel1 rises in step 6 (NE to NW) and falls in step 7 (SW to SE), whose four corners differ
     variable rising_step 6
     variable falling_step 7
-    # trip bisection on corner B less the light: bounds and halvings, 1 nA resolution
+    # step 6 starts as in a frame, after step 5, whose corner B is its corner A
+    variable lead_step 5
+    # trip bisection on corner B less the light: bounds and halvings, 1.125 nA resolution
     variable trip_low -16e-9
-    variable trip_high 48e-9
+    variable trip_high 56e-9
     variable halvings 6
     # least spread in nA of a sampled run's figures
     variable least_sigma 0.05
@@ -124,20 +126,29 @@ proc array_model::corner_currents {table light differences} {
     return $currents
 }
 
-# the reset step, then the two steps in frame order
+# the reset step, the lead step and the two measured steps, in frame order
 proc array_model::spliced_steps {} {
+    variable lead_step
     variable rising_step
     variable falling_step
-    lsort -integer -unique [list 0 $rising_step $falling_step]
+    lsort -integer -unique [list 0 $lead_step $rising_step $falling_step]
 }
 
+# Where the splice skips steps, the select lines must hold across the joint, so that every select
+# edge in the run is one that a frame has at that point.
 proc array_model::splice {table} {
     set words {}
+    set previous {}
     foreach step [spliced_steps] {
         if {![dict exists $table $step]} {
             error "the frame has no step $step"
         }
+        set first [corner [lindex [dict get $table $step] 0]]
+        if {$previous ne "" && $step != $previous + 1 && [corner [lindex $words end]] ne $first} {
+            error "step $step starts on $first, step $previous ends on [corner [lindex $words end]]"
+        }
         lappend words {*}[dict get $table $step]
+        set previous $step
     }
     return $words
 }
@@ -332,7 +343,7 @@ proc array_model::deck_text {paths supply table difference probe} {
     }
     append text ".option method=gear reltol=5e-4 abstol=1e-14\n"
     append text "\nvdd vdd 0 {vdd}\nvbuf vbuf 0 {vdd}\n"
-    append text "\n* sequencer lines from its logic simulation: the reset step, then steps $rising_step and $falling_step\n"
+    append text "\n* sequencer lines from its logic simulation: steps [join [spliced_steps] ", "] of a frame\n"
     append text [sources [splice $table] $supply]
     append text [pixel_site [corner_currents $table $light $difference] $light]
 

@@ -124,22 +124,28 @@ test currents-steady {} -body {
 } -returnCodes error -match glob -result {sel1 is not falling in step 7}
 
 # splice and sources
-test splice-steps {the reset step, step 6 and step 7} {
+test splice-steps {the reset step, then steps 5, 6 and 7} {
     set words [array_model::splice $table]
     list [llength $words] [array_model::step_start $table 6] [array_model::step_start $table 7] \
-        [array_model::corner [lindex $words 40]] [array_model::corner [lindex $words 119]]
-} {120 40 80 ne se}
+        [lmap position {39 40 79 80 119 120 159} {array_model::corner [lindex $words $position]}]
+} {160 80 120 {nw nw ne ne nw sw se}}
+test splice-joint {a joint that skips steps must hold the select lines} -body {
+    set array_model::lead_step 4
+    array_model::splice $table
+} -cleanup {
+    set array_model::lead_step 5
+} -returnCodes error -match glob -result {step 4 starts on se, step 0 ends on nw}
 test step-times {held current 15 ns after samp2 opens at tick 18, count at tick 37} {
     lmap step {6 7} {
         dict map {name time} [array_model::step_times $table $step] {format %.4f [expr {$time * 1e6}]}
     }
-} {{held_at 1.4650 count_after 1.9000 end 1.9250} {held_at 2.4650 count_after 2.9000 end 2.9250}}
+} {{held_at 2.4650 count_after 2.9000 end 2.9250} {held_at 3.4650 count_after 3.9000 end 3.9250}}
 test sources-known {a line changes at the start of its tick and ramps over 200 ps} {
     set words [list 0000000000000000 1000000000000000 1000000000000000 0000000000000001]
     set text [array_model::sources $words 1.8]
     list [lindex [split $text \n] 0] [lindex [split $text \n] 15]
 } {{vsel1 sel1_in 0 pwl(0 0 2.5e-08 0 2.52e-08 1.8 7.5e-08 1.8 7.52e-08 0)} {vpd_b pd_b_in 0 pwl(0 0 7.5e-08 0 7.52e-08 1.8)}}
-test sources-sequencer {samp2 opens at tick 18 of step 6, 1.45 us into the splice} {
+test sources-sequencer {samp2 opens at tick 18 of step 5, 1.45 us into the splice} {
     regexp -line {^vsamp2 samp2_in 0 pwl\(0 1.8 (\S+) 1.8 (\S+) 0 } [array_model::sources [array_model::splice $table] 1.8] -> start end
     list $start $end
 } {1.45e-06 1.4502e-06}
@@ -207,13 +213,26 @@ proc known_pixels {trips differences halving} {
     return $result
 }
 set known_trips {rising {12.3e-9 -3.1e-9 40.2e-9} falling {-7.4e-9 20.6e-9 5.0e-9}}
-test bisect-known {every trip within half the 1 nA resolution, both directions, both signs} {
+test bisect-known {every trip within half the 1 nA resolution, both directions, both signs} -setup {
+    set bench_range [list $array_model::trip_low $array_model::trip_high]
+    lassign {-16e-9 48e-9} array_model::trip_low array_model::trip_high
+} -cleanup {
+    lassign $bench_range array_model::trip_low array_model::trip_high
+} -body {
     lassign [array_model::bisect 3 [list known_pixels $known_trips]] bounds held
     set middles [array_model::middles $bounds]
     lassign [lindex [dict get $bounds rising] 0] low high
     list [dict map {direction values} $middles {lmap value $values {format %.1f [expr {$value * 1e9}]}}] \
         [format %.3f [expr {($high - $low) * 1e9}]] [dict get $held falling]
-} {{rising {12.5 -3.5 40.5} falling {-7.5 20.5 5.5}} 1.000 {2.99e-7 2.99e-7 2.99e-7}}
+} -result {{rising {12.5 -3.5 40.5} falling {-7.5 20.5 5.5}} 1.000 {2.99e-7 2.99e-7 2.99e-7}}
+test bisect-bench-range {the bench's own range and halvings find every trip within half a step} {
+    lassign [array_model::bisect 3 [list known_pixels $known_trips]] bounds
+    set middles [array_model::middles $bounds]
+    set step [expr {($array_model::trip_high - $array_model::trip_low) / 2 ** $array_model::halvings}]
+    dict map {direction values} $middles {
+        lmap value $values trip [dict get $known_trips $direction] {expr {abs($value - $trip) <= $step / 2}}
+    }
+} {rising {1 1 1} falling {1 1 1}}
 test halve-pass {a pass lowers the upper bound, a fail raises the lower} {
     array_model::halve {rising {{0 8} {0 8}} falling {{-4 4} {-4 4}}} {rising {1 0} falling {0 1}}
 } {rising {{0 4.0} {4.0 8}} falling {{0.0 4} {-4 0.0}}}
@@ -355,13 +374,13 @@ test independent-spread {} {
 } {}
 
 test bounds-inside {} {
-    array_model::check_bounds difference_rising {34e-9 -14e-9 46e-9} 1e-9
+    array_model::check_bounds difference_rising {34e-9 -14e-9 54e-9} 1e-9
 } {}
 test bounds-low {} -body {
     array_model::check_bounds difference_falling {34e-9 -15.5e-9} 1e-9
 } -returnCodes error -match glob -result {difference_falling_2 = * ran into a bound*}
 test bounds-high {} -body {
-    array_model::check_bounds difference_rising {47.5e-9 34e-9} 1e-9
+    array_model::check_bounds difference_rising {55.5e-9 34e-9} 1e-9
 } -returnCodes error -match glob -result {difference_rising_1 = * ran into a bound*}
 
 # edge bits
