@@ -75,12 +75,13 @@ module array_tb;
           .edge_bit (edge_bits[r][c])
       );
 
-      // a trip is I_B less the stored current at which e rises, by the step's select edge
+      // A trip is I_B less the stored current at which e rises. Steps in which sel1 rises take the
+      // rising trip and all others the falling one, which lies nearer to the steps where sel1 holds.
       initial begin
         wait (parameters_read);
         pixel.injection_offset = memory_offset[r][c];
-        pixel.comparator_offset = trip_rising[r][c] - pixel.threshold;
-        pixel.falling_offset = trip_falling[r][c] - trip_rising[r][c];
+        pixel.comparator_offset = trip_falling[r][c] - pixel.threshold;
+        pixel.rising_offset = trip_rising[r][c] - trip_falling[r][c];
       end
     end
   end

@@ -35,12 +35,12 @@ task automatic read_parameters(input string path);
     else if (name == "divider_slope") begin pixel.divider_slope = value; given[13] = 1; end
     else if (name == "boost_slope") begin pixel.boost_slope = value; given[14] = 1; end
     else if (name == "settling_top") begin pixel.settling_top = value; given[15] = 1; end
-    else if (name == "falling_offset") pixel.falling_offset = value;
+    else if (name == "rising_offset") pixel.rising_offset = value;
     else $fatal(1, "%s:%0d: unknown parameter %s", path, line_number, name);
   end
   $fclose(file);
 
-  // threshold, comparator_offset and falling_offset may keep their defaults
+  // threshold, comparator_offset and rising_offset may keep their defaults
   if (given[8:0] != '1 || given[15:11] != '1)
     $fatal(1, "%s: stored-current parameters missing (given %b)", path, given);
 endtask

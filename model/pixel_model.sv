@@ -41,7 +41,7 @@ module pixel_model (
   real temperature = 27.0;
   real threshold = 20e-9;
   real comparator_offset = 0.0;
-  real falling_offset = 0.0;
+  real rising_offset = 0.0;
 
   localparam real BOLTZMANN = 1.380649e-23;
   localparam real ELECTRON_CHARGE = 1.602176634e-19;
@@ -56,8 +56,7 @@ module pixel_model (
   logic [1:0] passes;
   logic flag;
   logic e;
-  logic sampled_sel1 = 1'b0;
-  logic sampled_sel0 = 1'b0;
+  logic sampled_sel1 = 1'b1;
 
   // corner on the pass gates, as sel1 sel0
   function automatic real corner_current(input logic s1, input logic s0);
@@ -175,24 +174,14 @@ module pixel_model (
     fine_running = 1'b0;
   end
 
-  // corner A, for the direction of the step's select edge
-  always @(negedge samp2) begin
-    sampled_sel1 = sel1;
-    sampled_sel0 = sel0;
-  end
+  // corner A's sel1, for the direction of the step's select edge
+  always @(negedge samp2) sampled_sel1 = sel1;
 
-  // The step's select edge is sel1's where sel1 changes, else sel0's, and a falling edge moves the
-  // trip by falling_offset.
-  function automatic logic select_falls(input logic a1, input logic a0, input logic b1,
-                                        input logic b0);
-    if (a1 != b1) return a1;
-    return a0 && !b0;
-  endfunction
-
-  // compare: x carries stored + threshold - I_B, and e is high when x falls
+  // compare: x carries stored + threshold - I_B, and e is high when x falls; a step in which sel1
+  // rises trips higher by rising_offset
   always @* begin
     net = corner_current(sel1, sel0) - stored - (threshold + comparator_offset);
-    if (select_falls(sampled_sel1, sampled_sel0, sel1, sel0)) net = net - falling_offset;
+    if (!sampled_sel1 && sel1) net = net - rising_offset;
     e = cmp_en && thr_en && !cpre && net > 0.0;
   end
 

@@ -131,24 +131,24 @@ test compare-against-stored {a 10% gain error moves the trip with the stored cur
         [decision [parameters gain_error 0.1] 100e-9 129.5e-9]
 } {1 0}
 
-# falling_offset: 10 nA on a 20 nA threshold, so a 25 nA difference passes only where it is not added
+# rising_offset: 10 nA on a 20 nA threshold, so a 25 nA difference passes only where sel1 does not rise
 proc select_edges {} {
-    set values [parameters falling_offset 10e-9]
+    set values [parameters rising_offset 10e-9]
     lmap {from to} {11 01 01 11 10 00 00 10 11 10 10 11 11 00 00 11 01 10 10 01} {
         step_decision $values $from $to 100e-9 125e-9
     }
 }
-test falling-by-select-edge {sel1's edge where it changes, else sel0's} {
+test rising-by-sel1 {only a rising sel1 adds rising_offset, whatever sel0 does} {
     select_edges
-} {0 1 0 1 0 1 0 1 1 0}
-test falling-offset-lowers {a negative offset makes a falling step pass below the threshold} {
-    list [step_decision [parameters falling_offset -10e-9] 11 01 100e-9 111e-9] \
-        [step_decision [parameters falling_offset -10e-9] 01 11 100e-9 111e-9]
+} {1 0 1 0 1 1 1 0 0 1}
+test rising-offset-lowers {a negative offset makes a rising step pass below the threshold} {
+    list [step_decision [parameters rising_offset -10e-9] 01 11 100e-9 111e-9] \
+        [step_decision [parameters rising_offset -10e-9] 11 01 100e-9 111e-9]
 } {1 0}
-test falling-offset-adds {falling_offset adds to comparator_offset in a falling step only} {
-    set values [parameters falling_offset 10e-9 comparator_offset -5e-9]
-    list [step_decision $values 11 01 100e-9 124e-9] [step_decision $values 11 01 100e-9 126e-9] \
-        [step_decision $values 01 11 100e-9 116e-9] [step_decision $values 01 11 100e-9 114e-9]
+test rising-offset-adds {rising_offset adds to comparator_offset in a rising step only} {
+    set values [parameters rising_offset 10e-9 comparator_offset -5e-9]
+    list [step_decision $values 01 11 100e-9 124e-9] [step_decision $values 01 11 100e-9 126e-9] \
+        [step_decision $values 11 01 100e-9 116e-9] [step_decision $values 11 01 100e-9 114e-9]
 } {0 1 1 0}
 
 # pass counter

@@ -31,11 +31,11 @@ The reset leaves the storage gate on a line in the input's own gate voltage, and
 
 ## Compare and counter
 
-x carries I_stored + I_th - I_B in the compare, and e is high while cmp_en and thr_en are high, cpre is low and I_B - I_stored > threshold + comparator_offset. In a step whose select edge falls, falling_offset is added to that sum. The select edge is sel1's where sel1 changes between corner A (the corner selected when samp2 falls) and corner B, and sel0's in the steps where sel1 holds. The counter counts e at each rising edge of count, sets its sticky flag on the fourth pass, and is cleared by frame_rst and by pd. edge_bit is the flag, clamped low while pd is high.
+x carries I_stored + I_th - I_B in the compare, and e is high while cmp_en and thr_en are high, cpre is low and I_B - I_stored > threshold + comparator_offset. In a step where sel1 rises from corner A (the corner selected when samp2 falls) to corner B, rising_offset is added to that sum. The counter counts e at each rising edge of count, sets its sticky flag on the fourth pass, and is cleared by frame_rst and by pd. edge_bit is the flag, clamped low while pd is high.
 
 ## Parameters
 
-Benches set the parameters by hierarchical assignment to the instance's real variables, or read them with the read_parameters task of model/parameter_file.svh, which takes one "name value" pair a line and ends the run on a missing file, an unknown name, a value that is not a number, or a missing stored-current parameter (threshold, comparator_offset and falling_offset may be left out).
+Benches set the parameters by hierarchical assignment to the instance's real variables, or read them with the read_parameters task of model/parameter_file.svh, which takes one "name value" pair a line and ends the run on a missing file, an unknown name, a value that is not a number, or a missing stored-current parameter (threshold, comparator_offset and rising_offset may be left out).
 
 | Parameter | Unit | Default | Meaning |
 |---|---|---|---|
@@ -55,7 +55,7 @@ Benches set the parameters by hierarchical assignment to the instance's real var
 | temperature | C | 27 | sets U_T |
 | threshold | A | 20e-9 | compare threshold |
 | comparator_offset | A | 0 | added to the threshold |
-| falling_offset | A | 0 | added to the threshold in steps whose select edge falls |
+| rising_offset | A | 0 | added to the threshold in steps where sel1 rises |
 
 Only the products C n U_T and boost_step / (n U_T) reach the stored current, so the slope factor cannot be separated from the capacitance by current waveforms. The fit holds it at 1.3 and reports the capacitance and the boost step at that value.
 
