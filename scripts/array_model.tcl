@@ -436,18 +436,6 @@ proc array_model::figure {values name} {
     dict get $values $name
 }
 
-# values name_1 .. name_count, every one present
-proc array_model::series {values name count} {
-    set series {}
-    for {set k 1} {$k <= $count} {incr k} {
-        if {![dict exists $values ${name}_$k]} {
-            error "the deck printed no ${name}_$k"
-        }
-        lappend series [dict get $values ${name}_$k]
-    }
-    return $series
-}
-
 # stored-current error, positive when the memory holds more than its input
 proc array_model::errors {stored input} {
     lmap value $stored {expr {$value - $input}}

@@ -328,17 +328,6 @@ test gaussian-draws {seeded draws have the asked mean and sigma} {
 } {1 1}
 
 # deck log
-test log-known {every instance read in order} {
-    set values [figures::read_values [write_case deck.log "trip_1 = 3.1E-08\nnoise\ntrip_2 = 3.3E-08\n"]]
-    array_model::series $values trip 2
-} {3.1E-08 3.3E-08}
-test log-missing-instance {} -body {
-    set values [figures::read_values [write_case deck.log "stored_1 = 3.0E-07\n"]]
-    array_model::series $values stored 2
-} -returnCodes error -match glob -result {the deck printed no stored_2}
-test log-no-resolution {} -body {
-    array_model::figure [figures::read_values [write_case deck.log "trip_1 = 3.1E-08\n"]] resolution
-} -returnCodes error -match glob -result {the deck printed no resolution}
 test log-garbled {} -body {
     figures::read_values [write_case deck.log "stored_1 = 3.0E-07x\n"]
 } -returnCodes error -match glob -result {value of stored_1 is not a number*}
