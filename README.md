@@ -76,7 +76,7 @@ The drawn cells, written to build/layout by one Magic Tcl script a cell (`make a
 
     make layout
 
-The 16x16 array model at the typical corner, both mismatch samples of the spurious-edge row (about 2.5 minutes on two cores):
+The 16x16 array model at the typical corner, both mismatch samples of the spurious-edge row (about 5 minutes on two cores):
 
     make array
 

@@ -1,36 +1,56 @@
 # Array model
 
-The array_model bench judges the specification's spurious-edge row. It measures the spread of two per-pixel figures on transistors, draws a 16x16 array of the real-number pixel model from that spread, runs one frame under flat light and counts the edge bits that no real edge explains. scripts/array_model.tcl is the bench command. It runs once for each mismatch sample of the row at the typical corner, on the extracted cells.
+The array_model bench judges the specification's spurious-edge row. It measures, on extracted pixels with mismatch, how far corner B must exceed the stored current before e rises, once in a step where sel1 rises and once in a step where it falls. It then draws a 16x16 array of the real-number pixel model from the spread of those trips and of the memory offset, runs one frame under flat light and counts the edge bits that no real edge explains. scripts/array_model.tcl is the bench command. It runs once for each mismatch sample of the row, on the cells that signoff extracts (the pixel as drawn, the switch unit and threshold mirror of the neighbour stubs, and the kit's line buffer).
 
 ## Block runs
 
-The script writes one ngspice deck, array_model.sp, into the run folder. It holds eight memories and eight comparators, half of the 32 that one run may hold, so that one run stays within 3 minutes of one core (design-failure log, 'Array model deck too slow with 16 of each'). Every device draws its own mismatch from the kit's models, so every instance is an independent sample.
+Each instance is the extracted pixel with the surroundings that frames gives it: its own photodiode at the array's light (300 nA), its own array-edge reference sink, the four neighbour stubs with a load stub on every line that does not face the pixel, and one more bias block for the stubs. Its 16 lines pass through the array edge's kit buffers and row loads, which the script copies from every element of benches/array_edge.spice that names a line. The memory, the comparator, the threshold leg and the switch unit therefore all sit on the one x of a drawn pixel.
 
-Each comparator sits on its own x with its own threshold mirror and array-edge reference sink, so the mismatch of the threshold leg is part of its trip. Its surroundings are those of comparator_threshold: the switch unit with a dark NW neighbour, the own photodiode, a load stub on the outgoing line, and a memory that holds no current. That memory is stood in for by its off storage pfet and cascode (memory_held in the deck), because a real memory would count against the instances. Its lines come from kit buffers through the bench_lib line drivers.
+Every pixel is simulated in a deck of its own. A deck with several pixels takes the time steps of all of them, and four pixels in one deck took twice as long as four decks of one (ff_hot). Every pixel's deck includes a copy of the run's header whose seed line is set to 1000 times the sample's seed plus the pixel's number, because ngspice keeps the first seed that it reads. Each pixel thus draws its own mismatch, and the same draw in every halving.
 
-Each memory has its own x, its own switch unit and photodiode, and a NW neighbour stub that carries the light (300 nA). It shares the bias block of the comparator with the same number, as the blocks of one pixel do. Its lines come from the sequencer through the array_edge part, so the memory samples exactly as in a frame: the reset step, then step 1, which samples NW. The stored current is read from the memory's own supply source between 10 ns after samp2 opens and 2 ns before the pass gates select corner B. The comparators wait in preset with their threshold legs off during this run.
+### Phase lines
 
-The trips are then found as comparator_threshold finds them. The sequencer is held in reset, so the memory lines stay still, and every run of the bisection releases the preset at 100 ns and reads e at 495 ns for every comparator at once. Eight halvings between 0 and 64 nA give a resolution of 0.25 nA, and a trip within one step of either bound fails the run. The runs change the drawn currents with alter, because alterparam and reset would parse the whole deck again, and they set xtrtol so that the held sequencer does not cut trtol to 1.
+benches/phase_lines.sv runs rtl/sequencer.sv in Icarus through one frame at the 1 MHz table and prints the 16 pixel lines at every tick. The script cuts the reset step and steps 5, 6 and 7 from that frame and writes one PWL source a line, each change ramping over 200 ps as the array edge's bridges do. The run starts with the pixel powered in the reset step, so its bias is settled from the operating point and no wake-up precedes the sample. Step 5 starts on NW, where the reset step ends, and ends on NE, where step 6 starts, so no select line moves at the joint. The script refuses a splice whose joint would move one.
+
+| Step | Corner A | Corner B | sel1 | Use |
+|---|---|---|---|---|
+| 5 | NW | NE | falls | runs ahead of step 6 as in a frame |
+| 6 | NE | NW | rises | rising trip |
+| 7 | SW | SE | falls | falling trip |
+
+The corners of steps 6 and 7 differ, so both are bisected in one run. NE and SW carry the light, NW carries the light plus the rising step's difference and SE the light plus the falling step's difference.
+
+A pixel without mismatch at tt, on the same extracted cells, shows what the cut costs. With the sequencer in the loop through d_cosim for a whole frame after power-down, as frames runs it, e rose at a difference of 36 to 37 nA in step 6 and 10 to 11 nA in step 7. With the reset step and steps 1 to 7 cut from the logic simulation, the figures were the same. With steps 5, 6 and 7 they were 37 to 38 nA and 11 to 12 nA, and without step 5 they were 34 to 35 nA and 13 to 14 nA, because step 6 then starts with a select edge (NW to NE) that a frame does not have there.
+
+### Reading and bisection
+
+The held current is read 15 ns after samp2 opens (tick 18) from a 0 V source in series with the source of the storage pfet (gate g, drain d1), which the script adds to its copy of the pixel netlist. A replica outside the pixel would draw a mismatch of its own. e is read where count rises through half the supply (tick 37), as the pass counter reads it. The deck runs at reltol 5e-4, as frames does. At 1e-3 the held current moved by 1.2 nA.
+
+The bisection runs in the script, one ngspice run a halving for each pixel. A pass (e above half the supply) puts the trip below the difference tried. Six halvings between -16 and 56 nA give a resolution of 1.125 nA, and a difference within one step of either bound fails the run. The held currents of the last halving give the memory offset.
 
 | Figure | Definition |
 |---|---|
-| memory_offset_mean_na, memory_offset_sigma_na | stored current less the 300 nA input, over the eight memories (sample sigma) |
-| trip_mean_na, trip_sigma_na | drawn current at which e rises, threshold leg included, over the eight comparators |
+| memory_offset_mean_na, memory_offset_sigma_na | held current less 300 nA, the mean of steps 6 and 7, over the pixels (sample sigma) |
+| trip_rising_mean_na, trip_rising_sigma_na | difference at which e rises in step 6, less that step's memory offset (I_B less the stored current) |
+| trip_falling_mean_na, trip_falling_sigma_na | the same in step 7 |
 | trip_resolution_na | bisection step |
 
-A sampled run must have MC_MM_SWITCH=1 in its header, and each spread must exceed 0.05 nA, since instances that shared one draw would agree to the last digit. A failed simulation, a missing or unparsed figure, an ngspice error line or a trip at a bound ends the run with a non-zero exit.
+A sampled run must have MC_MM_SWITCH=1 in its header, and the memory offset and both trips must each spread by more than 0.05 nA, since pixels that shared one draw would agree to the last digit. A failed simulation, a missing or unparsed figure, an ngspice error line or a difference at a bound ends the run with a non-zero exit.
 
 ## Array
 
 model/array_tb.sv places 16x16 instances of model/pixel_model.sv under rtl/sequencer.sv and runs one frame at the 1 MHz step clock in Icarus (`iverilog -g2012`). Pixel (r, c) sits at (r + 1, c + 1) of an 18x18 light grid and reads the grid's four diagonal neighbours of that point. The outer ring of the grid is the ring of lit dummy pixels, so every border pixel reads four lit neighbours like any other, and every border line has a source and a sink.
 
-The script draws every value with Tcl's generator, seeded from the run's own seed, and writes them to array_parameters.txt in the run folder, where the testbench reads them.
+The script draws every value with Tcl's generator, seeded from the run's own seed, and writes them to array_parameters.txt in the run folder, where the testbench reads them. Each value is drawn on its own.
 
 | Value | Draw | Model variable |
 |---|---|---|
 | light of every grid point, ring included | 300 nA, sigma 5 nA | i_nw, i_ne, i_sw, i_se |
 | memory offset of every pixel | measured mean and sigma | injection_offset |
-| trip of every pixel | measured mean and sigma | comparator_offset, as the trip less the model's own threshold |
+| rising trip of every pixel | measured mean and sigma | rising_offset, as the rising less the falling trip |
+| falling trip of every pixel | measured mean and sigma | comparator_offset, as the falling trip less the model's threshold |
+
+The model applies the rising trip in steps 6, 8, 10 and 11, where sel1 rises, and the falling trip in the other eight. Steps 1 to 4, where sel1 holds, are not measured by the bench. In the pixel without mismatch above, bisected with the reset step and steps 1, 2 and 3 of a frame, e rose at 15.5 to 16.6 nA in step 3 (sel0 falls) and 21.1 to 22.3 nA in step 2 (sel0 rises), against 11 to 12 nA in step 7 and 37 to 38 nA in step 6. Both lie nearer the falling trip, and the model places them 4 to 11 nA low.
 
 The memory is measured at the array's light level only, so its error enters the model as an offset and gain_error keeps the model's value. The testbench writes the edge bits to edge_bits.txt while frame_done is high.
 
@@ -40,27 +60,25 @@ A pixel's neighbourhood holds a real edge when the brightest and darkest of its 
 
 ## Results
 
-The figures below come from `signoff sim signoff/ashlit.toml array_model` on the extracted cells (capacitance only), two mismatch samples (seeds 1 and 2) at each corner. The row itself is judged at tt. Each run took 130 to 154 s of analysis time and about 145 s of CPU time in all, extraction and the Icarus run included.
+The figures below come from `signoff sim signoff/ashlit.toml array_model` at commit 8a5c05d (ff_hot at 3999764, which only drops an unused reader), whose layout is that of commit f8dc52d, on the extracted cells (capacitance only). Each corner ran its two mismatch samples (seeds 1 and 2). The row itself is judged at tt.
 
 | Figure | tt, 1 | tt, 2 | ss_cold, 1 | ss_cold, 2 | ff_hot, 1 | ff_hot, 2 |
 |---|---|---|---|---|---|---|
-| memory_offset_mean_na | -1.57 | -1.33 | 1.97 | 2.11 | -4.38 | -4.20 |
-| memory_offset_sigma_na | 3.67 | 4.06 | 3.89 | 4.42 | 3.22 | 3.61 |
-| trip_mean_na | 34.53 | 34.56 | 32.69 | 32.66 | 37.56 | 37.59 |
-| trip_sigma_na | 2.26 | 1.37 | 2.34 | 1.50 | 2.06 | 1.34 |
+| memory_offset_mean_na | 2.50 | 0.80 | 4.54 | 3.17 | 1.21 | -0.38 |
+| memory_offset_sigma_na | 3.46 | 5.44 | 3.74 | 6.19 | 2.93 | 4.90 |
+| trip_rising_mean_na | 35.20 | 34.85 | 34.55 | 34.75 | 33.67 | 33.66 |
+| trip_rising_sigma_na | 2.08 | 3.83 | 1.46 | 4.48 | 2.24 | 3.79 |
+| trip_falling_mean_na | 9.92 | 8.27 | 10.10 | 9.03 | 7.52 | 6.43 |
+| trip_falling_sigma_na | 3.54 | 3.19 | 3.07 | 4.07 | 4.36 | 3.11 |
 | real_edge_pixels | 0 | 0 | 0 | 0 | 0 | 0 |
-| spurious_edges | 0 | 0 | 0 | 0 | 0 | 0 |
+| spurious_edges | 9 | 30 | 2 | 18 | 32 | 48 |
 
-The trip is 32.7 to 37.6 nA rather than the 20 nA threshold, the known offset of the drawn comparator, so the array has a wider margin against spurious edges than the design intends and misses more low-contrast edges. The trip is measured with the memory holding no current, as in comparator_threshold. In a frame the trip also depends on the level at which x sampled, which this bench does not see.
+The row is missed at every corner but ss_cold's first sample. Where sel1 falls, the drawn pixel trips at 6.4 to 10.1 nA over the stored current, against 33.7 to 35.2 nA where it rises, and the model gives the lower trip to eight of the twelve compares. With a 5 nA pixel spread the corners of one pixel differ with a sigma of 7 nA, so a pixel whose falling trip lies a sigma or two below the mean needs only four of those eight differences to exceed it. Each sigma comes from five pixels and has a standard error of about 35%, and the counts of the two samples of one corner differ by 16 to 21 pixels.
 
-The memory offset sigma of 3.2 to 4.4 nA at 300 nA comes from eight memories a sample, so each figure has a standard error of about 25%. Three sigma (10 to 13 nA) is well over the 6 nA that the stored-current limit allows at 300 nA. memory_error does not show this because its row runs without mismatch.
+The memory offset sigma of 2.9 to 6.2 nA at 300 nA is that of the drawn pixel, and three sigma (9 to 19 nA) exceeds the 6 nA that the stored-current limit allows at 300 nA. memory_error does not show this because its row runs without mismatch.
+
+Each sample ran 30 ngspice runs (five pixels, six halvings) in 205 to 255 s of analysis time, and took 240 s at tt and ss_cold and 285 to 295 s at ff_hot from the logic simulation to the edge bits, with three samples running at once on the machine.
 
 ## Planted fault
 
-tests/faults/samp2_dummy_full_width.patch draws samp2's dummy at the full width of its switch, in the schematic and in the layout. The figures below come from a copy of the project with the patch applied and `make netlist layout` rerun (tt, extracted).
-
-| Figure | Design | With the fault |
-|---|---|---|
-| stored-current error at 350 nA (memory_error on the drawn pixel) | 0.24 of limit | 14.0 of limit (251.8 nA stored) |
-| memory_offset_mean_na (array_model, samples 1 and 2) | -1.57, -1.33 | -89.45, -89.63 |
-| spurious_edges (array_model, samples 1 and 2) | 0, 0 | 256, 256 |
+tests/faults/samp2_dummy_full_width.patch draws samp2's dummy at the full width of its switch, in the schematic and in the layout. In a copy of the project at commit 3999764 with the patch applied and `make netlist layout` rerun, array_model at tt held 209 to 219 nA for the 300 nA input in both samples, and e rose in both steps at every difference tried. Every pixel's bisection therefore ran into the lower bound, both samples ended with a non-zero exit, and the row has no figure, which fails it. memory_error on the drawn pixel holds 251.8 nA for 350 nA with the fault, 14.0 of the limit against 0.24 without it.

@@ -116,7 +116,7 @@ The stored current, the edge bits and the wake-up time miss for two reasons that
 
 ## Pixel model
 
-model/pixel_model.sv is a real-number SystemVerilog model of one pixel for Icarus, described in doc/pixel_model.md. It stores I_A (1 + gain_error) + injection_offset plus the residue of the two-step settling at the sample time, computed from the phase edges that it is given, and it compares I_B against the stored current plus the threshold and comparator_offset. The pass counter, its sticky flag and the power-down clamp are modelled too. The model's parameters are fitted in each model_agreement run from memory_error runs on the drawn pixel at 15 to 350 nA at the same corner, and the 10 nA run is held out of the fit.
+model/pixel_model.sv is a real-number SystemVerilog model of one pixel for Icarus, described in doc/pixel_model.md. It stores I_A (1 + gain_error) + injection_offset plus the residue of the two-step settling at the sample time, computed from the phase edges that it is given, and it compares I_B against the stored current plus the threshold and comparator_offset, and rising_offset in steps where sel1 rises. The pass counter, its sticky flag and the power-down clamp are modelled too. The model's parameters are fitted in each model_agreement run from memory_error runs on the drawn pixel at 15 to 350 nA at the same corner, and the 10 nA run is held out of the fit.
 
 | Corner | Transistors at 10 nA | Model at 10 nA | delta_na |
 |---|---|---|---|
@@ -124,7 +124,7 @@ model/pixel_model.sv is a real-number SystemVerilog model of one pixel for Icaru
 | ss_cold | 9.61 nA | 9.86 nA | 0.254 |
 | ff_hot | 13.35 nA | 13.40 nA | 0.044 |
 
-The array model (doc/array_model.md) measures the spread of eight extracted memories and eight extracted comparators in one deck under the sample's mismatch, draws a 16x16 array of the pixel model from it inside a ring of lit dummy pixels, and runs one frame under 300 nA light with a 5 nA pixel spread. A pixel whose four corners differ by at least 40 nA holds a real edge and is not counted.
+The array model (doc/array_model.md) measures five extracted pixels under the sample's mismatch, each for the memory offset at 300 nA and for its trip in a step where sel1 rises and in one where it falls, with the phase lines of the sequencer's frame. It draws a 16x16 array of the pixel model from that spread inside a ring of lit dummy pixels and runs one frame under 300 nA light with a 5 nA pixel spread. A pixel whose four corners differ by at least 40 nA holds a real edge and is not counted.
 
 | Figure | Sample 1 | Sample 2 |
 |---|---|---|
