@@ -290,7 +290,7 @@ proc array_model::pixel_site {currents light} {
     append text "xloads $inputs $names vbuf 0 phase_line_loads\n"
     append text "xpix photo nw ne sw se iref $names edge vdd 0 pixel\n"
     append text "xpd 0 photo sky130_fd_pr__photodiode area=400e-12 perim=80e-6\n"
-    append text "iph photo 0 $light\n"
+    append text "iph photo 0 [format %.8g $light]\n"
     append text "\n* one more bias block stands in for the neighbours' own\n"
     append text "xstubbias iref_stub stub_x 0 vcas_stub vcasp_stub vreset_stub vbn_stub vbp_stub vdd 0 threshold_mirror\n"
     append text "xrefstub iref_stub vdd 0 iref_sink\n"
@@ -307,7 +307,7 @@ proc array_model::pixel_site {currents light} {
                 append text "xload_$corner$far far_$corner$far $bias load_stub\n"
             }
         }
-        append text "x$corner $ports photo_$corner [lrange $names 0 3] vcas_stub $bias neighbour_stub iph=[dict get $currents $corner]\n"
+        append text "x$corner $ports photo_$corner [lrange $names 0 3] vcas_stub $bias neighbour_stub iph=[format %.8g [dict get $currents $corner]]\n"
     }
     return $text
 }
@@ -687,11 +687,44 @@ proc array_model::run_halving {directory pixels supply table probe differences h
     return $result
 }
 
+# Memory offset of each pixel (the mean of its two steps) and its trips, each the difference at
+# which e rose less that step's own offset, from the bisection's bounds and the last held currents
+proc array_model::block_figures {bounds held} {
+    variable light
+    set differences [middles $bounds]
+    lassign [lindex [dict get $bounds rising] 0] low high
+    set resolution [expr {$high - $low}]
+    set errors {}
+    foreach direction {rising falling} {
+        check_bounds difference_$direction [dict get $differences $direction] $resolution
+        set step_errors [errors [dict get $held $direction] $light]
+        dict set trips $direction [lmap difference [dict get $differences $direction] error $step_errors {
+            expr {$difference - $error}
+        }]
+        lappend errors $step_errors
+    }
+    set offsets [lmap rising [lindex $errors 0] falling [lindex $errors 1] {
+        expr {($rising + $falling) / 2.0}
+    }]
+    list $offsets $trips $resolution
+}
+
+# light with the ring, then memory offsets, rising trips and falling trips of the 16x16 pixels
+proc array_model::draw_grids {spreads} {
+    variable size
+    variable light
+    variable light_sigma
+    set grids [list [grid [expr {$size + 2}] [expr {$size + 2}] $light $light_sigma]]
+    foreach name {memory rising falling} {
+        lassign [dict get $spreads $name] mean sigma
+        lappend grids [grid $size $size $mean $sigma]
+    }
+    return $grids
+}
+
 proc array_model::main {} {
     variable size
     variable instances
-    variable light
-    variable light_sigma
 
     set root [pwd]
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
@@ -710,37 +743,20 @@ proc array_model::main {} {
     lassign [prepare $root $directory [expr {$sampled ? $seed : 0}]] pixels probe
     lassign [bisect $instances [list array_model::run_halving $directory $pixels $supply $table $probe]] \
         bounds held
-    set differences [middles $bounds]
-    lassign [lindex [dict get $bounds rising] 0] low high
-    set resolution [expr {$high - $low}]
-    set offsets {}
-    foreach direction {rising falling} {
-        check_bounds difference_$direction [dict get $differences $direction] $resolution
-        set errors [errors [dict get $held $direction] $light]
-        dict set trips $direction [lmap difference [dict get $differences $direction] error $errors {
-            expr {$difference - $error}
-        }]
-        lappend offsets $errors
-    }
-    set offsets [lmap rising [lindex $offsets 0] falling [lindex $offsets 1] {
-        expr {($rising + $falling) / 2.0}
-    }]
+    lassign [block_figures $bounds $held] offsets trips resolution
     if {$sampled} {
         check_independent memory_offset $offsets
         check_independent trip_rising [dict get $trips rising]
         check_independent trip_falling [dict get $trips falling]
     }
-    lassign [spread $offsets] memory_mean memory_sigma
-    lassign [spread [dict get $trips rising]] rising_mean rising_sigma
-    lassign [spread [dict get $trips falling]] falling_mean falling_sigma
+    set spreads [dict create memory [spread $offsets]]
+    foreach direction {rising falling} {
+        dict set spreads $direction [spread [dict get $trips $direction]]
+    }
 
     # array: light, memory offsets and trips drawn with a seed fixed by the run's own
     expr {srand(7919 + ($sampled ? $seed : 0))}
-    set grids [list \
-        [grid [expr {$size + 2}] [expr {$size + 2}] $light $light_sigma] \
-        [grid $size $size $memory_mean $memory_sigma] \
-        [grid $size $size $rising_mean $rising_sigma] \
-        [grid $size $size $falling_mean $falling_sigma]]
+    set grids [draw_grids $spreads]
     set parameters [file join $directory array_parameters.txt]
     write_parameters $parameters $grids
     set edges [read_edges [run_array $root $directory $parameters] $size]
@@ -750,6 +766,9 @@ proc array_model::main {} {
     foreach line $edges {
         incr ones [llength [lsearch -all $line 1]]
     }
+    lassign [dict get $spreads memory] memory_mean memory_sigma
+    lassign [dict get $spreads rising] rising_mean rising_sigma
+    lassign [dict get $spreads falling] falling_mean falling_sigma
     foreach {name value} [list \
             memory_offset_mean_na $memory_mean memory_offset_sigma_na $memory_sigma \
             trip_rising_mean_na $rising_mean trip_rising_sigma_na $rising_sigma \

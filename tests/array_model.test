@@ -240,6 +240,45 @@ test halve-count {} -body {
     array_model::halve {rising {{0 8} {0 8}} falling {{0 8} {0 8}}} {rising {1} falling {0 1}}
 } -returnCodes error -match glob -result {1 rising outcomes for 2 pixels}
 
+# figures of the bisection: the rising difference 30 nA with 302 nA held, the falling one 10 nA
+# with 299 nA held, and the other way round
+test figures-known {trips less each step's own offset, the offset the mean of both steps} {
+    set bounds {rising {{29.5e-9 30.5e-9}} falling {{9.5e-9 10.5e-9}}}
+    lassign [array_model::block_figures $bounds {rising 302e-9 falling 299e-9}] offsets trips resolution
+    list [lmap value $offsets {format %.2f [expr {$value * 1e9}]}] \
+        [dict map {direction values} $trips {lmap value $values {format %.2f [expr {$value * 1e9}]}}] \
+        [format %.2f [expr {$resolution * 1e9}]]
+} {0.50 {rising 28.00 falling 11.00} 1.00}
+test figures-other-order {} {
+    set bounds {rising {{9.5e-9 10.5e-9}} falling {{29.5e-9 30.5e-9}}}
+    lassign [array_model::block_figures $bounds {rising 299e-9 falling 302e-9}] offsets trips
+    list [lmap value $offsets {format %.2f [expr {$value * 1e9}]}] \
+        [dict map {direction values} $trips {lmap value $values {format %.2f [expr {$value * 1e9}]}}]
+} {0.50 {rising 11.00 falling 28.00}}
+test figures-bound {a difference at a bound fails, named by its direction} -body {
+    array_model::block_figures {rising {{20e-9 21e-9}} falling {{-16e-9 -15e-9}}} {rising 3e-7 falling 3e-7}
+} -returnCodes error -match glob -result {difference_falling_1 = * ran into a bound*}
+test grids-order {light, memory offsets, rising trips, falling trips} {
+    set grids [array_model::draw_grids {memory {1e-9 0} rising {35e-9 0} falling {9e-9 0}}]
+    list [llength $grids] [llength [lindex $grids 0]] \
+        [lmap grid [lrange $grids 1 end] {format %.1f [expr {[lindex $grid 15 15] * 1e9}]}]
+} {4 18 {1.0 35.0 9.0}}
+
+# a deck: corner B of step 6 at the light plus the rising difference, e read at step 6's count
+proc deck_lines {pattern} {
+    set text [array_model::deck_text {header.spice cells.spice} 1.8 $::table {rising 12e-9 falling -3e-9} vheld]
+    lsearch -all -inline -regexp [split $text \n] $pattern
+}
+test deck-corners {NW carries the rising difference, SE the falling one} {
+    lmap line [deck_lines {^x(nw|ne|sw|se) }] {lindex $line end}
+} {iph=3.12e-07 iph=3e-07 iph=3e-07 iph=2.97e-07}
+test deck-reads {each direction read at its own step's count edge and held current} {
+    deck_lines {^meas tran (count|held)_}
+} {{meas tran count_rising when v(count)=0.9 rise=1 td=2.9e-06} {meas tran held_rising find i(v.xpix.vheld) at=2.465e-06} {meas tran count_falling when v(count)=0.9 rise=1 td=3.9e-06} {meas tran held_falling find i(v.xpix.vheld) at=3.465e-06}}
+test deck-includes {} {
+    deck_lines {^\.include }
+} {{.include header.spice} {.include cells.spice}}
+
 # one pixel's log
 test pixel-log {e above half the supply is a pass} {
     array_model::read_pixel [write_case pixel.log \
