@@ -394,9 +394,9 @@ proc array_model::halve {bounds passes} {
     }
 }
 
-# Both directions of every pixel are halved together, one simulation a halving. simulate gets the
-# differences to try, one dict of rising and falling a pixel, and returns the passes and held
-# currents by direction; the held currents of the last halving are kept.
+# Both directions of every pixel are halved together. simulate gets the differences to try, one
+# dict of rising and falling a pixel, and returns the passes and held currents by direction. The
+# held currents of the last halving are kept.
 proc array_model::bisect {count simulate} {
     variable trip_low
     variable trip_high
