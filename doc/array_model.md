@@ -60,7 +60,7 @@ A pixel's neighbourhood holds a real edge when the brightest and darkest of its 
 
 ## Results
 
-The figures below come from `signoff sim signoff/ashlit.toml array_model` at commit 8a5c05d (ff_hot at 3999764, which only drops an unused reader), whose layout is that of commit f8dc52d, on the extracted cells (capacitance only). Each corner ran its two mismatch samples (seeds 1 and 2). The row itself is judged at tt.
+The figures below come from `signoff sim signoff/ashlit.toml array_model` at commit a242eed (tt and ss_cold at 5a03f7c, which differs in one comment), whose layout is that of commit f8dc52d, on the extracted cells (capacitance only). Earlier runs of the same blocks at 8a5c05d gave the same figures to the last digit. Each corner ran its two mismatch samples (seeds 1 and 2). The row itself is judged at tt.
 
 | Figure | tt, 1 | tt, 2 | ss_cold, 1 | ss_cold, 2 | ff_hot, 1 | ff_hot, 2 |
 |---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ The row is missed at every corner but ss_cold's first sample. Where sel1 falls, 
 
 The memory offset sigma of 2.9 to 6.2 nA at 300 nA is that of the drawn pixel, and three sigma (9 to 19 nA) exceeds the 6 nA that the stored-current limit allows at 300 nA. memory_error does not show this because its row runs without mismatch.
 
-Each sample ran 30 ngspice runs (five pixels, six halvings) in 205 to 255 s of analysis time, and took 240 s at tt and ss_cold and 285 to 295 s at ff_hot from the logic simulation to the edge bits, with three samples running at once on the machine.
+Each sample ran 30 ngspice runs (five pixels, six halvings) in 218 to 235 s of analysis time, and took 260 to 275 s at tt and ss_cold, with three samples running at once, and 255 to 260 s at ff_hot, with two, from the logic simulation to the edge bits.
 
 ## Planted fault
 
