@@ -41,6 +41,7 @@ module pixel_model (
   real temperature = 27.0;
   real threshold = 20e-9;
   real comparator_offset = 0.0;
+  real rising_offset = 0.0;
 
   localparam real BOLTZMANN = 1.380649e-23;
   localparam real ELECTRON_CHARGE = 1.602176634e-19;
@@ -55,6 +56,7 @@ module pixel_model (
   logic [1:0] passes;
   logic flag;
   logic e;
+  logic sampled_sel1 = 1'b1;
 
   // corner on the pass gates, as sel1 sel0
   function automatic real corner_current(input logic s1, input logic s0);
@@ -172,9 +174,14 @@ module pixel_model (
     fine_running = 1'b0;
   end
 
-  // compare: x carries stored + threshold - I_B, and e is high when x falls
+  // corner A's sel1, for the direction of the step's select edge
+  always @(negedge samp2) sampled_sel1 = sel1;
+
+  // compare: x carries stored + threshold - I_B, and e is high when x falls; a step in which sel1
+  // rises trips higher by rising_offset
   always @* begin
     net = corner_current(sel1, sel0) - stored - (threshold + comparator_offset);
+    if (!sampled_sel1 && sel1) net = net - rising_offset;
     e = cmp_en && thr_en && !cpre && net > 0.0;
   end
 
