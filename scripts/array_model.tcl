@@ -12,10 +12,12 @@ namespace eval array_model {
     variable falling_step 7
     # step 6 starts as in a frame, after step 5, whose corner B is its corner A
     variable lead_step 5
-    # trip bisection on corner B less the light: bounds and halvings, 1.125 nA resolution
-    variable trip_low -16e-9
+    # trip bisection on corner B less the light: bounds and halvings, 1.3125 nA resolution. The
+    # low bound reaches a memory that holds about 100 nA short, so that a failed memory still
+    # gives a figure.
+    variable trip_low -112e-9
     variable trip_high 56e-9
-    variable halvings 6
+    variable halvings 7
     # least spread in nA of a sampled run's figures
     variable least_sigma 0.05
     # pixel lines, in the order of the pixel's ports and of the logic bench's words

@@ -214,10 +214,10 @@ proc known_pixels {trips differences halving} {
 }
 set known_trips {rising {12.3e-9 -3.1e-9 40.2e-9} falling {-7.4e-9 20.6e-9 5.0e-9}}
 test bisect-known {every trip within half the 1 nA resolution, both directions, both signs} -setup {
-    set bench_range [list $array_model::trip_low $array_model::trip_high]
-    lassign {-16e-9 48e-9} array_model::trip_low array_model::trip_high
+    set bench_range [list $array_model::trip_low $array_model::trip_high $array_model::halvings]
+    lassign {-16e-9 48e-9 6} array_model::trip_low array_model::trip_high array_model::halvings
 } -cleanup {
-    lassign $bench_range array_model::trip_low array_model::trip_high
+    lassign $bench_range array_model::trip_low array_model::trip_high array_model::halvings
 } -body {
     lassign [array_model::bisect 3 [list known_pixels $known_trips]] bounds held
     set middles [array_model::middles $bounds]
@@ -256,7 +256,7 @@ test figures-other-order {} {
         [dict map {direction values} $trips {lmap value $values {format %.2f [expr {$value * 1e9}]}}]
 } {0.50 {rising 11.00 falling 28.00}}
 test figures-bound {a difference at a bound fails, named by its direction} -body {
-    array_model::block_figures {rising {{20e-9 21e-9}} falling {{-16e-9 -15e-9}}} {rising 3e-7 falling 3e-7}
+    array_model::block_figures {rising {{20e-9 21e-9}} falling {{-112e-9 -111e-9}}} {rising 3e-7 falling 3e-7}
 } -returnCodes error -match glob -result {difference_falling_1 = * ran into a bound*}
 test grids-order {light, memory offsets, rising trips, falling trips} {
     set grids [array_model::draw_grids {memory {1e-9 0} rising {35e-9 0} falling {9e-9 0}}]
@@ -402,10 +402,10 @@ test independent-spread {} {
 } {}
 
 test bounds-inside {} {
-    array_model::check_bounds difference_rising {34e-9 -14e-9 54e-9} 1e-9
+    array_model::check_bounds difference_rising {34e-9 -110e-9 54e-9} 1e-9
 } {}
 test bounds-low {} -body {
-    array_model::check_bounds difference_falling {34e-9 -15.5e-9} 1e-9
+    array_model::check_bounds difference_falling {34e-9 -111.5e-9} 1e-9
 } -returnCodes error -match glob -result {difference_falling_2 = * ran into a bound*}
 test bounds-high {} -body {
     array_model::check_bounds difference_rising {55.5e-9 34e-9} 1e-9

@@ -26,7 +26,7 @@ A pixel without mismatch at tt, on the same extracted cells, shows what the cut 
 
 The held current is read 15 ns after samp2 opens (tick 18) from a 0 V source in series with the source of the storage pfet (gate g, drain d1), which the script adds to its copy of the pixel netlist. A replica outside the pixel would draw a mismatch of its own. e is read where count rises through half the supply (tick 37), as the pass counter reads it. The deck runs at reltol 5e-4, as frames does. At 1e-3 the held current moved by 1.2 nA.
 
-The bisection runs in the script, one ngspice run a halving for each pixel. A pass (e above half the supply) puts the trip below the difference tried. Six halvings between -16 and 56 nA give a resolution of 1.125 nA, and a difference within one step of either bound fails the run. The held currents of the last halving give the memory offset.
+The bisection runs in the script, one ngspice run a halving for each pixel. A pass (e above half the supply) puts the trip below the difference tried. Seven halvings between -112 and 56 nA give a resolution of 1.3125 nA, and a difference within one step of either bound fails the run. The low bound reaches a memory that holds about 100 nA short of its input, so that a failed memory, such as the planted one, still gives a figure. The held currents of the last halving give the memory offset.
 
 | Figure | Definition |
 |---|---|
