@@ -126,7 +126,7 @@ wrdata frame.txt v(xdut.x) v(xdut.e) v(edge)
     exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"
     gnuplot "set terminal pngcairo size 800,480 font ',10' noenhanced
 set output '[file join $outdir frame.png]'
-set multiplot layout 3,1 title 'frames, pattern 10, tt, extracted pixel'
+set multiplot layout 3,1 title 'frames, pattern $pattern, tt, extracted pixel'
 set xrange \[9.5:24\]
 set grid
 set lmargin 10
@@ -149,7 +149,7 @@ proc plots::main {argv} {
     file mkdir $work $outdir
     stored_error $root $outdir $work
     threshold $root $outdir $work
-    frame $root $outdir $work 10
+    frame $root $outdir $work 12
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "plots.tcl"} {

@@ -20,25 +20,25 @@ Every figure below comes from one `.ci/run` on a clean clone at commit fa6f70a, 
 
 | Row | Limit | Figure, extracted | Bench | Schematic |
 |---|---|---|---|---|
-| stored_current_error | at most 1 of limit | on the drawn pixel, worst 2.90 at tt and 3.35 at ff_hot at 10 nA, 1.24 at ss_cold at 60 nA (missed); in frames the held current of any step, worst over the patterns, is 4.25 of the limit at tt, 7.11 at ss_cold and 4.36 at ff_hot | memory_error | worst 0.92 (ff_hot) |
+| stored_current_error | at most 1 of limit | on the drawn pixel, worst 2.88 at tt and 3.48 at ff_hot at 10 nA, 2.23 at ss_cold at 25 nA (missed); in frames the held current of any step, worst over the patterns, is 4.46 of the limit at tt, 4.84 at ss_cold and 4.63 at ff_hot | memory_error | worst 0.92 (ff_hot) |
 | memory_loop_stability | at least 45 deg | 85.6 to 87.5 deg | memory_loop | 82 to 86 deg |
-| comparator_loop_stability | at least 45 deg | lowest 48.5 deg (ff_hot, 350 nA) | comparator_loop | lowest 50.8 deg |
-| main_function_tt | 0 wrong | 1 of 10 (pattern 2, missed) | frames, tt | 0 of 10 |
-| edge_bits | 0 wrong | 3 of 30 (pattern 2 at every corner, missed) | frames | 0 of 20 at tt and ff_hot |
-| wakeup | at most 2 us | no figure at 10 nA (10 nA held as 13.7 to 14.0 nA); 1.45 us at 350 nA at tt and ff_hot, 2.45 us at ss_cold (missed) | wakeup | 1.45 us at tt, 10 nA |
+| comparator_loop_stability | at least 45 deg | lowest 48.4 deg (ff_hot, 350 nA) | comparator_loop | lowest 50.8 deg |
+| main_function_tt | 0 wrong | 2 of 12 (patterns 2 and 10, missed) | frames, tt | 0 of 10 (patterns 1 to 10) |
+| edge_bits | 0 wrong | 5 of 36 (pattern 2 at every corner, pattern 10 at tt and ff_hot, missed) | frames | 0 of 20 at tt and ff_hot (patterns 1 to 10) |
+| wakeup | at most 2 us | no figure at 10 nA (10 nA held too high at the first sample); 1.45 us at 350 nA at every corner (missed) | wakeup | 1.45 us at tt, 10 nA |
 | powerdown_current | at most 1 nA | 0.074 nA | powerdown, ff_hot | 0.074 nA |
 | active_current | at most 2 uA (stretch 1 uA) | 0.62 uA, the pixel's supply plus 1/16 of the row buffers, whose bench lines carry 3 fF for each other pixel of the row, less than the 13.5 to 19.9 fF of extracted wiring on each phase-line pin of the drawn pixel | active, tt | 0.47 uA |
-| threshold_sigma | at most 2 nA | 1.48 nA over 30 samples | comparator_threshold, tt | 1.09 nA |
+| threshold_sigma | at most 2 nA | 1.47 nA over 30 samples | comparator_threshold, tt | 1.09 nA |
 | edge_bits_2mhz (stretch) | 0 wrong | 2 of 4 at every corner | frames_2mhz | 2 of 4 |
-| model_agreement | at most 0.3 nA | 0.075 nA at tt, 0.254 nA at ss_cold, 0.044 nA at ff_hot (model against the extracted pixel) | model_agreement | |
-| spurious_edges | at most 3 pixels | 0 in both samples at tt (model, spread from extracted block runs) | array_model | |
+| model_agreement | at most 0.3 nA | 0.280 nA at tt, 0.194 nA at ss_cold, 0.009 nA at ff_hot (model against the extracted pixel) | model_agreement | |
+| spurious_edges | at most 3 pixels | 0 in both samples at tt (model, with the memory offset and the trips where sel1 rises and falls from five extracted pixels a sample) | array_model | |
 | sequencer_bench | 0 checks | 0 | sequencer_bench | |
 | sequencer_reset | 0 outputs | 0 | sequencer_reset | |
 | sequencer_route | 0 violations | 0 | sequencer_flow | |
 | sequencer_slack_slow, sequencer_slack_fast | at least 0 ns | 0.974 ns and 0.304 ns, both hold | sequencer_flow | |
 | sequencer_derate | at least 5% | 5% | sequencer_flow | |
 
-`signoff run signoff/pixel.toml` ends SIGNOFF PASS: every drawn cell is clean in DRC and matches in LVS, and the extracted pixel sets the edge bit of pattern 10 at tt. The crossings (doc/crossings.md) were last run on the extracted pixel, where the stored-current error at 25 nA misses at ss, 1.7 V and 0 C and wakeup has no figure at 10 nA, as at the signed-off corners. The four planted faults (two in circuits, one in the layout, one in the sequencer) are each caught in the same run. The whole of CI took 11 min 53 s on 8 cores. Every open row and part is listed with its reason in signoff/pending, which CI prints.
+`signoff run signoff/pixel.toml` ends SIGNOFF OPEN: every drawn cell is clean in DRC and matches in LVS, but the extracted pixel gives pattern 10 no edge at tt, which is listed. Pattern 11 (300 and 310 nA, no edge) is right at every corner and at every crossing; pattern 12 (150 against 190 nA) is detected at every corner, while the 40 and 50 nA steps of patterns 2 and 10 at 10 nA are missed. The crossings (doc/crossings.md) were last run on the extracted pixel, where the stored-current error at 25 nA misses at ss, 1.7 V and 0 C, pattern 10 misses at four crossings and wakeup has no figure at 10 nA. The four planted faults (two in circuits, one in the layout, one in the sequencer) are each caught in the same run. The whole of CI took CI_TIME on 8 cores. Every open row and part is listed with its reason in signoff/pending, which CI prints.
 
 ## Layout
 

@@ -80,18 +80,18 @@ Every figure below comes from one `.ci/run` on a clean clone at commit fa6f70a, 
 
 | Row | Limit | Figure | Worst at | Netlist | Bench | Status |
 |---|---|---|---|---|---|---|
-| stored_current_error | at most 1 of limit | 3.35 of limit (2.90 at tt at 10 nA, 1.24 at ss_cold at 60 nA) | ff_hot, 10 nA | extracted pixel | memory_error | missed |
+| stored_current_error | at most 1 of limit | 3.48 of limit (2.88 at tt at 10 nA, 2.23 at ss_cold at 25 nA) | ff_hot, 10 nA | extracted pixel | memory_error | missed |
 | memory_loop_stability | at least 45 deg | 85.6 deg | ff_hot, 350 nA | extracted cells | memory_loop | met |
-| comparator_loop_stability | at least 45 deg | 48.5 deg | ff_hot, 350 nA | extracted cells | comparator_loop | met |
-| main_function_tt | 0 wrong | 1 of 10 | pattern 2 | extracted pixel | frames | missed |
-| edge_bits | 0 wrong | 3 of 30 | pattern 2 at every corner | extracted pixel | frames | missed |
-| wakeup | at most 2 us | 1.45 us at tt and ff_hot, 2.45 us at ss_cold, at 350 nA; no figure at 10 nA | ss_cold, 350 nA | extracted pixel | wakeup | missed |
+| comparator_loop_stability | at least 45 deg | 48.4 deg | ff_hot, 350 nA | extracted cells | comparator_loop | met |
+| main_function_tt | 0 wrong | 2 of 12 | patterns 2 and 10 | extracted pixel | frames | missed |
+| edge_bits | 0 wrong | 5 of 36 | pattern 2 at every corner, pattern 10 at tt and ff_hot | extracted pixel | frames | missed |
+| wakeup | at most 2 us | 1.45 us at every corner at 350 nA; no figure at 10 nA | 10 nA | extracted pixel | wakeup | missed |
 | powerdown_current | at most 1 nA | 0.074 nA | ff_hot | extracted pixel | powerdown | met |
 | active_current | at most 2 uA | 0.62 uA, line-buffer share included (note below the table) | tt | extracted pixel | active | met |
 | active_current_stretch | at most 1 uA | 0.62 uA, line-buffer share included (note below the table) | tt | extracted pixel | active | met |
 | edge_bits_2mhz (stretch) | 0 wrong | 2 of 4 at every corner | patterns 2 and 10 | extracted pixel | frames_2mhz | missed |
-| threshold_sigma | at most 2 nA | 1.48 nA over 30 samples (trips 31.6 to 37.5 nA, mean 34.1 nA) | tt | extracted cells, schematic mismatch | comparator_threshold | met |
-| model_agreement | at most 0.3 nA | 0.254 nA (0.075 at tt, 0.044 at ff_hot) | ss_cold | model against the extracted pixel | model_agreement | met |
+| threshold_sigma | at most 2 nA | 1.47 nA over 30 samples (trips 31.6 to 37.5 nA, mean 34.1 nA) | tt | extracted cells, schematic mismatch | comparator_threshold | met |
+| model_agreement | at most 0.3 nA | 0.280 nA (0.194 at ss_cold, 0.009 at ff_hot) | tt | model against the extracted pixel | model_agreement | met |
 | spurious_edges | at most 3 pixels | 0 and 0 | tt, both samples | model, spread from extracted block runs | array_model | met |
 | sequencer_bench | 0 checks | 0 | | RTL | sequencer_bench | met |
 | sequencer_reset | 0 outputs | 0 | | RTL | sequencer_reset | met |
@@ -100,9 +100,11 @@ Every figure below comes from one `.ci/run` on a clean clone at commit fa6f70a, 
 | sequencer_slack_fast | at least 0 ns | 0.304 ns (hold) | ff, -40 C, 1.95 V | routed sky130hd | sequencer_flow | met |
 | sequencer_derate | at least 5% | 5% | | routed sky130hd | sequencer_flow | met |
 
-The stored current, the edge bits and the wake-up time miss for two reasons that are understood. In the drawn pixel the storage settles from a reset level well above the input with a time constant of about 330 ns at 10 nA, so 10 nA is held as 12.9 nA at tt and 13.4 nA at ff_hot in memory_error, and as 13.7 to 14.0 nA at the first sample in wakeup. At ss_cold samp2's step adds about 1.1% of the input, which misses at 25 to 150 nA. In frames, where every step follows another step's history, the worst held current over the pattern set is 4.25 of the limit at tt (pattern 2), 7.11 at ss_cold (pattern 1) and 4.36 at ff_hot (pattern 8). The drawn comparator trips at 31.6 to 37.5 nA of drawn current rather than 20 nA, and in a frame its trip also follows the level at which x sampled, so the 40 nA steps of pattern 2 (10 against 50 nA) are not detected at any corner. The design failure log holds the measurements behind both.
+The stored current, the edge bits and the wake-up time miss for two reasons that are understood. In the drawn pixel the storage settles slowly at low currents (design review R11): at tt and ff_hot it settles from a reset level well above the input, so 10 nA is held 2.9 to 3.5 of the limit high in memory_error and too high at the first sample in wakeup, and at ss_cold it settles from below, so 25 nA is held 2.23 of the limit low. 60 to 350 nA are met at every corner. In frames, where every step follows another step's history, the worst held current over the pattern set is 4.46 of the limit at tt, 4.84 at ss_cold and 4.63 at ff_hot. The drawn comparator trips at 31.6 to 37.5 nA of drawn current rather than 20 nA, and at 10 nA its compare is also slow, so the 40 nA steps of pattern 2 (10 against 50 nA) are missed at every corner and the 50 nA steps of pattern 10 (10 against 60 nA) at tt and ff_hot. The 40 nA steps of pattern 12 (150 against 190 nA) are detected at every corner. At 300 nA in a frame the pixel trips at about 22 nA where sel1 rises and 30 nA where it falls (array_model, tt), and bright scenes whose corners differ by 10 nA, such as pattern 11 (300 and 310 nA), give no edge at any corner or crossing. The design failure log holds the measurements behind each.
 
-`signoff run signoff/pixel.toml` ends SIGNOFF PASS in the same run: every drawn cell has no DRC violation and matches its schematic in LVS, and the extracted pixel sets the edge bit of pattern 10 at tt.
+The active-current figure is the pixel's supply plus 1/16 of the row buffers. The bench's row lines carry 54.5 fF at each end, which allows 3 fF for each other pixel of the row, while each phase-line pin of the drawn pixel carries 13.5 to 19.9 fF of extracted wiring before any gate load (Magic extraction of the drawn pixel), so in a row of drawn pixels the buffers' share is larger than the bench's.
+
+`signoff run signoff/pixel.toml` ends SIGNOFF OPEN in the same run: every drawn cell has no DRC violation and matches its schematic in LVS, and the extracted pixel gives pattern 10 no edge at tt, which is listed.
 
 | Cell | Area (um2) |
 |---|---|
