@@ -16,7 +16,7 @@ Ashlit is an edge-detecting pixel macro for an always-on vision-sensor chip, in 
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone at commit fa6f70a, whose `signoff run signoff/ashlit.toml` ran at tt, ss_cold and ff_hot on the extracted layout of every cell (capacitance only); the array-edge buffers are the kit's cells extracted from the kit's layout. The schematic figures in the last column come from the runs named in doc/failures.md. doc/datasheet.md holds the same figures with the corner of each worst case.
+Every figure below comes from one `.ci/run` on a clean clone at commit 5a58260, whose `signoff run signoff/ashlit.toml` ran at tt, ss_cold and ff_hot on the extracted layout of every cell (capacitance only); the array-edge buffers are the kit's cells extracted from the kit's layout. The schematic figures in the last column come from the runs named in doc/failures.md. doc/datasheet.md holds the same figures with the corner of each worst case.
 
 | Row | Limit | Figure, extracted | Bench | Schematic |
 |---|---|---|---|---|
@@ -38,7 +38,7 @@ Every figure below comes from one `.ci/run` on a clean clone at commit fa6f70a, 
 | sequencer_slack_slow, sequencer_slack_fast | at least 0 ns | 0.974 ns and 0.304 ns, both hold | sequencer_flow | |
 | sequencer_derate | at least 5% | 5% | sequencer_flow | |
 
-`signoff run signoff/pixel.toml` ends SIGNOFF OPEN: every drawn cell is clean in DRC and matches in LVS, but the extracted pixel gives pattern 10 no edge at tt, which is listed. Pattern 11 (300 and 310 nA, no edge) is right at every corner and at every crossing; pattern 12 (150 against 190 nA) is detected at every corner, while the 40 and 50 nA steps of patterns 2 and 10 at 10 nA are missed. The crossings (doc/crossings.md) were last run on the extracted pixel, where the stored-current error at 25 nA misses at ss, 1.7 V and 0 C, pattern 10 misses at four crossings and wakeup has no figure at 10 nA. The four planted faults (two in circuits, one in the layout, one in the sequencer) are each caught in the same run. The whole of CI took CI_TIME on 8 cores. Every open row and part is listed with its reason in signoff/pending, which CI prints.
+`signoff run signoff/pixel.toml` ends SIGNOFF OPEN: every drawn cell is clean in DRC and matches in LVS, but the extracted pixel gives pattern 10 no edge at tt, which is listed. Pattern 11 (300 and 310 nA, no edge) is right at every corner and at every crossing; pattern 12 (150 against 190 nA) is detected at every corner, while the 40 and 50 nA steps of patterns 2 and 10 at 10 nA are missed. The crossings (doc/crossings.md) were last run on the extracted pixel, where the stored-current error at 25 nA misses at ss, 1.7 V and 0 C, pattern 10 misses at four crossings and wakeup has no figure at 10 nA. The four planted faults (two in circuits, one in the layout, one in the sequencer) are each caught in the same run. The whole of CI took 19 min 42 s on 8 cores. Every open row and part is listed with its reason in signoff/pending, which CI prints.
 
 ## Layout
 

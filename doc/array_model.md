@@ -60,25 +60,27 @@ A pixel's neighbourhood holds a real edge when the brightest and darkest of its 
 
 ## Results
 
-The figures below come from `signoff sim signoff/ashlit.toml array_model` at commit a242eed (tt and ss_cold at 5a03f7c, which differs in one comment), whose layout is that of commit f8dc52d, on the extracted cells (capacitance only). Earlier runs of the same blocks at 8a5c05d gave the same figures to the last digit. Each corner ran its two mismatch samples (seeds 1 and 2). The row itself is judged at tt.
+The figures below come from the CI run at commit 5a58260 (`signoff run signoff/ashlit.toml`), on the extracted cells (capacitance only), two mismatch samples (seeds 1 and 2) at tt, where the row is judged. The other corners were not run on this layout.
 
-| Figure | tt, 1 | tt, 2 | ss_cold, 1 | ss_cold, 2 | ff_hot, 1 | ff_hot, 2 |
-|---|---|---|---|---|---|---|
-| memory_offset_mean_na | 2.50 | 0.80 | 4.54 | 3.17 | 1.21 | -0.38 |
-| memory_offset_sigma_na | 3.46 | 5.44 | 3.74 | 6.19 | 2.93 | 4.90 |
-| trip_rising_mean_na | 35.20 | 34.85 | 34.55 | 34.75 | 33.67 | 33.66 |
-| trip_rising_sigma_na | 2.08 | 3.83 | 1.46 | 4.48 | 2.24 | 3.79 |
-| trip_falling_mean_na | 9.92 | 8.27 | 10.10 | 9.03 | 7.52 | 6.43 |
-| trip_falling_sigma_na | 3.54 | 3.19 | 3.07 | 4.07 | 4.36 | 3.11 |
-| real_edge_pixels | 0 | 0 | 0 | 0 | 0 | 0 |
-| spurious_edges | 9 | 30 | 2 | 18 | 32 | 48 |
+| Figure | tt, 1 | tt, 2 |
+|---|---|---|
+| memory_offset_mean_na | 0.79 | 4.29 |
+| memory_offset_sigma_na | 4.71 | 4.18 |
+| trip_rising_mean_na | 21.95 | 21.39 |
+| trip_rising_sigma_na | 2.07 | 2.53 |
+| trip_falling_mean_na | 29.68 | 30.32 |
+| trip_falling_sigma_na | 2.84 | 2.60 |
+| real_edge_pixels | 0 | 0 |
+| spurious_edges | 0 | 0 |
 
-The row is missed at every corner but ss_cold's first sample. Where sel1 falls, the drawn pixel trips at 6.4 to 10.1 nA over the stored current, against 33.7 to 35.2 nA where it rises, and the model gives the lower trip to eight of the twelve compares. With a 5 nA pixel spread the corners of one pixel differ with a sigma of 7 nA, so a pixel whose falling trip lies a sigma or two below the mean needs only four of those eight differences to exceed it. Each sigma comes from five pixels and has a standard error of about 35%, and the counts of the two samples of one corner differ by 16 to 21 pixels.
+Where sel1 falls the drawn pixel trips about 8 nA higher than where it rises, and both trips lie above the 20 nA threshold, so the flat array gives no spurious edge. Each sigma comes from five pixels and has a standard error of about 35%.
 
-The memory offset sigma of 2.9 to 6.2 nA at 300 nA is that of the drawn pixel, and three sigma (9 to 19 nA) exceeds the 6 nA that the stored-current limit allows at 300 nA. memory_error does not show this because its row runs without mismatch.
+On the earlier layout, where sel1_b's track coupled 4.8 fF into iref, the same bench read falling trips of 6.4 to 10.1 nA and rising trips of 33.7 to 35.2 nA, and counted 9 to 48 spurious edges a sample at the three corners (commit a242eed). That was the fault the bench was changed to see (design-failure log, 'sel1_b's track beside the reference').
 
-Each sample ran 30 ngspice runs (five pixels, six halvings) in 218 to 235 s of analysis time, and took 260 to 275 s at tt and ss_cold, with three samples running at once, and 255 to 260 s at ff_hot, with two, from the logic simulation to the edge bits.
+The memory offset sigma of 4.2 to 4.7 nA at 300 nA is that of the drawn pixel, and three sigma (13 to 14 nA) exceeds the 6 nA that the stored-current limit allows at 300 nA. memory_error does not show this because its row runs without mismatch.
+
+Each sample runs 35 ngspice runs (five pixels, seven halvings), 259 s of analysis time for sample 1 in the CI run.
 
 ## Planted fault
 
-tests/faults/samp2_dummy_full_width.patch draws samp2's dummy at the full width of its switch, in the schematic and in the layout. In a copy of the project at commit 3999764 with the patch applied and `make netlist layout` rerun, array_model at tt held 209 to 219 nA for the 300 nA input in both samples, and e rose in both steps at every difference tried. Every pixel's bisection therefore ran into the lower bound, both samples ended with a non-zero exit, and the row has no figure, which fails it. memory_error on the drawn pixel holds 251.8 nA for 350 nA with the fault, 14.0 of the limit against 0.24 without it.
+tests/faults/samp2_dummy_full_width.patch draws samp2's dummy at the full width of its switch, in the schematic and in the layout. In a copy of the project at commit d7019ea with the patch applied and `make all` rerun, array_model at tt held about 215 nA for the 300 nA input (memory offset means of -85.2 and -83.0 nA) and counted 256 spurious edges in both samples. The CI run's fault check catches it the same way. memory_error on the drawn pixel holds 251.8 nA for 350 nA with the fault, 14.0 of the limit against 0.24 without it.

@@ -11,11 +11,11 @@ The specification holds the pixel over 1.7 to 1.9 V and 0 to 70 C. The three sig
 | tt_rc_high | tt | 1.8 V | 27 C | high |
 | tt_rc_low | tt | 1.8 V | 27 C | low |
 
-`make crossings` runs them through crossings/crossings.toml, which adds these corners to the signed-off configuration, and writes build/crossings/summary.md. The run takes about 19 minutes of analysis time, 6 minutes on four cores.
+`make crossings` runs them through crossings/crossings.toml, which adds these corners to the signed-off configuration, and writes build/crossings/summary.md. The run takes about 7 minutes on four cores.
 
 ## Results on the extracted pixel
 
-The figures come from one `make crossings` run at commit 65bab33 (the memory with x shielded from g and h), on the extracted layout of every cell (capacitance only). memory_error and wakeup run on the drawn pixel. Each edge_bits entry counts the frames of one pattern with a wrong edge bit.
+The figures come from one `make crossings` run at commit 5a58260 (the memory with x shielded from g and h, and a vss track between iref and sel1_b), on the extracted layout of every cell (capacitance only). memory_error and wakeup run on the drawn pixel. Each edge_bits entry counts the frames of one pattern with a wrong edge bit.
 
 | Row | Point | Limit | Unit | ss_1v7_0c | ff_1v7_70c | ss_1v9_70c | ff_1v9_0c | tt_rc_high | tt_rc_low |
 |---|---|---|---|---|---|---|---|---|---|
@@ -23,13 +23,13 @@ The figures come from one `make crossings` run at commit 65bab33 (the memory wit
 | memory_loop_stability | 3.5e-07 | at least 45 | deg | 86.1 | 85.7 | 86.6 | 85.6 | 85.9 | 85.9 |
 | comparator_loop_stability | 1e-08 | at least 45 | deg | 53.0 | 72.9 | 78.7 | 87.9 | 78.1 | 73.2 |
 | comparator_loop_stability | 3.5e-07 | at least 45 | deg | 71.6 | 52.6 | 52.2 | 48.9 | 52.5 | 52.4 |
-| powerdown_current | - | at most 1 | nA | 0.162 | 0.0548 | 0.0223 | 0.0192 | 0.0138 | 0.0138 |
-| edge_bits | pattern 10 | at most 0 | frames | 0 | 0 | 0 | 0 | 0 | 0 |
-| edge_bits | pattern 11 | at most 0 | frames | 0 | 0 | 0 | 1 | 0 | 0 |
-| stored_current_error | 2.5e-08 | at most 1 | of limit | 2.14 | 0.299 | 0.436 | 0.314 | 0.388 | 0.414 |
+| powerdown_current | - | at most 1 | nA | 0.162 | 0.0548 | 0.0207 | 0.0192 | 0.0137 | 0.0135 |
+| edge_bits | pattern 10 | at most 0 | frames | 0 | 1 | 1 | 0 | 1 | 1 |
+| edge_bits | pattern 11 | at most 0 | frames | 0 | 0 | 0 | 0 | 0 | 0 |
+| stored_current_error | 2.5e-08 | at most 1 | of limit | 2.42 | 0.207 | 0.326 | 0.242 | 0.276 | 0.288 |
 | wakeup | 1e-08 | at most 2 | us | no figure | no figure | no figure | no figure | no figure | no figure |
 
-Three entries miss, and each stands in signoff/pending. At ff_1v9_0c pattern 11 (300, 310, 300 and 310 nA) sets a false edge. There vbn moves by 20 to 30 mV within a step, because the comparator's presets join g2 and g4 to it while x joins, and vcasp's sink, whose gate is on vbn, carries that into the storage, so the held current drifts by 2 to 4 nA within the compare (design-failure log, 'x coupled into the storage's floating nodes'). The stored-current error at 25 nA misses at ss_1v7_0c (22.9 nA held), as it does at ss_cold: the storage settles too slowly at low currents (design review R11), and since x no longer couples into g and h, the settling that went on after samp2 opened no longer hides part of that error. wakeup gives no figure at 10 nA at any crossing, because the first sample after release is held high, as at the signed-off corners. Every other entry is met. No block was mended for a crossing.
+Pattern 11 (300, 310, 300 and 310 nA) gives no edge at every crossing. Pattern 10 (10 against 60 nA) gives no edge at four crossings, as at tt and ff_hot, because at 10 nA the comparator's trip is high and its compare slow (signoff/pending). The stored-current error at 25 nA misses at ss_1v7_0c (22.6 nA held), as it does at ss_cold, where the storage settles from below at low currents (design review R11). wakeup gives no figure at 10 nA at any crossing, because the first sample after release is held too high, as at the signed-off corners. Every other entry is met. No block was mended for a crossing.
 
 ## Results on the schematic
 

@@ -76,7 +76,7 @@ In the reset step mreset, samp1, samp2, cpre, count_b and frame_rst are high and
 
 ## Electrical characteristics
 
-Every figure below comes from one `.ci/run` on a clean clone at commit fa6f70a, which ran `signoff run signoff/ashlit.toml` at tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, passives high) and ff_hot (1.9 V, 70 C, passives low). Every drawn cell was simulated from its extracted layout (capacitance only), and the array-edge buffers from the kit's layout. A row marked missed stands in signoff/pending with its reason.
+Every figure below comes from one `.ci/run` on a clean clone at commit 5a58260, which ran `signoff run signoff/ashlit.toml` at tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, passives high) and ff_hot (1.9 V, 70 C, passives low). Every drawn cell was simulated from its extracted layout (capacitance only), and the array-edge buffers from the kit's layout. A row marked missed stands in signoff/pending with its reason.
 
 | Row | Limit | Figure | Worst at | Netlist | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -100,7 +100,7 @@ Every figure below comes from one `.ci/run` on a clean clone at commit fa6f70a, 
 | sequencer_slack_fast | at least 0 ns | 0.304 ns (hold) | ff, -40 C, 1.95 V | routed sky130hd | sequencer_flow | met |
 | sequencer_derate | at least 5% | 5% | | routed sky130hd | sequencer_flow | met |
 
-The stored current, the edge bits and the wake-up time miss for two reasons that are understood. In the drawn pixel the storage settles slowly at low currents (design review R11): at tt and ff_hot it settles from a reset level well above the input, so 10 nA is held 2.9 to 3.5 of the limit high in memory_error and too high at the first sample in wakeup, and at ss_cold it settles from below, so 25 nA is held 2.23 of the limit low. 60 to 350 nA are met at every corner. In frames, where every step follows another step's history, the worst held current over the pattern set is 4.46 of the limit at tt, 4.84 at ss_cold and 4.63 at ff_hot. The drawn comparator trips at 31.6 to 37.5 nA of drawn current rather than 20 nA, and at 10 nA its compare is also slow, so the 40 nA steps of pattern 2 (10 against 50 nA) are missed at every corner and the 50 nA steps of pattern 10 (10 against 60 nA) at tt and ff_hot. The 40 nA steps of pattern 12 (150 against 190 nA) are detected at every corner. At 300 nA in a frame the pixel trips at about 22 nA where sel1 rises and 30 nA where it falls (array_model, tt), and bright scenes whose corners differ by 10 nA, such as pattern 11 (300 and 310 nA), give no edge at any corner or crossing. The design failure log holds the measurements behind each.
+The stored current, the edge bits and the wake-up time miss for two reasons that are understood. In the drawn pixel the storage settles slowly at low currents (design review R11): at tt and ff_hot it settles from a reset level well above the input, so 10 nA is held 2.9 to 3.5 of the limit high in memory_error and too high at the first sample in wakeup, and at ss_cold it settles from below, so 25 nA is held 2.23 of the limit low. 60 to 350 nA are met at every corner. In frames, where every step follows another step's history, the worst held current over the pattern set is 4.46 of the limit at tt, 4.84 at ss_cold and 4.63 at ff_hot. The drawn comparator trips at 31.6 to 37.5 nA of drawn current rather than 20 nA, and at 10 nA its compare is also slow, so the 40 nA steps of pattern 2 (10 against 50 nA) are missed at every corner and the 50 nA steps of pattern 10 (10 against 60 nA) at tt and ff_hot. The 40 nA steps of pattern 12 (150 against 190 nA) are detected at every corner. At 300 nA in a frame the pixel trips at 21.4 to 22.0 nA where sel1 rises and 29.7 to 30.3 nA where it falls (array_model, tt, means of two samples), and bright scenes whose corners differ by 10 nA, such as pattern 11 (300 and 310 nA), give no edge at any corner or crossing. The design failure log holds the measurements behind each.
 
 The active-current figure is the pixel's supply plus 1/16 of the row buffers. The bench's row lines carry 54.5 fF at each end, which allows 3 fF for each other pixel of the row, while each phase-line pin of the drawn pixel carries 13.5 to 19.9 fF of extracted wiring before any gate load (Magic extraction of the drawn pixel), so in a row of drawn pixels the buffers' share is larger than the bench's.
 
@@ -154,7 +154,7 @@ The input delays, driver and load are the project's choice for the array edge an
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench once at the crossings of the specification's ranges: ss at 1.7 V and 0 C, ff at 1.7 V and 70 C, ss at 1.9 V and 70 C, ff at 1.9 V and 0 C, and tt with the passives at either extreme (doc/crossings.md). On the extracted pixel, with the circuits of commit da4dbae, both loops keep at least 49.0 deg of phase margin, power-down current is at most 0.163 nA, and pattern 10 gives the right edge bit at every crossing. The stored-current error at 25 nA misses at ss, 1.7 V and 0 C (1.20 of the limit), and wakeup gives no figure at 10 nA at any crossing, for the reasons given above. An earlier run on the schematic met every row.
+`make crossings` runs each block's shortest bench once at the crossings of the specification's ranges: ss at 1.7 V and 0 C, ff at 1.7 V and 70 C, ss at 1.9 V and 70 C, ff at 1.9 V and 0 C, and tt with the passives at either extreme (doc/crossings.md). On the extracted pixel at commit 5a58260 both loops keep at least 48.9 deg of phase margin, power-down current is at most 0.162 nA, and pattern 11 gives no edge at every crossing. Pattern 10 gives no edge at four crossings, the stored-current error at 25 nA misses at ss, 1.7 V and 0 C (2.42 of the limit), and wakeup gives no figure at 10 nA at any crossing, for the reasons given above. An earlier run on the schematic met every row.
 
 ## Planted faults
 
@@ -183,7 +183,7 @@ Stored current less input against input at the three corners (memory_error, extr
 
 ![one frame](plots/frame.png)
 
-x, the comparator output e and the edge bit over one frame of pattern 10 at tt on the extracted pixel. The passes of steps 5, 7, 9 and 12 raise e, and the edge bit sets on the fourth until pd clamps it after the edge latch.
+x, the comparator output e and the edge bit over one frame of pattern 12 (150 against 190 nA) at tt on the extracted pixel. The passes of steps 1, 3, 9 and 11 raise e, and the edge bit sets on the fourth until pd clamps it after the edge latch.
 
 ![threshold distribution](plots/threshold.png)
 
