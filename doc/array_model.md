@@ -20,7 +20,7 @@ benches/phase_lines.sv runs rtl/sequencer.sv in Icarus through one frame at the 
 
 The corners of steps 6 and 7 differ, so both are bisected in one run. NE and SW carry the light, NW carries the light plus the rising step's difference and SE the light plus the falling step's difference.
 
-A pixel without mismatch at tt, on the same extracted cells, shows what the cut costs. With the sequencer in the loop through d_cosim for a whole frame after power-down, as frames runs it, e rose at a difference of 36 to 37 nA in step 6 and 10 to 11 nA in step 7. With the reset step and steps 1 to 7 cut from the logic simulation, the figures were the same. With steps 5, 6 and 7 they were 37 to 38 nA and 11 to 12 nA, and without step 5 they were 34 to 35 nA and 13 to 14 nA, because step 6 then starts with a select edge (NW to NE) that a frame does not have there.
+A pixel without mismatch at tt, on the extracted cells of commit a242eed (before the vss track between iref and sel1_b), shows what the cut costs. With the sequencer in the loop through d_cosim for a whole frame after power-down, as frames runs it, e rose at a difference of 36 to 37 nA in step 6 and 10 to 11 nA in step 7. With the reset step and steps 1 to 7 cut from the logic simulation, the figures were the same. With steps 5, 6 and 7 they were 37 to 38 nA and 11 to 12 nA, and without step 5 they were 34 to 35 nA and 13 to 14 nA, because step 6 then starts with a select edge (NW to NE) that a frame does not have there.
 
 ### Reading and bisection
 
@@ -50,7 +50,7 @@ The script draws every value with Tcl's generator, seeded from the run's own see
 | rising trip of every pixel | measured mean and sigma | rising_offset, as the rising less the falling trip |
 | falling trip of every pixel | measured mean and sigma | comparator_offset, as the falling trip less the model's threshold |
 
-The model applies the rising trip in steps 6, 8, 10 and 11, where sel1 rises, and the falling trip in the other eight. Steps 1 to 4, where sel1 holds, are not measured by the bench. In the pixel without mismatch above, bisected with the reset step and steps 1, 2 and 3 of a frame, e rose at 15.5 to 16.6 nA in step 3 (sel0 falls) and 21.1 to 22.3 nA in step 2 (sel0 rises), against 11 to 12 nA in step 7 and 37 to 38 nA in step 6. Both lie nearer the falling trip, and the model places them 4 to 11 nA low.
+The model applies the rising trip in steps 6, 8, 10 and 11, where sel1 rises, and the falling trip in the other eight. Steps 1 to 4, where sel1 holds, are not measured by the bench. In the pixel without mismatch above, bisected with the reset step and steps 1, 2 and 3 of a frame, e rose at 15.5 to 16.6 nA in step 3 (sel0 falls) and 21.1 to 22.3 nA in step 2 (sel0 rises), against 11 to 12 nA in step 7 and 37 to 38 nA in step 6, on the same earlier cells. There both lay nearer the falling trip, which was then the lower one, and the model placed them 4 to 11 nA low. On the present layout the falling trip is the higher one, and steps 1 to 4 have not been measured again.
 
 The memory is measured at the array's light level only, so its error enters the model as an offset and gain_error keeps the model's value. The testbench writes the edge bits to edge_bits.txt while frame_done is high.
 
