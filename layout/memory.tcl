@@ -356,7 +356,7 @@ set cap_bottom [expr {$mim_y + 0.2}]
 set g_x $pos(m6)
 set g_y $gate_m1
 set h_x [expr {$cap_right + 1.38 + 0.3}]
-# h's stack sits on the switch row's bus, 1.3 um below the x track
+# h's stack sits on the switch row's bus, clear of the x track
 set h_y [expr {$bus_y1 + 0.16}]
 
 # vddp from the tap up to the rail
