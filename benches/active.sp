@@ -16,12 +16,12 @@ xref iref vdd 0 iref_sink
 vrst rst_n 0 pwl(0 0 200n 0 201n {vdd})
 vpdreq pd_request 0 pwl(0 {vdd} 10.007u {vdd} 10.017u 0 15.007u 0 15.017u {vdd})
 vfast fast 0 0
-xedge rst_n pd_request fast edge sel1 sel1_b sel0 sel0_b mreset samp1 samp2 boost thr_en cmp_en
+xedge rst_n pd_request fast edge sel1 sel1_b sel0 sel0_b mreset samp1 samp2 boost cmp_en
 + cpre count count_b frame_rst pd pd_b frame_done edge_latched vbuf 0 array_edge
 
 * device under test, its own photodiode behind an ammeter
 xdut photo dut_nw dut_ne dut_sw dut_se iref sel1 sel1_b sel0 sel0_b mreset samp1 samp2 boost
-+ thr_en cmp_en cpre count count_b frame_rst pd pd_b edge vdd_dut 0 pixel
++ cmp_en cpre count count_b frame_rst pd pd_b edge vdd_dut 0 pixel
 * line ammeters: current leaving the pixel on each diagonal line
 vout_nw dut_nw line_nw 0
 vout_ne dut_ne line_ne 0
@@ -32,7 +32,7 @@ xpd 0 photo_own sky130_fd_pr__photodiode area=400e-12 perim=80e-6
 iph photo_own 0 {light}
 
 * neighbour biases come from their own pixels; here one more bias block stands in for them
-xstubbias iref_stub stub_x 0 vcas_stub vcasp_stub vreset_stub vbn_stub vbp_stub vdd 0 threshold_mirror
+xstubbias iref_stub stub_th vcas_stub vcasp_stub vreset_stub vbn_stub vbp_stub vdd 0 threshold_mirror
 xrefstub iref_stub vdd 0 iref_sink
 
 * the four corners; each line that does not face the pixel under test ends in a load stub

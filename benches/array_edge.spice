@@ -1,4 +1,4 @@
-.subckt array_edge rst_n pd_request fast edge sel1 sel1_b sel0 sel0_b mreset samp1 samp2 boost thr_en cmp_en cpre count count_b frame_rst pd pd_b frame_done edge_latched vbuf vss
+.subckt array_edge rst_n pd_request fast edge sel1 sel1_b sel0 sel0_b mreset samp1 samp2 boost cmp_en cpre count count_b frame_rst pd pd_b frame_done edge_latched vbuf vss
 
 * 40 MHz phase clock, kept on the digital side
 aclock vss clk phase_clock
@@ -10,15 +10,15 @@ ainputs [%vd(rst_n vss) %vd(pd_request vss) %vd(fast vss) %vd(edge vss)] [rst_n_
 
 * sequencer
 asequencer [rst_n_d clk pd_request_d fast_d edge_d]
-+ [sel1_d sel1_b_d sel0_d sel0_b_d mreset_d samp1_d samp2_d boost_d thr_en_d
++ [sel1_d sel1_b_d sel0_d sel0_b_d mreset_d samp1_d samp2_d boost_d
 + cmp_en_d cpre_d count_d count_b_d frame_rst_d pd_d pd_b_d frame_done_d edge_latched_d] sequencer_model
 .model sequencer_model d_cosim simulation="$ROOT/build/sequencer/sequencer_cosim.so" delay=100p
 
 * flip-flop outputs into the line buffers
 alines [sel1_d sel1_b_d sel0_d sel0_b_d mreset_d samp1_d samp2_d boost_d
-+ thr_en_d cmp_en_d cpre_d count_d count_b_d frame_rst_d pd_d pd_b_d]
++ cmp_en_d cpre_d count_d count_b_d frame_rst_d pd_d pd_b_d]
 + [sel1_in sel1_b_in sel0_in sel0_b_in mreset_in samp1_in samp2_in boost_in
-+ thr_en_in cmp_en_in cpre_in count_in count_b_in frame_rst_in pd_in pd_b_in] line_bridge
++ cmp_en_in cpre_in count_in count_b_in frame_rst_in pd_in pd_b_in] line_bridge
 amarks [frame_done_d edge_latched_d] [frame_done edge_latched] line_bridge
 .model line_bridge dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p
 
@@ -31,7 +31,6 @@ xbuffer_mreset mreset_in vss vss vbuf vbuf mreset_near sky130_fd_sc_hd__buf_2
 xbuffer_samp1 samp1_in vss vss vbuf vbuf samp1_near sky130_fd_sc_hd__buf_2
 xbuffer_samp2 samp2_in vss vss vbuf vbuf samp2_near sky130_fd_sc_hd__buf_2
 xbuffer_boost boost_in vss vss vbuf vbuf boost_near sky130_fd_sc_hd__buf_2
-xbuffer_thr_en thr_en_in vss vss vbuf vbuf thr_en_near sky130_fd_sc_hd__buf_2
 xbuffer_cmp_en cmp_en_in vss vss vbuf vbuf cmp_en_near sky130_fd_sc_hd__buf_2
 xbuffer_cpre cpre_in vss vss vbuf vbuf cpre_near sky130_fd_sc_hd__buf_2
 xbuffer_count count_in vss vss vbuf vbuf count_near sky130_fd_sc_hd__buf_2
@@ -66,9 +65,6 @@ cfar_samp2 samp2 vss 54.5f
 cnear_boost boost_near vss 54.5f
 rwire_boost boost_near boost 571
 cfar_boost boost vss 54.5f
-cnear_thr_en thr_en_near vss 54.5f
-rwire_thr_en thr_en_near thr_en 571
-cfar_thr_en thr_en vss 54.5f
 cnear_cmp_en cmp_en_near vss 54.5f
 rwire_cmp_en cmp_en_near cmp_en 571
 cfar_cmp_en cmp_en vss 54.5f

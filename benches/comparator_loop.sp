@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 vbuf vbuf 0 {vdd}
 
 * the comparator with every block on x, held in its compare phase (preset released, input switch
-* closed, threshold leg off); the memory holds no current (its gate side on vdd) and adds its load
+* closed, threshold leg on its input); the memory holds no current (its gate side on vdd) and adds its load
 .subckt clamp_fixture o1 fg vdd vbuf drawn=1p pushed=1p
 xref iref vdd 0 iref_sink
 vhigh high_in 0 {vdd}
@@ -20,10 +20,9 @@ xd5 high_in sel1 vbuf 0 line_driver
 xd6 low_in sel1_b vbuf 0 line_driver
 xd7 high_in sel0 vbuf 0 line_driver
 xd8 low_in sel0_b vbuf 0 line_driver
-xd9 low_in thr_en vbuf 0 line_driver
-xd10 high_in cmp_en vbuf 0 line_driver
-xd11 low_in cpre vbuf 0 line_driver
-xbias iref x thr_en vcas vcasp vreset vbn vbp vdd 0 threshold_mirror
+xd9 high_in cmp_en vbuf 0 line_driver
+xd10 low_in cpre vbuf 0 line_driver
+xbias iref in vcas vcasp vreset vbn vbp vdd 0 threshold_mirror
 xmem x hold mreset samp1 samp2 boost vcasp vreset vdd vdd 0 memory
 vhold hold 0 {vdd}
 xsu photo line_nw line_ne line_sw line_se x sel1 sel1_b sel0 sel0_b vcas vdd 0 switch_unit
@@ -35,10 +34,10 @@ cw1 line_nw 0 2.5f
 cw2 line_ne 0 2.5f
 cw3 line_sw 0 2.5f
 cw4 line_se 0 2.5f
-xcmp x cmp_en cpre e o1 fg vbn vdd 0 comparator
+xcmp x in cmp_en cpre e o1 fg vbp vdd 0 comparator
 ce e 0 3f
 * test current through kit mirrors, so that x cannot be forced past a rail: with the neighbour's
-* 10 nA the clamp sources drawn + 10 nA, or sinks pushed - 10 nA
+* 10 nA and the 20 nA threshold leg the clamp sources drawn - 10 nA, or sinks pushed + 10 nA
 idraw vdd draw_diode {drawn}
 xdraw1 draw_diode draw_diode 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdraw2 x draw_diode 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -49,8 +48,8 @@ xpush2 x push_diode vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4
 
 * sourcing side (net current drawn from x) and sinking side (pushed into x); each loop opened
 * between the first stage (o1) and the clamp gate (fg), Middlebrook's two injections
-xsource o1_source fg_source vdd vbuf clamp_fixture drawn={iin - 10n}
-xsinking o1_sink fg_sink vdd vbuf clamp_fixture pushed={iin + 10n}
+xsource o1_source fg_source vdd vbuf clamp_fixture drawn={iin + 10n}
+xsinking o1_sink fg_sink vdd vbuf clamp_fixture pushed={max(iin - 10n, 1p)}
 vz_source fg_source o1_source dc 0 ac 1
 iz_source 0 fg_source dc 0 ac 0
 vz_sink fg_sink o1_sink dc 0 ac 1

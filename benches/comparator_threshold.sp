@@ -8,12 +8,15 @@ vdd vdd 0 {vdd}
 vbuf vbuf 0 {vdd}
 xref iref vdd 0 iref_sink
 
-* one compare: threshold leg on and input switch closed from the start, preset released at 100 ns,
-* e read at 500 ns as the counter reads it 400 ns after release
+* one compare as a frame makes it: x starts from the memory's reset level, joins the comparator
+* 25 ns after the reset opens, the preset releases 175 ns later (seven ticks), and e is read 250 ns
+* after that, as the counter reads it
 vhigh high_in 0 {vdd}
 vlow low_in 0 0
-vpreset preset_in 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
-xd1 low_in mreset vbuf 0 line_driver
+vreset reset_in 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
+vjoin join_in 0 pwl(0 0 45n 0 45.2n {vdd})
+vpreset preset_in 0 pwl(0 {vdd} 220n {vdd} 220.2n 0)
+xd1 reset_in mreset vbuf 0 line_driver
 xd2 high_in samp1 vbuf 0 line_driver
 xd3 high_in samp2 vbuf 0 line_driver
 xd4 low_in boost vbuf 0 line_driver
@@ -21,14 +24,13 @@ xd5 high_in sel1 vbuf 0 line_driver
 xd6 low_in sel1_b vbuf 0 line_driver
 xd7 high_in sel0 vbuf 0 line_driver
 xd8 low_in sel0_b vbuf 0 line_driver
-xd9 high_in thr_en vbuf 0 line_driver
-xd10 high_in cmp_en vbuf 0 line_driver
-xd11 preset_in cpre vbuf 0 line_driver
+xd9 join_in cmp_en vbuf 0 line_driver
+xd10 preset_in cpre vbuf 0 line_driver
 
 * the blocks on x; the memory holds no current (its gate side on vdd) and adds its load, and the
 * neighbour path is dark, so the drawn current is the only one that x sees besides the threshold leg
-xbias iref x thr_en vcas vcasp vreset vbn vbp vdd 0 threshold_mirror
-xcmp x cmp_en cpre e clamp clamp vbn vdd 0 comparator
+xbias iref in vcas vcasp vreset vbn vbp vdd 0 threshold_mirror
+xcmp x in cmp_en cpre e clamp clamp vbp vdd 0 comparator
 ce e 0 3f
 xmem x hold mreset samp1 samp2 boost vcasp vreset vdd vdd 0 memory
 vhold hold 0 {vdd}
@@ -53,8 +55,8 @@ repeat 10
   set middle = "$&middle"
   alterparam idraw = $middle
   reset
-  tran 1n 500n
-  meas tran e_level find v(e) at=495n
+  tran 1n 480n
+  meas tran e_level find v(e) at=470n
   if e_level gt 0.9
     set high = "$middle"
   else

@@ -28,7 +28,7 @@ ve e_source 0 pwl(0 0
 + 25.782u 0 25.784u {vdd} 26.382u {vdd} 26.384u 0)
 re e_source e 10k
 
-xedge rst_n pd_request fast edge sel1 sel1_b sel0 sel0_b mreset samp1 samp2 boost thr_en cmp_en cpre
+xedge rst_n pd_request fast edge sel1 sel1_b sel0 sel0_b mreset samp1 samp2 boost cmp_en cpre
 + count count_b frame_rst pd pd_b frame_done edge_latched vbuf 0 array_edge
 xdut e count count_b frame_rst edge vddp 0 pass_counter
 

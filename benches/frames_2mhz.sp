@@ -14,19 +14,19 @@ xref iref vdd 0 iref_sink
 vrst rst_n 0 pwl(0 0 200n 0 201n {vdd})
 vpdreq pd_request 0 pwl(0 {vdd} 10.007u {vdd} 10.017u 0 30.007u 0 30.017u {vdd})
 vfast fast 0 {vdd}
-xedge rst_n pd_request fast edge sel1 sel1_b sel0 sel0_b mreset samp1 samp2 boost thr_en cmp_en
+xedge rst_n pd_request fast edge sel1 sel1_b sel0 sel0_b mreset samp1 samp2 boost cmp_en
 + cpre count count_b frame_rst pd pd_b frame_done edge_latched vbuf 0 array_edge
 
 * corner currents of patterns 2, 6, 8 and 10, changed in the reset step of each 6.525 us frame
 
 * device under test, its own photocurrent taken equal to its NW corner
 xdut photo line_nw line_ne line_sw line_se iref sel1 sel1_b sel0 sel0_b mreset samp1 samp2 boost
-+ thr_en cmp_en cpre count count_b frame_rst pd pd_b edge vdd 0 pixel
++ cmp_en cpre count count_b frame_rst pd pd_b edge vdd 0 pixel
 xpd 0 photo sky130_fd_pr__photodiode area=400e-12 perim=80e-6
 iph photo 0 10n
 
 * neighbour biases come from their own pixels; here one more bias block stands in for them
-xstubbias iref_stub stub_x 0 vcas_stub vcasp_stub vreset_stub vbn_stub vbp_stub vdd 0 threshold_mirror
+xstubbias iref_stub stub_th vcas_stub vcasp_stub vreset_stub vbn_stub vbp_stub vdd 0 threshold_mirror
 xrefstub iref_stub vdd 0 iref_sink
 
 * the four corners; each line that does not face the pixel under test ends in a load stub

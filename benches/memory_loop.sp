@@ -19,14 +19,13 @@ xd5 high_in sel1 vbuf 0 line_driver
 xd6 low_in sel1_b vbuf 0 line_driver
 xd7 high_in sel0 vbuf 0 line_driver
 xd8 low_in sel0_b vbuf 0 line_driver
-xd9 low_in thr_en vbuf 0 line_driver
-xd10 low_in cmp_en vbuf 0 line_driver
-xd11 low_in cpre vbuf 0 line_driver
+xd9 low_in cmp_en vbuf 0 line_driver
+xd10 high_in cpre vbuf 0 line_driver
 
 * device under test: memory with the blocks that share its X
 xmem x xs mreset samp1 samp2 boost vcasp vreset vddp_mem vdd 0 memory
-xbias iref x thr_en vcas vcasp vreset vbn vbp vdd 0 threshold_mirror
-xcmp x cmp_en cpre e clamp clamp vbn vdd 0 comparator
+xbias iref in vcas vcasp vreset vbn vbp vdd 0 threshold_mirror
+xcmp x in cmp_en cpre e clamp clamp vbp vdd 0 comparator
 xsu photo line_nw line_ne line_sw line_se x sel1 sel1_b sel0 sel0_b vcas vdd 0 switch_unit
 xpd 0 photo sky130_fd_pr__photodiode area=400e-12 perim=80e-6
 iph photo 0 {iin}

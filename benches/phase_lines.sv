@@ -7,15 +7,15 @@ module phase_lines;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic pd_request = 1'b1;
-  wire [17:0] outputs;
+  wire [16:0] outputs;
 
   always #(TICK / 2.0) clk = ~clk;
 
   sequencer sequencer (
       .clk(clk), .rst_n(rst_n), .pd_request(pd_request), .fast(1'b0), .edge_in(1'b0),
-      .sel1(outputs[17]), .sel1_b(outputs[16]), .sel0(outputs[15]), .sel0_b(outputs[14]),
-      .mreset(outputs[13]), .samp1(outputs[12]), .samp2(outputs[11]), .boost(outputs[10]),
-      .thr_en(outputs[9]), .cmp_en(outputs[8]), .cpre(outputs[7]), .count(outputs[6]),
+      .sel1(outputs[16]), .sel1_b(outputs[15]), .sel0(outputs[14]), .sel0_b(outputs[13]),
+      .mreset(outputs[12]), .samp1(outputs[11]), .samp2(outputs[10]), .boost(outputs[9]),
+      .cmp_en(outputs[8]), .cpre(outputs[7]), .count(outputs[6]),
       .count_b(outputs[5]), .frame_rst(outputs[4]), .pd(outputs[3]), .pd_b(outputs[2]),
       .frame_done(outputs[1]), .edge_latched(outputs[0])
   );
@@ -24,7 +24,7 @@ module phase_lines;
   always @(posedge clk) begin
     #(TICK / 4.0);
     if (sequencer.state == 2'd1)
-      $display("tick %0d %0d %b", sequencer.step, sequencer.tick, outputs[17:2]);
+      $display("tick %0d %0d %b", sequencer.step, sequencer.tick, outputs[16:2]);
   end
 
   initial begin

@@ -35,16 +35,16 @@ vrst rst_n 0 pwl(0 0 200n 0 201n {vdd} {reset_pulse} {vdd} {reset_pulse + 1n} 0 
 vpdreq pd_request 0 pwl(0 {vdd} 10.007u {vdd} 10.017u 0 16u 0 16.01u {pd_between} 25.007u {pd_between}
 + 25.017u 0 {pd_last} 0 {pd_last + 10n} {vdd})
 vfast fast 0 0
-xedge rst_n pd_request fast edge sel1 sel1_b sel0 sel0_b mreset samp1 samp2 boost thr_en cmp_en
+xedge rst_n pd_request fast edge sel1 sel1_b sel0 sel0_b mreset samp1 samp2 boost cmp_en
 + cpre count count_b frame_rst pd pd_b frame_done edge_latched vbuf 0 array_edge
 
 * device under test, its own photocurrent taken equal to its NW corner
 xdut photo line_nw line_ne line_sw line_se iref sel1 sel1_b sel0 sel0_b mreset samp1 samp2 boost
-+ thr_en cmp_en cpre count count_b frame_rst pd pd_b edge vdd 0 pixel
++ cmp_en cpre count count_b frame_rst pd pd_b edge vdd 0 pixel
 xpd 0 photo sky130_fd_pr__photodiode area=400e-12 perim=80e-6
 iph photo 0 pwl(0 {first_nw} 23.1u {first_nw} 23.11u {next_nw})
 
-xstubbias iref_stub stub_x 0 vcas_stub vcasp_stub vreset_stub vbn_stub vbp_stub vdd 0 threshold_mirror
+xstubbias iref_stub stub_th vcas_stub vcasp_stub vreset_stub vbn_stub vbp_stub vdd 0 threshold_mirror
 xrefstub iref_stub vdd 0 iref_sink
 
 * corners, their currents changed in the reset step of the second frame

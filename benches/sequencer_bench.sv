@@ -24,14 +24,14 @@ module sequencer_bench;
   int samp2_fall   [2] = '{18, 9};
   int select_b     [2] = '{19, 10};
   int compare_rise [2] = '{20, 11};
-  int preset_fall  [2] = '{21, 12};
+  int preset_fall  [2] = '{27, 14};
   int count_b_fall [2] = '{36, 17};
   int count_rise   [2] = '{37, 18};
   int count_fall   [2] = '{39, 19};
 
   string mode_name [2] = '{"1 MHz", "fast"};
-  string line_name [16] = '{"sel1", "sel1_b", "sel0", "sel0_b", "mreset", "samp1", "samp2", "boost",
-                            "thr_en", "cmp_en", "cpre", "count", "count_b", "frame_rst", "pd", "pd_b"};
+  string line_name [15] = '{"sel1", "sel1_b", "sel0", "sel0_b", "mreset", "samp1", "samp2", "boost",
+                            "cmp_en", "cpre", "count", "count_b", "frame_rst", "pd", "pd_b"};
 
   // sequencer and pixel model
   logic clk = 1'b0;
@@ -41,7 +41,7 @@ module sequencer_bench;
   real i_nw, i_ne, i_sw, i_se;
   wire edge_bit;
   wire sel1, sel1_b, sel0, sel0_b, mreset, samp1, samp2, boost;
-  wire thr_en, cmp_en, cpre, count, count_b, frame_rst, pd, pd_b;
+  wire cmp_en, cpre, count, count_b, frame_rst, pd, pd_b;
   wire frame_done, edge_latched;
 
   always #(TICK / 2.0) clk = ~clk;
@@ -50,7 +50,7 @@ module sequencer_bench;
       .clk(clk), .rst_n(rst_n), .pd_request(pd_request), .fast(fast), .edge_in(edge_bit),
       .sel1(sel1), .sel1_b(sel1_b), .sel0(sel0), .sel0_b(sel0_b),
       .mreset(mreset), .samp1(samp1), .samp2(samp2), .boost(boost),
-      .thr_en(thr_en), .cmp_en(cmp_en), .cpre(cpre), .count(count), .count_b(count_b),
+      .cmp_en(cmp_en), .cpre(cpre), .count(count), .count_b(count_b),
       .frame_rst(frame_rst), .pd(pd), .pd_b(pd_b),
       .frame_done(frame_done), .edge_latched(edge_latched)
   );
@@ -59,15 +59,15 @@ module sequencer_bench;
       .i_nw(i_nw), .i_ne(i_ne), .i_sw(i_sw), .i_se(i_se),
       .sel1(sel1), .sel1_b(sel1_b), .sel0(sel0), .sel0_b(sel0_b),
       .mreset(mreset), .samp1(samp1), .samp2(samp2), .boost(boost),
-      .thr_en(thr_en), .cmp_en(cmp_en), .cpre(cpre), .count(count), .count_b(count_b),
+      .cmp_en(cmp_en), .cpre(cpre), .count(count), .count_b(count_b),
       .frame_rst(frame_rst), .pd(pd), .pd_b(pd_b), .edge_bit(edge_bit)
   );
 
-  wire [15:0] lines = {sel1, sel1_b, sel0, sel0_b, mreset, samp1, samp2, boost,
-                       thr_en, cmp_en, cpre, count, count_b, frame_rst, pd, pd_b};
+  wire [14:0] lines = {sel1, sel1_b, sel0, sel0_b, mreset, samp1, samp2, boost,
+                       cmp_en, cpre, count, count_b, frame_rst, pd, pd_b};
 
   function automatic string name_of(input int bit_index);
-    return line_name[15 - bit_index];
+    return line_name[14 - bit_index];
   endfunction
 
   // failure book-keeping
@@ -122,17 +122,17 @@ module sequencer_bench;
   endtask
 
   // expected phase lines at one tick of a frame, step 0 being the reset step
-  function automatic logic [15:0] expected_lines(input int mode, input int step, input int tick);
+  function automatic logic [14:0] expected_lines(input int mode, input int step, input int tick);
     logic [1:0] corner;
-    logic [11:0] phases;
+    logic [10:0] phases;
     if (step == 0) begin
       // memory held in reset, comparator in preset, counter cleared
       corner = corner_a[1];
-      phases = 12'b1110_0010_1101;
+      phases = 11'b111_0010_1101;
     end else begin
       corner = tick < select_b[mode] ? corner_a[step] : corner_b[step];
       phases = {tick < mreset_fall[mode], tick < samp1_fall[mode], tick < samp2_fall[mode],
-                tick >= boost_rise[mode], {2{tick >= compare_rise[mode]}}, tick < preset_fall[mode],
+                tick >= boost_rise[mode], tick >= compare_rise[mode], tick < preset_fall[mode],
                 tick >= count_rise[mode] && tick < count_fall[mode], tick < count_b_fall[mode],
                 3'b001};
     end
@@ -147,11 +147,11 @@ module sequencer_bench;
   end
 
   // edge times of every line
-  real edge_time [16];
-  int edges_in_tick [16];
-  logic [15:0] lines_before = '0;
+  real edge_time [15];
+  int edges_in_tick [15];
+  logic [14:0] lines_before = '0;
   always @(lines) begin
-    for (int bit_index = 0; bit_index < 16; bit_index++)
+    for (int bit_index = 0; bit_index < 15; bit_index++)
       if (lines[bit_index] !== lines_before[bit_index]) begin
         edge_time[bit_index] = $realtime;
         edges_in_tick[bit_index]++;
@@ -172,7 +172,7 @@ module sequencer_bench;
   int frame_pattern;
   bit frame_edge, latched_before, latched_now;
   int current_pattern = 1;
-  logic [15:0] expected, expected_last, lines_last;
+  logic [14:0] expected, expected_last, lines_last;
 
   function automatic string where_in_frame();
     return $sformatf("%s step %0d tick %0d", mode_name[mode], step, tick);
@@ -189,13 +189,13 @@ module sequencer_bench;
   endtask
 
   task automatic judge_tick();
-    logic [15:0] wrong, changed, expected_changed;
+    logic [14:0] wrong, changed, expected_changed;
     check_t check;
     expected = expected_lines(mode, step, tick);
     wrong = expected ^ lines;
-    for (int bit_index = 0; bit_index < 16; bit_index++) begin
+    for (int bit_index = 0; bit_index < 15; bit_index++) begin
       if (step == 0) check = RESET_STEP;
-      else if (bit_index >= 12) check = MASK_ORDER;
+      else if (bit_index >= 11) check = MASK_ORDER;
       else check = TICK_TABLE;
       judge(check, !wrong[bit_index],
             $sformatf("%s is %b at %s, the table has %b", name_of(bit_index), lines[bit_index],
@@ -209,12 +209,12 @@ module sequencer_bench;
     if (step != 0 || tick != 0) begin
       changed = lines ^ lines_last;
       expected_changed = expected ^ expected_last;
-      for (int bit_index = 0; bit_index < 16; bit_index++) begin
+      for (int bit_index = 0; bit_index < 15; bit_index++) begin
         if (!changed[bit_index]) continue;
         judge(TICK_GAP, edges_in_tick[bit_index] == 1,
               $sformatf("%s switches %0d times in the tick before %s", name_of(bit_index),
                         edges_in_tick[bit_index], where_in_frame()));
-        for (int other = 0; other < 16; other++) begin
+        for (int other = 0; other < 15; other++) begin
           if (other == bit_index || (changed[other] && other < bit_index)) continue;
           if (edge_time[bit_index] - edge_time[other] >= TICK - 0.001) continue;
           if (edge_time[bit_index] == edge_time[other])
@@ -297,7 +297,7 @@ module sequencer_bench;
     end
     latched_now = edge_latched;
     lines_last = lines;
-    for (int bit_index = 0; bit_index < 16; bit_index++) edges_in_tick[bit_index] = 0;
+    for (int bit_index = 0; bit_index < 15; bit_index++) edges_in_tick[bit_index] = 0;
   end
 
   // stimulus

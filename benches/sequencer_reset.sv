@@ -9,36 +9,36 @@ module sequencer_reset;
   logic pd_request;
   logic fast;
   logic edge_in;
-  wire [17:0] outputs;
+  wire [16:0] outputs;
 
   always #(TICK / 2.0) clk = ~clk;
 
   sequencer sequencer (
       .clk(clk), .rst_n(rst_n), .pd_request(pd_request), .fast(fast), .edge_in(edge_in),
-      .sel1(outputs[17]), .sel1_b(outputs[16]), .sel0(outputs[15]), .sel0_b(outputs[14]),
-      .mreset(outputs[13]), .samp1(outputs[12]), .samp2(outputs[11]), .boost(outputs[10]),
-      .thr_en(outputs[9]), .cmp_en(outputs[8]), .cpre(outputs[7]), .count(outputs[6]),
+      .sel1(outputs[16]), .sel1_b(outputs[15]), .sel0(outputs[14]), .sel0_b(outputs[13]),
+      .mreset(outputs[12]), .samp1(outputs[11]), .samp2(outputs[10]), .boost(outputs[9]),
+      .cmp_en(outputs[8]), .cpre(outputs[7]), .count(outputs[6]),
       .count_b(outputs[5]), .frame_rst(outputs[4]), .pd(outputs[3]), .pd_b(outputs[2]),
       .frame_done(outputs[1]), .edge_latched(outputs[0])
   );
 
-  string output_name [18] = '{"sel1", "sel1_b", "sel0", "sel0_b", "mreset", "samp1", "samp2", "boost",
-                              "thr_en", "cmp_en", "cpre", "count", "count_b", "frame_rst", "pd", "pd_b",
+  string output_name [17] = '{"sel1", "sel1_b", "sel0", "sel0_b", "mreset", "samp1", "samp2", "boost",
+                              "cmp_en", "cpre", "count", "count_b", "frame_rst", "pd", "pd_b",
                               "frame_done", "edge_latched"};
 
   // every output at every clock from the first reset on
   bit checking = 1'b0;
-  bit seen_unknown [18];
+  bit seen_unknown [17];
   int clocks_checked = 0;
 
   always @(posedge clk) begin
     #(TICK / 4.0);
     if (checking) begin
       clocks_checked++;
-      for (int bit_index = 0; bit_index < 18; bit_index++)
-        if (outputs[17 - bit_index] !== 1'b0 && outputs[17 - bit_index] !== 1'b1 && !seen_unknown[bit_index]) begin
+      for (int bit_index = 0; bit_index < 17; bit_index++)
+        if (outputs[16 - bit_index] !== 1'b0 && outputs[16 - bit_index] !== 1'b1 && !seen_unknown[bit_index]) begin
           seen_unknown[bit_index] = 1'b1;
-          $display("FAIL %s is %b at %0.1f ns", output_name[bit_index], outputs[17 - bit_index], $realtime);
+          $display("FAIL %s is %b at %0.1f ns", output_name[bit_index], outputs[16 - bit_index], $realtime);
         end
     end
   end

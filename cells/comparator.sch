@@ -5,12 +5,13 @@ V {}
 S {}
 E {}
 C {devices/iopin.sym} 40 40 0 0 {name=p1 lab=x}
+C {devices/iopin.sym} 40 400 0 0 {name=p10 lab=in}
 C {devices/ipin.sym} 40 80 0 0 {name=p2 lab=cmp_en}
 C {devices/ipin.sym} 40 120 0 0 {name=p3 lab=cpre}
 C {devices/opin.sym} 40 160 0 0 {name=p4 lab=e}
 C {devices/opin.sym} 40 200 0 0 {name=p5 lab=o1}
 C {devices/ipin.sym} 40 240 0 0 {name=p6 lab=fg}
-C {devices/ipin.sym} 40 280 0 0 {name=p7 lab=vbn}
+C {devices/ipin.sym} 40 280 0 0 {name=p7 lab=vbp}
 C {devices/iopin.sym} 40 320 0 0 {name=p8 lab=vddp}
 C {devices/iopin.sym} 40 360 0 0 {name=p9 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 100 0 0 {name=MI1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -54,13 +55,13 @@ C {devices/lab_pin.sym} 1320 270 0 1 {name=l25 lab=vddp}
 C {devices/lab_pin.sym} 1280 300 0 0 {name=l26 lab=in}
 C {devices/lab_pin.sym} 1320 330 0 1 {name=l27 lab=o1}
 C {devices/lab_pin.sym} 1320 300 0 1 {name=l28 lab=vddp}
-T {input, unit of M3A and M3B: trip at vddp - Vsg(13 nA)} 1360 250 0 0 0.2 0.2 {}
+T {input, unit of M3A and M3B} 1360 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=M2 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 270 0 1 {name=l29 lab=o1}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l30 lab=g2}
 C {devices/lab_pin.sym} 1820 330 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1820 300 0 1 {name=l32 lab=vss}
-T {class-AB pull-down, unit of M4: 13 nA at vbn} 1860 250 0 0 0.2 0.2 {}
+T {class-AB pull-down: 50 nA at vbc} 1860 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 500 0 0 {name=C1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 470 0 1 {name=l33 lab=in}
 C {devices/lab_pin.sym} 300 530 0 1 {name=l34 lab=g2}
@@ -80,19 +81,19 @@ T {W=1.26 balances MP1's channel charge} 1360 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 500 0 0 {name=MP3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 470 0 1 {name=l43 lab=g2}
 C {devices/lab_pin.sym} 1780 500 0 0 {name=l44 lab=cpre}
-C {devices/lab_pin.sym} 1820 530 0 1 {name=l45 lab=vbn}
+C {devices/lab_pin.sym} 1820 530 0 1 {name=l45 lab=vbc}
 C {devices/lab_pin.sym} 1820 500 0 1 {name=l46 lab=vss}
-T {preset: M2 at its bias} 1860 450 0 0 0.2 0.2 {}
+T {preset: M2 at vbc} 1860 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 700 0 0 {name=MP4 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 670 0 1 {name=l47 lab=g2}
 C {devices/lab_pin.sym} 280 700 0 0 {name=l48 lab=cpre_b}
-C {devices/lab_pin.sym} 320 730 0 1 {name=l49 lab=vbn}
+C {devices/lab_pin.sym} 320 730 0 1 {name=l49 lab=vbc}
 C {devices/lab_pin.sym} 320 700 0 1 {name=l50 lab=vddp}
 T {W=1.26 balances MP3's channel charge} 360 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=MP5 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 670 0 1 {name=l51 lab=g2}
-C {devices/lab_pin.sym} 780 700 0 0 {name=l52 lab=vbn}
-C {devices/lab_pin.sym} 820 730 0 1 {name=l53 lab=vbn}
+C {devices/lab_pin.sym} 780 700 0 0 {name=l52 lab=vbc}
+C {devices/lab_pin.sym} 820 730 0 1 {name=l53 lab=vbc}
 C {devices/lab_pin.sym} 820 700 0 1 {name=l54 lab=vss}
 T {off device: sets g2 at dc only} 860 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 700 0 0 {name=MF1 L=0.25 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -122,13 +123,13 @@ C {devices/lab_pin.sym} 1320 870 0 1 {name=l69 lab=vddp}
 C {devices/lab_pin.sym} 1280 900 0 0 {name=l70 lab=o1}
 C {devices/lab_pin.sym} 1320 930 0 1 {name=l71 lab=o2}
 C {devices/lab_pin.sym} 1320 900 0 1 {name=l72 lab=vddp}
-T {two units against one of M4: trips 25 mV above the preset} 1360 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 900 0 0 {name=M4 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {two units against M4 at twice M2: near balance at the preset} 1360 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 900 0 0 {name=M4 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 870 0 1 {name=l73 lab=o2}
 C {devices/lab_pin.sym} 1780 900 0 0 {name=l74 lab=g4}
 C {devices/lab_pin.sym} 1820 930 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 1820 900 0 1 {name=l76 lab=vss}
-T {as M2} 1860 850 0 0 0.2 0.2 {}
+T {L=1: about twice M2, so o2 falls within the compare at 10 nA} 1860 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1100 0 0 {name=C3 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1070 0 1 {name=l77 lab=o1}
 C {devices/lab_pin.sym} 300 1130 0 1 {name=l78 lab=g4}
@@ -136,19 +137,19 @@ T {18 fF: g4 follows o1} 360 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1100 0 0 {name=MP6 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1070 0 1 {name=l79 lab=g4}
 C {devices/lab_pin.sym} 780 1100 0 0 {name=l80 lab=cpre}
-C {devices/lab_pin.sym} 820 1130 0 1 {name=l81 lab=vbn}
+C {devices/lab_pin.sym} 820 1130 0 1 {name=l81 lab=vbc}
 C {devices/lab_pin.sym} 820 1100 0 1 {name=l82 lab=vss}
-T {preset: M4 at its bias} 860 1050 0 0 0.2 0.2 {}
+T {preset: M4 at vbc} 860 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 1100 0 0 {name=MP7 L=0.15 W=1.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 1070 0 1 {name=l83 lab=g4}
 C {devices/lab_pin.sym} 1280 1100 0 0 {name=l84 lab=cpre_b}
-C {devices/lab_pin.sym} 1320 1130 0 1 {name=l85 lab=vbn}
+C {devices/lab_pin.sym} 1320 1130 0 1 {name=l85 lab=vbc}
 C {devices/lab_pin.sym} 1320 1100 0 1 {name=l86 lab=vddp}
 T {W=1.26 balances MP6's channel charge} 1360 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1100 0 0 {name=MP8 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1070 0 1 {name=l87 lab=g4}
-C {devices/lab_pin.sym} 1780 1100 0 0 {name=l88 lab=vbn}
-C {devices/lab_pin.sym} 1820 1130 0 1 {name=l89 lab=vbn}
+C {devices/lab_pin.sym} 1780 1100 0 0 {name=l88 lab=vbc}
+C {devices/lab_pin.sym} 1820 1130 0 1 {name=l89 lab=vbc}
 C {devices/lab_pin.sym} 1820 1100 0 1 {name=l90 lab=vss}
 T {off device: sets g4 at dc only} 1860 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1300 0 0 {name=M5 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -175,3 +176,16 @@ C {devices/lab_pin.sym} 1820 1270 0 1 {name=l104 lab=vddp}
 C {devices/lab_pin.sym} 1780 1300 0 0 {name=l105 lab=cpre_b}
 C {devices/lab_pin.sym} 1820 1330 0 1 {name=l106 lab=o2}
 C {devices/lab_pin.sym} 1820 1300 0 1 {name=l107 lab=vddp}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1500 0 0 {name=MB1 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {bias leg: W=1 L=1 at vbp, 50 nA} 360 1450 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 1470 0 1 {name=l200 lab=vddp}
+C {devices/lab_pin.sym} 280 1500 0 0 {name=l201 lab=vbp}
+C {devices/lab_pin.sym} 320 1530 0 1 {name=l202 lab=vbc}
+C {devices/lab_pin.sym} 320 1500 0 1 {name=l203 lab=vddp}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1500 0 0 {name=MB4 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {as M2, which copies its 50 nA: vbc keeps the presets off vbn} 1860 1450 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 1470 0 1 {name=l212 lab=vbc}
+C {devices/lab_pin.sym} 1780 1500 0 0 {name=l213 lab=vbc}
+C {devices/lab_pin.sym} 1820 1530 0 1 {name=l214 lab=vss}
+C {devices/lab_pin.sym} 1820 1500 0 1 {name=l215 lab=vss}
+

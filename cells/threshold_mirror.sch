@@ -5,8 +5,7 @@ V {}
 S {}
 E {}
 C {devices/ipin.sym} 40 40 0 0 {name=p1 lab=iref}
-C {devices/iopin.sym} 40 80 0 0 {name=p2 lab=x}
-C {devices/ipin.sym} 40 120 0 0 {name=p3 lab=thr_en}
+C {devices/opin.sym} 40 80 0 0 {name=p2 lab=th}
 C {devices/opin.sym} 40 160 0 0 {name=p4 lab=vcas}
 C {devices/opin.sym} 40 200 0 0 {name=p5 lab=vcasp}
 C {devices/opin.sym} 40 240 0 0 {name=p6 lab=vreset}
@@ -37,25 +36,7 @@ C {devices/lab_pin.sym} 1820 70 0 1 {name=l13 lab=mth}
 C {devices/lab_pin.sym} 1780 100 0 0 {name=l14 lab=iref}
 C {devices/lab_pin.sym} 1820 130 0 1 {name=l15 lab=th}
 C {devices/lab_pin.sym} 1820 100 0 1 {name=l16 lab=vddp}
-T {matched to MR2, flat to 0.02 nA for x from 0.5 to 1.2 V} 1860 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 300 0 0 {name=MT3 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 270 0 1 {name=l17 lab=th}
-C {devices/lab_pin.sym} 280 300 0 0 {name=l18 lab=thr_en_b}
-C {devices/lab_pin.sym} 320 330 0 1 {name=l19 lab=x}
-C {devices/lab_pin.sym} 320 300 0 1 {name=l20 lab=vddp}
-T {L=0.5: an L=0.15 switch leaks 0.5 nA into x at ff_hot} 360 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MT4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 270 0 1 {name=l21 lab=vddp}
-C {devices/lab_pin.sym} 780 300 0 0 {name=l22 lab=thr_en}
-C {devices/lab_pin.sym} 820 330 0 1 {name=l23 lab=thr_en_b}
-C {devices/lab_pin.sym} 820 300 0 1 {name=l24 lab=vddp}
-T {minimum inverter} 860 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=MT5 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 270 0 1 {name=l25 lab=thr_en_b}
-C {devices/lab_pin.sym} 1280 300 0 0 {name=l26 lab=thr_en}
-C {devices/lab_pin.sym} 1320 330 0 1 {name=l27 lab=vss}
-C {devices/lab_pin.sym} 1320 300 0 1 {name=l28 lab=vss}
-T {minimum inverter} 1360 250 0 0 0.2 0.2 {}
+T {matched to MR2, flat to 0.02 nA for th from 0.5 to 1.2 V} 1860 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 300 0 0 {name=MU1 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 270 0 1 {name=l29 lab=vddp}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l30 lab=vbp}
@@ -194,4 +175,4 @@ C {devices/lab_pin.sym} 780 1500 0 0 {name=l118 lab=vbn}
 C {devices/lab_pin.sym} 820 1530 0 1 {name=l119 lab=vss}
 C {devices/lab_pin.sym} 820 1500 0 1 {name=l120 lab=vss}
 T {8 nA} 860 1450 0 0 0.2 0.2 {}
-T {The threshold pair has iref itself as its gate, so the reference leg needs no node made from a copy of it. MU1 to MU3 hold iref at vss until vcas is up after power-down, so that every leg starts strongly on.} 300 -60 0 0 0.2 0.2 {}
+T {The threshold leg is never switched. It feeds the comparator input, whose preset absorbs it while the memory samples, so its drain and iref carry no switching charge into x. The threshold pair has iref itself as its gate, so the reference leg needs no node made from a copy of it. MU1 to MU3 hold iref at vss until vcas is up after power-down, so that every leg starts strongly on.} 300 -60 0 0 0.2 0.2 {}

@@ -6,13 +6,14 @@ set size {
     MP1 {0.42 0.15}  MP2 {1.26 0.15}  MP3 {0.42 0.15}  MP4 {1.26 0.15}  MP5 {0.42 1}
     MP6 {0.42 0.15}  MP7 {1.26 0.15}  MP8 {0.42 1}
     MF1 {2 0.25}     MF2 {4 0.18}     MF2B {4 0.18}
-    M3A {1 1}        M3B {1 1}        M4  {0.42 2}
+    M3A {1 1}        M3B {1 1}        M4  {0.42 1}
     M5  {0.42 0.5}   M6  {0.42 0.5}   MP9 {0.42 0.5}
     C1  {4 4}        C2  {2.2 2.2}    C3  {3 3}
+    MB1 {1 1}        MB4 {0.42 2}
 }
 
 # cell outline
-set width  18.35
+set width  21.6
 set height 11.5
 set rail   0.48
 
@@ -48,6 +49,7 @@ set y_mp9 9.0
 set y_o2  9.3
 set x_mp7 16.1
 set x_m5  17.3
+set x_mb  19.95
 
 # capacitor plate corners (lower left)
 set c1_at {5.5 7.1}
@@ -111,11 +113,11 @@ rect viali 2.6 0.185 [expr {$width-0.5}] 0.355
 
 set y_rail [expr {$height-$rail}]
 rect metal1 0 $y_rail $width $height
-rect nwell 3.455 [expr {$y_p-0.5}] 18.02 $height
-rect nsubdiff 3.7 [expr {$height-0.48}] 17.75 [expr {$height-0.18}]
-rect nsubdiffcont 3.85 [expr {$height-0.415}] 17.6 [expr {$height-0.245}]
-rect locali 3.75 [expr {$height-0.45}] 17.7 [expr {$height-0.21}]
-rect viali 3.9 [expr {$height-0.415}] 17.55 [expr {$height-0.245}]
+rect nwell 3.455 [expr {$y_p-0.5}] [expr {$width-0.33}] $height
+rect nsubdiff 3.7 [expr {$height-0.48}] [expr {$width-0.6}] [expr {$height-0.18}]
+rect nsubdiffcont 3.85 [expr {$height-0.415}] [expr {$width-0.75}] [expr {$height-0.245}]
+rect locali 3.75 [expr {$height-0.45}] [expr {$width-0.65}] [expr {$height-0.21}]
+rect viali 3.9 [expr {$height-0.415}] [expr {$width-0.8}] [expr {$height-0.245}]
 
 # clamp: MF2 and MF2B share their vss column, in a well of their own tied to in
 fet MF2 p $x_mf2 $y_n1 top
@@ -229,7 +231,8 @@ via1 $x_mi3 $t_pre
 fet M4 n $x_m4 $y_n1 top
 fet M3A p $x_m3a $y_p bottom
 fet M3B p $x_m3b $y_p bottom
-vline [expr {$x_m4+1.03}] [expr {$x_m4+1.26}] $rail $y_n1
+vline [expr {$x_m4+0.53}] [expr {$x_m4+0.76}] $rail $y_n1
+rect metal1 [expr {$x_m4-1.42}] $y_n1 [expr {$x_m4-0.53}] [expr {$y_n1+0.3}]
 vline [expr {$x_m4-1.42}] [expr {$x_m4-1.13}] $y_n1 [expr {$r4+0.16}]
 via1 [expr {$x_m4-1.275}] $r4
 vline [expr {$x_m3a-0.76}] [expr {$x_m3a-0.53}] $y_p $y_rail
@@ -285,14 +288,32 @@ via1 [expr {$x_m5+0.525}] $r5
 vline [expr {$x_m5-0.13}] [expr {$x_m5+0.13}] [expr {$y_n1+0.58}] [expr {$y_o2+0.16}]
 via1 $x_m5 $y_o2
 
+# bias leg of the presets: MB1 from vbp into the MB4 diode, both on vbc
+fet MB4 n $x_mb $y_n1 top
+fet MB1 p $x_mb $y_p bottom
+stub MB4 $x_mb right $rail [expr {$y_n1+0.1}]
+set x [stub MB4 $x_mb left $y_n1 [expr {$r1+0.16}]]
+via1 $x $r1
+rect metal1 [expr {$x-0.115}] [expr {$y_n1+0.58}] [expr {$x_mb+0.13}] [expr {$y_n1+0.84}]
+vline [expr {$x_mb-0.13}] [expr {$x_mb+0.13}] [expr {$y_n1+0.58}] [expr {$y_n1+0.84}]
+stub MB1 $x_mb right [expr {$y_p+0.1}] $y_rail
+# the drain drops clear of the gate contact
+set x [column MB1 $x_mb left]
+rect metal1 [expr {$x-0.505}] [expr {$y_p+0.5}] [expr {$x+0.115}] [expr {$y_p+0.8}]
+vline [expr {$x-0.505}] [expr {$x-0.275}] [expr {$r1-0.16}] [expr {$y_p+0.8}]
+rect metal1 [expr {$x-0.505}] [expr {$r1-0.16}] [expr {$x+0.115}] [expr {$r1+0.16}]
+vline [expr {$x_mb-0.13}] [expr {$x_mb+0.13}] [expr {$r3-0.16}] [expr {$y_p-0.205}]
+via1 $x_mb $r3
+track $r3 [expr {$x_mb-0.16}] $width
+
 # routing tracks
 # o2 reaches the output inverter above MP7, so that it never crosses a g4 wire
 track $y_o2 [expr {$x_mp9-0.555}] [expr {$x_m5+0.16}]
 track $t_en 0 5.6
 track $t_pre 0 13.25
 track $r1 0 5.15
-track $r1 7.45 $width
-track $r2 0.27 8.3
+track $r1 7.45 [expr {$x_mb+1.3}]
+track $r2 0 8.3
 track $r3 0 3.2
 track $r3 8.35 10.7
 track $r4 11.95 14.0
@@ -353,7 +374,8 @@ pin fg metal2 0 [expr {$r3-0.13}] 0.3 [expr {$r3+0.13}]
 pin o1 metal2 0 [expr {$r5-0.13}] 0.3 [expr {$r5+0.13}]
 pin cmp_en metal2 0 [expr {$t_en-0.13}] 0.3 [expr {$t_en+0.13}]
 pin cpre metal2 0 [expr {$t_pre-0.13}] 0.3 [expr {$t_pre+0.13}]
-pin vbn metal2 [expr {$width-0.3}] [expr {$r1-0.13}] $width [expr {$r1+0.13}]
+pin in metal2 0 [expr {$r2-0.13}] 0.3 [expr {$r2+0.13}]
+pin vbp metal2 [expr {$width-0.3}] [expr {$r3-0.13}] $width [expr {$r3+0.13}]
 pin e metal2 [expr {$width-0.3}] [expr {$r5-0.13}] $width [expr {$r5+0.13}]
 
 finish comparator $width $height

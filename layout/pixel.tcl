@@ -3,7 +3,7 @@ set present {switch_unit threshold_mirror comparator pass_counter memory power_d
 
 # outline; the width follows the first row, with the bias lanes beside the mirror
 set margin  0.6
-set right_margin 3.3
+set right_margin 6.55
 set rail    0.48
 set gap_y   0.3
 # the e run and lanes above the comparator keep 1.34 um from its MIM (capm.11)
@@ -17,7 +17,7 @@ set track_y0    8.55
 set track_pitch 0.63
 set track_w     0.3
 set tracks {
-    iref sel1_b sel0 thr_en sel0_b sel1 boost samp2 samp1 mreset cpre cmp_en
+    iref sel1_b sel0 sel0_b sel1 boost samp2 samp1 mreset cpre cmp_en
 }
 set upper_tracks {frame_rst count_b count pd pd_b}
 
@@ -50,7 +50,7 @@ set rows {x 11.75 vcas 12.13 vreset 12.51 vcasp 12.89 vbp 13.27 vbn 13.65}
 # rises on the mirror side.
 set lane_sel1_b 0.5
 set lane_photo  1.17
-set lane_thr    1.17
+set lane_th     1.17
 set lane_guard  1.84
 set lane_x      2.51
 set lane_vcas   3.18
@@ -59,7 +59,7 @@ set lane_cmp_guard 5.22
 set lane_cmp    5.87
 set lane_mreset -3.9
 set lane_bias   {vreset 0.35 vcasp 1.0 vcas 1.65 vbp 2.3 vbn 2.95}
-set lane_right  2.95
+set lane_right  6.2
 set lane_left   0.3
 set lane_w      0.33
 
@@ -83,7 +83,7 @@ set edge_run_x  4.95
 set vddp_x      2.5
 set vddp_gap_x  6.35
 set vddp_jog_y  11.8
-set vss_right_x 2.65
+set vss_right_x 5.9
 set vss_left_x  0.15
 set strap_w     0.3
 
@@ -94,8 +94,8 @@ set right_gap   0.95
 
 set port_names {
     switch_unit      {photo nw ne sw se x sel1 sel1_b sel0 sel0_b vcas vddp vss}
-    threshold_mirror {iref x thr_en vcas vcasp vreset vbn vbp vddp vss}
-    comparator       {x cmp_en cpre e o1 fg vbn vddp vss}
+    threshold_mirror {iref th vcas vcasp vreset vbn vbp vddp vss}
+    comparator       {x in cmp_en cpre e o1 fg vbp vddp vss}
     memory           {x xs mreset samp1 samp2 boost vcasp vreset vddp vdd vss}
     power_down       {pd pd_b vdd vddp vbp vcasp vbn vcas vreset edge vss}
     pass_counter     {e count count_b frame_rst edge vddp vss}
@@ -130,7 +130,7 @@ foreach cell $present {
 
 # x positions from the first row's leaves
 set channel [expr {$margin + [lindex $size(switch_unit) 0]}]
-foreach name {lane_sel1_b lane_photo lane_x lane_thr lane_guard lane_vcas
+foreach name {lane_sel1_b lane_photo lane_x lane_th lane_guard lane_vcas
         lane_xgap lane_cmp_guard lane_cmp lane_mreset
         lane_count lane_frame edge_run_x vddp_x vddp_gap_x threshold_x} {
     set $name [expr {$channel + [set $name]}]
@@ -506,9 +506,6 @@ to_track sel0_b $lane_samp1 [port_y switch_unit sel0_b]
 to_track sel1 {*}[riser switch_unit sel1]
 to_track iref {*}[riser threshold_mirror iref]
 
-# --- threshold mirror: enable onto its track
-to_track thr_en $lane_thr [stub threshold_mirror thr_en $lane_thr]
-
 # vss lane between the sequencer lanes and x, tied to the bottom rail
 guard $lane_guard 0 $shield_high
 mcon_via1 $lane_guard [expr {$rail / 2.0}]
@@ -516,7 +513,6 @@ via2 $lane_guard [expr {$rail / 2.0}]
 
 # --- x: switch and mirror in the channel, then across to the comparator
 set x_low [stub switch_unit x $lane_x]
-stub threshold_mirror x $lane_x
 set x_row [row x $lane_x $lane_xgap]
 lane $lane_x $x_low $x_row
 set x_high [stub comparator x $lane_xgap]
@@ -540,10 +536,16 @@ set vcas_row [row vcas $lane_vcas [dict get $lane_bias vcas]]
 set vcas_low [stub switch_unit vcas $lane_vcas]
 lane $lane_vcas $vcas_low $vcas_row
 
-# vbn to the comparator tail
-set vbn_lane [dict get $lane_bias vbn]
-set vbn_high [stub comparator vbn $vbn_lane]
-lane $vbn_lane $bias_y(vbn) $vbn_high
+# vbn up to its row, for the power-down stage
+lane [dict get $lane_bias vbn] $bias_y(vbn) [dict get $rows vbn]
+
+# vbp on to the comparator's bias leg, beside the comparator
+set vbp_row [row vbp [dict get $lane_bias vbp] $lane_right]
+lane $lane_right $vbp_row [stub comparator vbp $lane_right]
+
+# --- threshold leg: up the channel into the comparator input
+set th_low [stub threshold_mirror th $lane_th]
+lane $lane_th $th_low [stub comparator in $lane_th]
 
 # --- comparator controls onto the top tracks, and the clamp
 # cpre drops from the comparator's own stub, so that x keeps a free lane on

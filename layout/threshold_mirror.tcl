@@ -16,9 +16,6 @@ set n0_top 1.68
 # device sizes (w l)
 set size_mr1 {1.5 4}
 set size_mr2 {1 0.5}
-set size_mt3 {0.42 0.5}
-set size_mt4 {0.42 0.15}
-set size_mt5 {0.42 0.15}
 set size_mu1 {0.42 8}
 set size_mu2 {0.42 0.5}
 set size_mu3 {0.42 1}
@@ -123,14 +120,12 @@ device XDB1 pfet $size_mr2 7.45 $yb up
 device XMR2 pfet $size_mr2 8.80 $yb up
 device XMT2 pfet $size_mr2 10.15 $yb up
 device XDB2 pfet $size_mr2 11.50 $yb up
-device XMT3 pfet $size_mt3 12.85 $yb up
 device XMB1 pfet $size_mb1 14.20 $yb up
 
 # --- row c: long vbp loads
 device XMV1 pfet $size_mv1 0.22 $yc down
 device XMC1 pfet $size_mc1 3.57 $yc down
 device XMU1 pfet $size_mu1 8.86 $yc down
-device XMT4 pfet $size_mt4 17.71 $yc down
 
 # --- nfet row 2: vcas diodes, vddp diode on its side, start-up
 device XMC2 nfet $size_mc2 0.30 $n2_y up
@@ -138,7 +133,6 @@ device XMC3 nfet $size_mc2 1.59 $n2_y up
 device XMP1 nfet $size_mp1 3.50 $n2_rot_y right
 device XMU3 nfet $size_mu3 14.455 $n2_small_y up
 device XMU2 nfet $size_mu2 15.745 $n2_small_y up
-device XMT5 nfet $size_mt5 17.71 $n2_small_y up
 
 # --- nfet row 1: cs diode on its side, vreset divider
 device XMC4 nfet $size_mc4 0.30 $n1_y right
@@ -185,14 +179,10 @@ rect metal1 11.53 7.9 12.55 8.345
 rect metal1 0.25 6.51 18.76 6.77
 
 # --- row c local metal
-foreach x {0.365 9.005 17.855} {
+foreach x {0.365 9.005} {
     rect metal1 [expr {$x - 0.115}] 6.3 [expr {$x + 0.115}] 6.6
 }
 rect metal1 0.53 5.515 17.13 5.745
-rect metal1 17.93 5.16 18.22 5.515
-rect metal1 18.18 4.35 18.78 4.58
-rect metal1 18.55 4.35 18.78 6.37
-rect metal1 18.18 6.14 18.78 6.37
 
 # --- nfet row 2 local metal
 rect metal1 0.33 3.4 0.56 3.8
@@ -205,7 +195,6 @@ rect metal1 13.5 4.51 13.89 4.74
 rect metal1 15.6 3.91 18.78 4.21
 rect metal1 18.55 0.4 18.78 4.21
 rect metal1 15.775 4.2 16.005 4.4
-rect metal1 17.74 4.2 17.97 4.4
 rect metal1 17.48 3.7 17.71 3.92
 
 # --- nfet row 1 local metal
@@ -234,10 +223,9 @@ via1 10.295 7.41
 wire metal2 $w2 13.795 9.84 10.295 9.84
 wire metal2 $w2 10.295 9.84 10.295 7.41
 
-# th
+# th: the cascode drain straight to its port
 via1 11.085 7.12
-via1 12.995 7.12
-wire metal2 $w2 11.085 7.12 12.995 7.12
+wire metal2 $w2 11.085 7.12 13.785 7.12
 
 # iref: mirror gates, MB1, MU3 and the port
 via1 13.4 8.77
@@ -287,24 +275,8 @@ wire metal2 $w2 15.245 4.56 16.68 4.56
 wire metal2 $w2 16.68 4.56 16.68 6.16
 wire metal2 $w2 16.68 6.16 17.295 6.16
 
-# thr_en port
-via1 18.075 5.34
-rect metal2 18.075 5.27 $cell_w 5.41
-
-# thr_en_b to MT3
-via1 18.665 6.0
-via2 18.665 6.0
-rect metal1 18.505 5.87 18.825 6.37
-rect metal1 18.18 5.95 18.825 6.37
-via2 13.35 6.0
-wire metal3 $w3 13.35 6.0 18.665 6.0
-via1 13.35 7.65
-wire metal2 $w2 13.35 6.0 13.35 7.65
-
-# x
-via1 13.785 7.12
 via2 13.785 6.7
-rect metal2 13.655 6.6 13.915 7.0
+rect metal2 13.655 6.6 13.915 7.19
 via2 18.75 6.7
 wire metal3 $w3 13.785 6.7 18.75 6.7
 rect metal2 18.75 6.63 $cell_w 6.77
@@ -355,8 +327,7 @@ pin vreset metal2 0 3.43 0.3 3.57
 pin vcasp metal2 0 4.33 0.3 4.47
 pin vcas metal2 0 5.23 0.3 5.37
 pin vbp metal2 0 6.57 0.3 6.71
-pin thr_en metal2 18.7 5.27 $cell_w 5.41
-pin x metal2 18.7 6.63 $cell_w 6.77
+pin th metal2 18.7 6.63 $cell_w 6.77
 pin iref metal2 18.7 7.38 $cell_w 7.52
 
 select top cell

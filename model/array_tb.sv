@@ -16,7 +16,7 @@ module array_tb;
   logic rst_n = 1'b0;
   logic pd_request = 1'b1;
   logic sel1, sel1_b, sel0, sel0_b, mreset, samp1, samp2, boost;
-  logic thr_en, cmp_en, cpre, count, count_b, frame_rst, pd, pd_b;
+  logic cmp_en, cpre, count, count_b, frame_rst, pd, pd_b;
   logic frame_done, edge_latched;
   logic edge_bits [SIZE][SIZE];
 
@@ -36,7 +36,6 @@ module array_tb;
       .samp1       (samp1),
       .samp2       (samp2),
       .boost       (boost),
-      .thr_en      (thr_en),
       .cmp_en      (cmp_en),
       .cpre        (cpre),
       .count       (count),
@@ -64,7 +63,6 @@ module array_tb;
           .samp1    (samp1),
           .samp2    (samp2),
           .boost    (boost),
-          .thr_en   (thr_en),
           .cmp_en   (cmp_en),
           .cpre     (cpre),
           .count    (count),

@@ -13,7 +13,6 @@ module pixel_model (
     input  logic samp1,
     input  logic samp2,
     input  logic boost,
-    input  logic thr_en,
     input  logic cmp_en,
     input  logic cpre,
     input  logic count,
@@ -182,7 +181,7 @@ module pixel_model (
   always @* begin
     net = corner_current(sel1, sel0) - stored - (threshold + comparator_offset);
     if (!sampled_sel1 && sel1) net = net - rising_offset;
-    e = cmp_en && thr_en && !cpre && net > 0.0;
+    e = cmp_en && !cpre && net > 0.0;
   end
 
   // pass counter with its sticky flag, cleared by the reset step and lost in power-down

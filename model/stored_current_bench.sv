@@ -11,7 +11,7 @@ module stored_current_bench;
   integer samples = 0;
 
   logic sel1, sel1_b, sel0, sel0_b, mreset, samp1, samp2, boost;
-  logic thr_en, cmp_en, cpre, count, count_b, frame_rst, pd, pd_b;
+  logic cmp_en, cpre, count, count_b, frame_rst, pd, pd_b;
   logic frame_done, edge_latched, edge_bit;
 
   `include "parameter_file.svh"
@@ -21,7 +21,7 @@ module stored_current_bench;
   sequencer sequencer (
       .clk, .rst_n, .pd_request, .fast(1'b0), .edge_in(edge_bit),
       .sel1, .sel1_b, .sel0, .sel0_b, .mreset, .samp1, .samp2, .boost,
-      .thr_en, .cmp_en, .cpre, .count, .count_b, .frame_rst, .pd, .pd_b,
+      .cmp_en, .cpre, .count, .count_b, .frame_rst, .pd, .pd_b,
       .frame_done, .edge_latched
   );
 
@@ -29,7 +29,7 @@ module stored_current_bench;
   pixel_model pixel (
       .i_nw(iextreme), .i_ne(iin), .i_sw(iin), .i_se(iin),
       .sel1, .sel1_b, .sel0, .sel0_b, .mreset, .samp1, .samp2, .boost,
-      .thr_en, .cmp_en, .cpre, .count, .count_b, .frame_rst, .pd, .pd_b,
+      .cmp_en, .cpre, .count, .count_b, .frame_rst, .pd, .pd_b,
       .edge_bit
   );
 

@@ -14,7 +14,6 @@ module sequencer (
     output logic samp1,
     output logic samp2,
     output logic boost,
-    output logic thr_en,
     output logic cmp_en,
     output logic cpre,
     output logic count,
@@ -51,7 +50,7 @@ module sequencer (
   localparam logic [11:0] SAMP2_FALL   = {6'd9,  6'd18};
   localparam logic [11:0] SELECT_B     = {6'd10, 6'd19};
   localparam logic [11:0] COMPARE_RISE = {6'd11, 6'd20};
-  localparam logic [11:0] PRESET_FALL  = {6'd12, 6'd21};
+  localparam logic [11:0] PRESET_FALL  = {6'd14, 6'd27};
   // The clamp holds x until the next step's reset takes over: with the guard tick unclamped, x and
   // the photodiode of corner B fell below ground at 350 nA.
   localparam logic [11:0] COMPARE_FALL = {6'd20, 6'd40};
@@ -109,7 +108,7 @@ module sequencer (
   logic [3:0] mask_next;
   logic [1:0] select_next;
   logic [3:0] select_lines;
-  logic [15:0] lines_next;
+  logic [14:0] lines_next;
   logic in_mask;
 
   always_comb begin
@@ -126,18 +125,18 @@ module sequencer (
     select_lines = {select_next[1], ~select_next[1], select_next[0], ~select_next[0]};
 
     case (state_next)
-      POWER_DOWN: lines_next = 16'b0000_0000_0000_0010;
-      DONE: lines_next = {select_lines, 8'b0000_0010, 4'b1001};
+      POWER_DOWN: lines_next = 15'b000_0000_0000_0010;
+      DONE: lines_next = {select_lines, 7'b000_0010, 4'b1001};
       default:
         if (!in_mask)
-          lines_next = {select_lines, 8'b1110_0010, 4'b1101};
+          lines_next = {select_lines, 7'b111_0010, 4'b1101};
         else
           lines_next = {select_lines,
                         tick_next < ticks(MRESET_FALL, mode_next),
                         tick_next < ticks(SAMP1_FALL, mode_next),
                         tick_next < ticks(SAMP2_FALL, mode_next),
                         tick_next >= ticks(BOOST_RISE, mode_next),
-                        {2{tick_next >= ticks(COMPARE_RISE, mode_next) && tick_next < ticks(COMPARE_FALL, mode_next)}},
+                        tick_next >= ticks(COMPARE_RISE, mode_next) && tick_next < ticks(COMPARE_FALL, mode_next),
                         // the comparator idles in preset, so its input waits at the trip level
                         tick_next < ticks(PRESET_FALL, mode_next),
                         tick_next >= ticks(COUNT_RISE, mode_next) && tick_next < ticks(COUNT_FALL, mode_next),
@@ -154,7 +153,7 @@ module sequencer (
       tick <= 6'd0;
       mode <= 1'b0;
       {sel1, sel1_b, sel0, sel0_b, mreset, samp1, samp2, boost} <= 8'b0;
-      {thr_en, cmp_en, cpre, count, count_b, frame_rst} <= 6'b0;
+      {cmp_en, cpre, count, count_b, frame_rst} <= 5'b0;
       pd <= 1'b1;
       pd_b <= 1'b0;
       frame_done <= 1'b0;
@@ -164,8 +163,8 @@ module sequencer (
       step <= step_next;
       tick <= tick_next;
       mode <= mode_next;
-      {sel1, sel1_b, sel0, sel0_b, mreset, samp1, samp2, boost} <= lines_next[15:8];
-      {thr_en, cmp_en, cpre, count, count_b, frame_rst, pd, pd_b} <= lines_next[7:0];
+      {sel1, sel1_b, sel0, sel0_b, mreset, samp1, samp2, boost} <= lines_next[14:7];
+      {cmp_en, cpre, count, count_b, frame_rst, pd, pd_b} <= lines_next[6:0];
       frame_done <= state_next == DONE;
       if (state == DONE) edge_latched <= edge_in;
     end

@@ -3,7 +3,7 @@
 // vlnggen reorders separate ports, so the sequencer is reached through one vector each way
 module sequencer_cosim (
     input  logic [4:0]  in,
-    output logic [17:0] out
+    output logic [16:0] out
 );
 
   sequencer sequencer (
@@ -12,15 +12,14 @@ module sequencer_cosim (
       .pd_request  (in[2]),
       .fast        (in[1]),
       .edge_in     (in[0]),
-      .sel1        (out[17]),
-      .sel1_b      (out[16]),
-      .sel0        (out[15]),
-      .sel0_b      (out[14]),
-      .mreset      (out[13]),
-      .samp1       (out[12]),
-      .samp2       (out[11]),
-      .boost       (out[10]),
-      .thr_en      (out[9]),
+      .sel1        (out[16]),
+      .sel1_b      (out[15]),
+      .sel0        (out[14]),
+      .sel0_b      (out[13]),
+      .mreset      (out[12]),
+      .samp1       (out[11]),
+      .samp2       (out[10]),
+      .boost       (out[9]),
       .cmp_en      (out[8]),
       .cpre        (out[7]),
       .count       (out[6]),

@@ -21,7 +21,7 @@ namespace eval array_model {
     # least spread in nA of a sampled run's figures
     variable least_sigma 0.05
     # pixel lines, in the order of the pixel's ports and of the logic bench's words
-    variable lines {sel1 sel1_b sel0 sel0_b mreset samp1 samp2 boost thr_en cmp_en cpre count count_b
+    variable lines {sel1 sel1_b sel0 sel0_b mreset samp1 samp2 boost cmp_en cpre count count_b
         frame_rst pd pd_b}
     variable tick 25e-9
     variable ramp 200e-12
@@ -294,7 +294,7 @@ proc array_model::pixel_site {currents light} {
     append text "xpd 0 photo sky130_fd_pr__photodiode area=400e-12 perim=80e-6\n"
     append text "iph photo 0 [format %.8g $light]\n"
     append text "\n* one more bias block stands in for the neighbours' own\n"
-    append text "xstubbias iref_stub stub_x 0 vcas_stub vcasp_stub vreset_stub vbn_stub vbp_stub vdd 0 threshold_mirror\n"
+    append text "xstubbias iref_stub stub_th vcas_stub vcasp_stub vreset_stub vbn_stub vbp_stub vdd 0 threshold_mirror\n"
     append text "xrefstub iref_stub vdd 0 iref_sink\n"
     append text "\n* each neighbour faces the pixel with its opposite corner, its other lines on load stubs\n"
     set bias "vcasp_stub vreset_stub vdd 0"

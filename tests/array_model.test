@@ -33,8 +33,8 @@ for {set r 0} {$r < 18} {incr r} {
     }
 }
 
-# a word of the 16 pixel lines with corner sel1 sel0 and every other line low
-proc word {corner {rest 000000000000}} {
+# a word of the 15 pixel lines with corner sel1 sel0 and every other line low
+proc word {corner {rest 00000000000}} {
     set select [dict get {nw 1010 ne 0110 sw 1001 se 0101} $corner]
     return $select$rest
 }
@@ -84,12 +84,12 @@ test phases-other-steps {sel1 falls in step 5, holds in step 1 and rises in step
 test phases-known {ticks of a printed frame, other lines skipped} {
     set parsed [array_model::read_phases [tick_text [list [list [word nw] [word nw]] [list [word ne] [word se]]]]]
     list [dict get $parsed 1] [array_model::corners $parsed 1] [array_model::direction $parsed 1]
-} {{0110000000000000 0101000000000000} {ne se} steady}
+} {{011000000000000 010100000000000} {ne se} steady}
 test phases-garbled {} -body {
-    array_model::read_phases "tick 0 0 1010x00000000000\n"
+    array_model::read_phases "tick 0 0 1010x0000000000\n"
 } -returnCodes error -match glob -result {garbled tick line*}
 test phases-short-word {} -body {
-    array_model::read_phases "tick 0 0 101000000000000\n"
+    array_model::read_phases "tick 0 0 10100000000000\n"
 } -returnCodes error -match glob -result {garbled tick line*}
 test phases-order {} -body {
     array_model::read_phases "tick 0 0 [word nw]\ntick 0 2 [word nw]\n"
@@ -101,7 +101,7 @@ test phases-empty {} -body {
     array_model::read_phases "phase_lines: no frame_done within 20 us\n"
 } -returnCodes error -match glob -result {*no reset step}
 test phases-select-lines {} -body {
-    array_model::corner 1110000000000000
+    array_model::corner 111000000000000
 } -returnCodes error -match glob -result {select lines are not complementary*}
 
 # corner currents
@@ -141,9 +141,9 @@ test step-times {held current 15 ns after samp2 opens at tick 18, count at tick 
     }
 } {{held_at 2.4650 count_after 2.9000 end 2.9250} {held_at 3.4650 count_after 3.9000 end 3.9250}}
 test sources-known {a line changes at the start of its tick and ramps over 200 ps} {
-    set words [list 0000000000000000 1000000000000000 1000000000000000 0000000000000001]
+    set words [list 000000000000000 100000000000000 100000000000000 000000000000001]
     set text [array_model::sources $words 1.8]
-    list [lindex [split $text \n] 0] [lindex [split $text \n] 15]
+    list [lindex [split $text \n] 0] [lindex [split $text \n] 14]
 } {{vsel1 sel1_in 0 pwl(0 0 2.5e-08 0 2.52e-08 1.8 7.5e-08 1.8 7.52e-08 0)} {vpd_b pd_b_in 0 pwl(0 0 7.5e-08 0 7.52e-08 1.8)}}
 test sources-sequencer {samp2 opens at tick 18 of step 5, 1.45 us into the splice} {
     regexp -line {^vsamp2 samp2_in 0 pwl\(0 1.8 (\S+) 1.8 (\S+) 0 } [array_model::sources [array_model::splice $table] 1.8] -> start end
@@ -155,9 +155,9 @@ set edge_text [figures::read_text [file join $root benches array_edge.spice]]
 test loads-edge {every line's buffer and row load, with LINE_in and LINE as ports} {
     set loads [array_model::line_loads $edge_text]
     set header [lindex [split $loads \n] 0]
-    list [llength $header] [lrange $header 2 3] [lrange $header 18 19] [lrange $header end-1 end] \
+    list [llength $header] [lrange $header 2 3] [lrange $header 17 18] [lrange $header end-1 end] \
         [llength [lsearch -all -regexp [split $loads \n] {^(xbuffer|cnear|rwire|cfar)_}]]
-} {36 {sel1_in sel1_b_in} {sel1 sel1_b} {vbuf vss} 64}
+} {34 {sel1_in sel1_b_in} {sel1 sel1_b} {vbuf vss} 60}
 test loads-missing-line {} -body {
     array_model::line_loads [regsub -all -line {^.*pd_b_near.*$} $edge_text ""]
 } -returnCodes error -match glob -result {array_edge.spice has no pd_b* on its line buffers}

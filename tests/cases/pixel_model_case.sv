@@ -14,7 +14,7 @@ module pixel_model_case;
 
   logic sel1 = 1'b1, sel1_b = 1'b0, sel0 = 1'b1, sel0_b = 1'b0;
   logic mreset = 1'b1, samp1 = 1'b1, samp2 = 1'b1, boost = 1'b0;
-  logic thr_en = 1'b0, cmp_en = 1'b0, cpre = 1'b1;
+  logic cmp_en = 1'b0, cpre = 1'b1;
   logic count = 1'b0, count_b = 1'b1, frame_rst = 1'b0;
   logic pd = 1'b0, pd_b = 1'b1;
   logic edge_bit;
@@ -24,7 +24,7 @@ module pixel_model_case;
   pixel_model pixel (
       .i_nw(currents[3]), .i_ne(currents[1]), .i_sw(currents[2]), .i_se(currents[0]),
       .sel1, .sel1_b, .sel0, .sel0_b, .mreset, .samp1, .samp2, .boost,
-      .thr_en, .cmp_en, .cpre, .count, .count_b, .frame_rst, .pd, .pd_b,
+      .cmp_en, .cpre, .count, .count_b, .frame_rst, .pd, .pd_b,
       .edge_bit
   );
 
@@ -59,13 +59,13 @@ module pixel_model_case;
       #225 samp2 = 1'b0;
       #1 $display("stored = %.12e", pixel.stored);
       #24 select(to);
-      #25 {thr_en, cmp_en} = 2'b11;
-      #25 cpre = 1'b0;
-      #375 count_b = 1'b0;
+      #25 cmp_en = 1'b1;
+      #175 cpre = 1'b0;
+      #225 count_b = 1'b0;
       #25 count = 1'b1;
       $display("decision = %0d", pixel.e);
       #50 count = 1'b0;
-      #25 {thr_en, cmp_en, cpre, count_b} = 4'b0011;
+      #25 {cmp_en, cpre, count_b} = 3'b011;
     end
 
     $display("edge = %0d", edge_bit);
