@@ -55,13 +55,13 @@ C {devices/lab_pin.sym} 1320 270 0 1 {name=l25 lab=vddp}
 C {devices/lab_pin.sym} 1280 300 0 0 {name=l26 lab=in}
 C {devices/lab_pin.sym} 1320 330 0 1 {name=l27 lab=o1}
 C {devices/lab_pin.sym} 1320 300 0 1 {name=l28 lab=vddp}
-T {input, unit of M3A and M3B} 1360 250 0 0 0.2 0.2 {}
+T {input} 1360 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=M2 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 270 0 1 {name=l29 lab=o1}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l30 lab=g2}
 C {devices/lab_pin.sym} 1820 330 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1820 300 0 1 {name=l32 lab=vss}
-T {class-AB pull-down: 50 nA at vbc} 1860 250 0 0 0.2 0.2 {}
+T {class-AB pull-down, at the bias leg current} 1860 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 500 0 0 {name=C1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 470 0 1 {name=l33 lab=in}
 C {devices/lab_pin.sym} 300 530 0 1 {name=l34 lab=g2}
@@ -117,19 +117,13 @@ C {devices/lab_pin.sym} 820 870 0 1 {name=l65 lab=vddp}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l66 lab=o1}
 C {devices/lab_pin.sym} 820 930 0 1 {name=l67 lab=o2}
 C {devices/lab_pin.sym} 820 900 0 1 {name=l68 lab=vddp}
-T {as M1} 860 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 900 0 0 {name=M3B L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 870 0 1 {name=l69 lab=vddp}
-C {devices/lab_pin.sym} 1280 900 0 0 {name=l70 lab=o1}
-C {devices/lab_pin.sym} 1320 930 0 1 {name=l71 lab=o2}
-C {devices/lab_pin.sym} 1320 900 0 1 {name=l72 lab=vddp}
-T {two units against M4 at twice M2: near balance at the preset} 1360 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 900 0 0 {name=M4 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {as M1: o2 balances at the preset} 860 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 900 0 0 {name=M4 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 870 0 1 {name=l73 lab=o2}
 C {devices/lab_pin.sym} 1780 900 0 0 {name=l74 lab=g4}
 C {devices/lab_pin.sym} 1820 930 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 1820 900 0 1 {name=l76 lab=vss}
-T {L=1: about twice M2, so o2 falls within the compare at 10 nA} 1860 850 0 0 0.2 0.2 {}
+T {as M2: balanced against M3A at the preset} 1860 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1100 0 0 {name=C3 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1070 0 1 {name=l77 lab=o1}
 C {devices/lab_pin.sym} 300 1130 0 1 {name=l78 lab=g4}
@@ -176,14 +170,14 @@ C {devices/lab_pin.sym} 1820 1270 0 1 {name=l104 lab=vddp}
 C {devices/lab_pin.sym} 1780 1300 0 0 {name=l105 lab=cpre_b}
 C {devices/lab_pin.sym} 1820 1330 0 1 {name=l106 lab=o2}
 C {devices/lab_pin.sym} 1820 1300 0 1 {name=l107 lab=vddp}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1500 0 0 {name=MB1 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {bias leg: W=1 L=1 at vbp, 50 nA} 360 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1500 0 0 {name=MB1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {bias leg: L=0.5 at vbp gives 170 nA, for a decision within the compare} 360 1450 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 1470 0 1 {name=l200 lab=vddp}
 C {devices/lab_pin.sym} 280 1500 0 0 {name=l201 lab=vbp}
 C {devices/lab_pin.sym} 320 1530 0 1 {name=l202 lab=vbc}
 C {devices/lab_pin.sym} 320 1500 0 1 {name=l203 lab=vddp}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1500 0 0 {name=MB4 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {as M2, which copies its 50 nA: vbc keeps the presets off vbn} 1860 1450 0 0 0.2 0.2 {}
+T {as M2, which copies its current: vbc keeps the presets off vbn} 1860 1450 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 1470 0 1 {name=l212 lab=vbc}
 C {devices/lab_pin.sym} 1780 1500 0 0 {name=l213 lab=vbc}
 C {devices/lab_pin.sym} 1820 1530 0 1 {name=l214 lab=vss}
