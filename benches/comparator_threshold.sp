@@ -9,13 +9,13 @@ vbuf vbuf 0 {vdd}
 xref iref vdd 0 iref_sink
 
 * one compare as a frame makes it: x starts from the memory's reset level, joins the comparator
-* 25 ns after the reset opens, the preset releases 100 ns later (four ticks), and e is read 325 ns
+* 25 ns after the reset opens, the preset releases 125 ns later (five ticks), and e is read 300 ns
 * after that, as the counter reads it
 vhigh high_in 0 {vdd}
 vlow low_in 0 0
 vreset reset_in 0 pwl(0 {vdd} 20n {vdd} 20.2n 0)
 vjoin join_in 0 pwl(0 0 45n 0 45.2n {vdd})
-vpreset preset_in 0 pwl(0 {vdd} 145n {vdd} 145.2n 0)
+vpreset preset_in 0 pwl(0 {vdd} 170n {vdd} 170.2n 0)
 xd1 reset_in mreset vbuf 0 line_driver
 xd2 high_in samp1 vbuf 0 line_driver
 xd3 high_in samp2 vbuf 0 line_driver

@@ -24,7 +24,7 @@ module sequencer_bench;
   int samp2_fall   [2] = '{18, 9};
   int select_b     [2] = '{19, 10};
   int compare_rise [2] = '{20, 11};
-  int preset_fall  [2] = '{24, 13};
+  int preset_fall  [2] = '{25, 13};
   int count_b_fall [2] = '{36, 17};
   int count_rise   [2] = '{37, 18};
   int count_fall   [2] = '{39, 19};

@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 1320 270 0 1 {name=l25 lab=vddp}
 C {devices/lab_pin.sym} 1280 300 0 0 {name=l26 lab=in}
 C {devices/lab_pin.sym} 1320 330 0 1 {name=l27 lab=o1}
 C {devices/lab_pin.sym} 1320 300 0 1 {name=l28 lab=vddp}
-T {input} 1360 250 0 0 0.2 0.2 {}
+T {input, unit of M3A and M3B} 1360 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=M2 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 270 0 1 {name=l29 lab=o1}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l30 lab=g2}
@@ -117,13 +117,19 @@ C {devices/lab_pin.sym} 820 870 0 1 {name=l65 lab=vddp}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l66 lab=o1}
 C {devices/lab_pin.sym} 820 930 0 1 {name=l67 lab=o2}
 C {devices/lab_pin.sym} 820 900 0 1 {name=l68 lab=vddp}
-T {as M1: o2 balances at the preset} 860 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 900 0 0 {name=M4 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {as M1} 860 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 900 0 0 {name=M3B L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 870 0 1 {name=l69 lab=vddp}
+C {devices/lab_pin.sym} 1280 900 0 0 {name=l70 lab=o1}
+C {devices/lab_pin.sym} 1320 930 0 1 {name=l71 lab=o2}
+C {devices/lab_pin.sym} 1320 900 0 1 {name=l72 lab=vddp}
+T {as M1} 1360 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 900 0 0 {name=M4 L=3.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 870 0 1 {name=l73 lab=o2}
 C {devices/lab_pin.sym} 1780 900 0 0 {name=l74 lab=g4}
 C {devices/lab_pin.sym} 1820 930 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 1820 900 0 1 {name=l76 lab=vss}
-T {as M2: balanced against M3A at the preset} 1860 850 0 0 0.2 0.2 {}
+T {L=3.5 against two units of M1: o2 rests high and e low at zero net current} 1860 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1100 0 0 {name=C3 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1070 0 1 {name=l77 lab=o1}
 C {devices/lab_pin.sym} 300 1130 0 1 {name=l78 lab=g4}

@@ -6,7 +6,7 @@ set size {
     MP1 {0.42 0.15}  MP2 {1.26 0.15}  MP3 {0.42 0.15}  MP4 {1.26 0.15}  MP5 {0.42 1}
     MP6 {0.42 0.15}  MP7 {1.26 0.15}  MP8 {0.42 1}
     MF1 {2 0.25}     MF2 {4 0.18}     MF2B {4 0.18}
-    M3A {1 1}        M4  {0.42 2}
+    M3A {1 1}        M3B {1 1}        M4  {0.42 3.5}
     M5  {0.42 0.5}   M6  {0.42 0.5}   MP9 {0.42 0.5}
     C1  {4 4}        C2  {2.2 2.2}    C3  {3 3}
     MB1 {1 0.5}      MB4 {0.42 2}
@@ -39,10 +39,11 @@ set x_mp5 9.75
 set x_m1  8.25
 set x_mp4 9.86
 set x_mi3 11.35
-set x_m4  13.47
+set x_m4  14.35
 set x_mp6 13.05
 set x_mp8 14.7
 set x_m3a 12.8
+set x_m3b 14.65
 set x_mp9 13.725
 set y_mp9 9.0
 set y_o2  9.3
@@ -226,20 +227,26 @@ via1 [expr {$x_mi3+0.22}] $t_preb
 vline [expr {$x_mi3-0.13}] [expr {$x_mi3+0.13}] [expr {$y_n1+0.58}] [expr {$y_p-0.205}]
 via1 $x_mi3 $t_pre
 
-# second stage
+# second stage, M3A and M3B side by side
 fet M4 n $x_m4 $y_n1 top
 fet M3A p $x_m3a $y_p bottom
-vline [expr {$x_m4+1.03}] [expr {$x_m4+1.26}] $rail $y_n1
-vline [expr {$x_m4-1.42}] [expr {$x_m4-1.13}] $y_n1 [expr {$r4+0.16}]
-via1 [expr {$x_m4-1.275}] $r4
+fet M3B p $x_m3b $y_p bottom
+# M4's drain strap stays left of MP6's lane
+vline [expr {$x_m4+1.78}] [expr {$x_m4+2.01}] $rail $y_n1
+rect metal1 12.05 $y_n1 [expr {$x_m4-1.78}] [expr {$y_n1+0.3}]
+vline 12.05 12.34 $y_n1 [expr {$r4+0.16}]
+via1 12.195 $r4
 vline [expr {$x_m3a-0.76}] [expr {$x_m3a-0.53}] $y_p $y_rail
-rect metal1 [expr {$x_m3a+0.53}] $y_p [expr {$x_m3a+1.32}] [expr {$y_p+1}]
+vline [expr {$x_m3b+0.53}] [expr {$x_m3b+0.76}] $y_p $y_rail
+rect metal1 [expr {$x_m3a+0.53}] $y_p [expr {$x_m3b-0.53}] [expr {$y_p+1}]
 vline 13.42 14.03 [expr {$r4-0.16}] [expr {$y_p+0.2}]
 via1 13.725 $r4
 vline 12.92 13.18 [expr {$r5-0.16}] [expr {$y_p-0.205}]
 via1 13.05 $r5
+vline 14.55 14.81 [expr {$r5-0.16}] [expr {$y_p-0.205}]
+via1 14.68 $r5
 
-# o2 reset, above the M3A drain strap
+# o2 reset, above the M3A/M3B drain strap
 fet MP9 p $x_mp9 $y_mp9 top
 rect metal1 [expr {$x_mp9-0.51}] [expr {$y_p+0.9}] [expr {$x_mp9-0.28}] [expr {$y_mp9+0.3}]
 lane MP9 $x_mp9 right $y_mp9 $y_rail

@@ -50,7 +50,7 @@ module sequencer (
   localparam logic [11:0] SAMP2_FALL   = {6'd9,  6'd18};
   localparam logic [11:0] SELECT_B     = {6'd10, 6'd19};
   localparam logic [11:0] COMPARE_RISE = {6'd11, 6'd20};
-  localparam logic [11:0] PRESET_FALL  = {6'd13, 6'd24};
+  localparam logic [11:0] PRESET_FALL  = {6'd13, 6'd25};
   // The clamp holds x until the next step's reset takes over: with the guard tick unclamped, x and
   // the photodiode of corner B fell below ground at 350 nA.
   localparam logic [11:0] COMPARE_FALL = {6'd20, 6'd40};

@@ -7,9 +7,9 @@ Ashlit is an edge-detecting pixel macro for an always-on vision-sensor chip, in 
                   (common-gate nfet,
  nw ne sw se ---> CMOS pass gates) --in--> X <-- memory (pfet storage + cascode,
                        sel1 sel0           |       two-step switches, boost, reset)
-                                           +--<-- threshold mirror leg (thr_en)
                                            +--cmp_en--> comparator (class-AB inverter,
  iref (20 nA) -> threshold mirror -> bias nodes         feedback clamp, preset)
+                  threshold leg (20 nA) --------------> comparator input
  pd, pd_b -----> power-down stage (gated vddp, bias hold)      | e (high on a pass)
  clk 40 MHz ---> sequencer (array edge) -> phase lines -> pass counter -> edge -> edge latch
 ```
@@ -64,7 +64,7 @@ The picture is rendered from build/layout/pixel.gds by `make doc/pixel_layout.pn
 
 The project needs the SKY130 kit under $PDK_ROOT, xschem, ngspice 45 with Verilator, Magic, Tcl 8.6, and `signoff`, the project's sign-off tool (which brings its own KLayout and netgen runs). Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every failure stands in signoff/pending.
 
-One whole-pixel frame at the typical corner, printing the edge bit (PATTERN from 1 to 10):
+One whole-pixel frame at the typical corner, printing the edge bit (PATTERN from 1 to 12):
 
     make frame PATTERN=1
 

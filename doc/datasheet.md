@@ -23,8 +23,8 @@ The reset step holds every memory in reset with step 1's select bits for the who
 |---|---|---|
 | Switch unit | switch_unit | common-gate nfet that holds the own photodiode at a fixed voltage, and CMOS pass gates that send its current to one neighbour and bring one neighbour's current to X |
 | Current memory | memory | pfet storage device with a cascode, charge-compensated samp1 and samp2 switches around a charge divider, an nfet boost capacitor, and a reset sink |
-| Comparator | comparator | preset, class-AB current-input inverter on X through the cmp_en switch, a complementary feedback clamp that holds X in its window, and an output stage with e high on a pass |
-| Threshold mirror | threshold_mirror | cascoded mirror of the 20 nA iref: a 1:1 threshold leg switched onto X by thr_en, and the legs that set vcas, vcasp, vreset, vbn and vbp |
+| Comparator | comparator | class-AB current-input inverter joined to X through the cmp_en switch, a preset that diode-connects the first stage while X is joined so that it balances at zero net current, a bias leg of its own for the presets, a complementary feedback clamp that holds X in its window, and an output stage with e high on a pass |
+| Threshold mirror | threshold_mirror | cascoded mirror of the 20 nA iref: a 1:1 threshold leg into the comparator input, never switched, and the legs that set vcas, vcasp, vreset, vbn and vbp |
 | Power-down stage | power_down | pfet header from vdd to vddp (L = 0.5 um), bias-hold devices that park each bias node at the rail from which its own devices restore it, and the edge clamp |
 | Pass counter | pass_counter | dynamic pass-transistor two-bit counter with a sticky flag on the fourth pass |
 
@@ -38,7 +38,7 @@ The reset step holds every memory in reset with step 1's select bits for the who
 | iref | in | 20 nA drawn out of the pixel | sunk by an nfet mirror leg at the array edge |
 | sel1, sel1_b, sel0, sel0_b | in | logic | corner select: NW is 11, NE 01, SW 10, SE 00 (sel1 sel0) |
 | mreset, samp1, samp2, boost | in | logic | memory phases |
-| thr_en, cmp_en, cpre | in | logic | threshold leg, comparator input switch, comparator preset |
+| cmp_en, cpre | in | logic | comparator input switch, comparator preset |
 | count, count_b, frame_rst | in | logic | pass counter clock and frame reset |
 | pd, pd_b | in | logic | power-down, high to sleep |
 | edge | out | logic | valid from the end of step 12 until pd |
@@ -56,8 +56,8 @@ The sequencer runs on a 40 MHz phase clock (25 ns tick). The 1 MHz step is 40 ti
 | samp1 | 0 to 7 | 0 to 4 | first (coarse) step |
 | boost | 9 to 39 | 6 to 19 | boost step after samp1 opens |
 | samp2 | 0 to 17, open at 450 ns | 0 to 8, open at 225 ns | second (fine) step through the divider |
-| thr_en, cmp_en | 20 to 39 | 11 to 19 | threshold leg and comparator input on X |
-| cpre | 0 to 20 | 0 to 11 | comparator preset |
+| cmp_en | 20 to 39 | 11 to 19 | comparator input, with the threshold leg, on X |
+| cpre | 0 to 23 | 0 to 12 | comparator preset; from tick 20 (fast 11) it holds with X joined |
 | count_b | 0 to 35 | 0 to 16 | counter refresh phase |
 | count | 37 to 38 | 18 | counter evaluates e |
 

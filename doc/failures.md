@@ -244,3 +244,21 @@ With the shield alone, pattern 11 still set the edge at ff, 1.9 V and 0 C (cross
 The metal4 track of sel1_b ran beside iref's at the bottom of the sequencer band, 0.33 um apart across the whole pixel, which put 4.8 fF between them in the extracted pixel. Every select change in which sel1 falls lifted iref by about 70 mV, and every one in which it rises pulled it down by as much, and iref then took the whole compare to recover (frames, ff at 1.9 V and 0 C, pattern 11). iref is the gate of the threshold leg's mirror and of the pair that makes vbn, so the threshold current fell in the steps where sel1 falls and rose in the others, and vbn, vbp, vcas, vcasp and vreset moved with it. That is why the trip in a frame followed the direction of the select change. With that one capacitor removed from copies of the extracted netlist, pattern 11 gave no edge at ff, 1.9 V and 0 C, and at tt pattern 12 set its edge while pattern 10 lost it, since the low threshold in its four passing steps, all of them steps where sel1 falls, had been what let its 50 nA steps at 10 nA pass. A vss track now runs between iref and sel1_b, tied to the shield under the band, and the band is one track taller.
 
 With the vss track drawn, frames on the extracted pixel give patterns 2 and 10 wrong at tt and ff_hot and pattern 2 wrong at ss_cold, and pattern 11 is right at every corner and at all six crossings (commit of the track, frames and the crossings configuration). Pattern 10 now misses where it used to pass. In its four passing steps x falls from the start of the compare, but slowly at 10 nA, and o2 is still at 0.88 to 1.20 V when the counter reads e at tt, against the output inverter's trip near 0.8 V (a copy of the tt run with o2 and e saved). This is the comparator's low-current trip, which stays open (the sections on the comparator threshold above), and it reaches patterns 2 and 10 alike now that the select change no longer lowers the threshold in one direction.
+
+## Threshold leg's switching charge held the trip high
+
+A copy of the tt run of pattern 2 on the extracted pixel, with current probes on the threshold leg, the memory's cascode and the comparator input, showed the leg delivering 28.5 to 31.8 nA into x over the compare instead of 20 nA, decaying from the moment thr_en closed. While the leg was switched off, its cascode drain and the node between its two devices sat near vddp, and their charge came out through x once it was switched on. With 10 nA held as 14.5 nA, the 40 nA steps of pattern 2 left about 7 nA of net current to decide, and x hardly moved. The leg now feeds the comparator input and is never switched. While the memory samples, the input is held by the comparator's preset, which takes the leg's 20 nA, and from the moment x joins the leg reaches x through the input switch. The thr_en line is gone from the sequencer and the pixel.
+
+## Comparator preset held with x joined
+
+The comparator's trip depended on where x sampled because x joined one tick before the preset released (section 'Comparator threshold follows the level at which x samples'). Holding the preset longer with the old devices made it worse: released at tick 25, 27 or 29 instead of 21, patterns 3 and 12 lost their edges at tt as well (copies of frames on the extracted pixel with a changed sequencer), because the 13 nA first stage neither settled x within the preset nor kept o1 near its trip, and every preset of the class-AB gates still charged vbn.
+
+The comparator now joins x at tick 20 and holds the preset until tick 24, so that the diode-connected first stage takes the net current of x and x settles on the level at which the first stage balances it. At release the first stage is balanced at exactly zero net current, whatever the level at which x sampled. The presets of the class-AB gates g2 and g4 go to vbc, the node of the comparator's own bias leg (MB1 from vbp into the diode MB4), so vbn no longer takes their charge. The second stage is one unit of M1's device against one of M2's, so it is balanced at the preset. Before the layout was changed, the edit was tried on a copy of the extracted netlist: 12 of 12 patterns right at tt, ss_cold and ff_hot with a 54 nA bias leg and the leg wired to the input, and 2 of 12 wrong at tt when the leg stayed switched on x.
+
+## Bias leg drawn as one wide pfet
+
+MB1 was first drawn as one W=3 L=2 pfet to stand for three W=1 L=2 vbp units. It carried 23 nA where the three units carry 54 nA (a dc deck of the two legs at tt, ss and ff), since the kit's models are binned by width, and pattern 2 at tt then gave no edge on the extracted pixel. The leg is now one W=1 pfet with its length set for the current it must carry.
+
+## Threshold spread from the comparator's decision time
+
+With a 50 nA bias leg and the preset released at tick 27, comparator_threshold read a sigma of 3.00 nA at tt over 30 samples (mean 23.0 nA), against 1.15 nA for the same samples when e is read 1.5 us after release instead of 250 ns (copies of the sample runs). Across the samples the trip followed the bias leg's voltage vbc, from 17.2 nA at 0.578 V to 29.1 nA at 0.541 V, while o1 rose by the same 75 mV in every sample: the spread came from how fast the stages resolve a few nA, set by the mismatched bias current, and not from a static offset. A smaller capacitor across the clamp resolved faster but took comparator_loop under 45 degrees at ff_hot and 350 nA, autozeroing the second stage as well left the sigma at 2.1 nA, and a larger second stage alone at 2.3 nA. A 170 nA leg (W=1 L=0.5), one second-stage unit a side and release at tick 24, which leaves 325 ns to the count, read 1.81 nA in the copies and 1.54 nA on the drawn comparator.

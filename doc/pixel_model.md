@@ -31,7 +31,7 @@ The reset leaves the storage gate on a line in the input's own gate voltage, and
 
 ## Compare and counter
 
-x carries I_stored + I_th - I_B in the compare, and e is high while cmp_en and thr_en are high, cpre is low and I_B - I_stored > threshold + comparator_offset. In a step where sel1 rises from corner A (the corner selected when samp2 falls) to corner B, rising_offset is added to that sum. The counter counts e at each rising edge of count, sets its sticky flag on the fourth pass, and is cleared by frame_rst and by pd. edge_bit is the flag, clamped low while pd is high.
+x carries I_stored + I_th - I_B in the compare, and e is high while cmp_en is high, cpre is low and I_B - I_stored > threshold + comparator_offset. In a step where sel1 rises from corner A (the corner selected when samp2 falls) to corner B, rising_offset is added to that sum. The counter counts e at each rising edge of count, sets its sticky flag on the fourth pass, and is cleared by frame_rst and by pd. edge_bit is the flag, clamped low while pd is high.
 
 ## Parameters
 
