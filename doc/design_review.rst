@@ -101,9 +101,9 @@ R11  the storage settles too slowly at 10 to 25 nA   critical  open: a standing 
      as 24.0 nA at ss_cold                                     log, 'Standing current and reset sink on the
                                                                drawn pixel')
 R12  the trip sat at 32 to 46 nA and followed x's   critical  x joins at tick 20 and the preset holds to     comparator_threshold with x started from the
-     sampled level; the switched threshold leg                 tick 24; presets on the comparator's own bias  memory's reset level; frames at every corner
+     sampled level; the switched threshold leg                 tick 25; presets on the comparator's own bias  memory's reset level; frames at every corner
      added 8 to 12 nA at the release                           vbc; threshold leg on the comparator input,
-                                                               never switched; one second-stage unit a side
+                                                               never switched
 R13  sel1_b's track put 4.8 fF on iref, so the      critical  vss track between iref and sel1_b; vddp        frames patterns 7, 9, 11, every corner
      threshold followed the select direction; x               shield over x's track
      coupled 0.45 fF into g and h

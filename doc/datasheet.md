@@ -57,7 +57,7 @@ The sequencer runs on a 40 MHz phase clock (25 ns tick). The 1 MHz step is 40 ti
 | boost | 9 to 39 | 6 to 19 | boost step after samp1 opens |
 | samp2 | 0 to 17, open at 450 ns | 0 to 8, open at 225 ns | second (fine) step through the divider |
 | cmp_en | 20 to 39 | 11 to 19 | comparator input, with the threshold leg, on X |
-| cpre | 0 to 23 | 0 to 12 | comparator preset; from tick 20 (fast 11) it holds with X joined |
+| cpre | 0 to 24 | 0 to 12 | comparator preset; from tick 20 (fast 11) it holds with X joined |
 | count_b | 0 to 35 | 0 to 16 | counter refresh phase |
 | count | 37 to 38 | 18 | counter evaluates e |
 

@@ -253,7 +253,7 @@ A copy of the tt run of pattern 2 on the extracted pixel, with current probes on
 
 The comparator's trip depended on where x sampled because x joined one tick before the preset released (section 'Comparator threshold follows the level at which x samples'). Holding the preset longer with the old devices made it worse: released at tick 25, 27 or 29 instead of 21, patterns 3 and 12 lost their edges at tt as well (copies of frames on the extracted pixel with a changed sequencer), because the 13 nA first stage neither settled x within the preset nor kept o1 near its trip, and every preset of the class-AB gates still charged vbn.
 
-The comparator now joins x at tick 20 and holds the preset until tick 24, so that the diode-connected first stage takes the net current of x and x settles on the level at which the first stage balances it. At release the first stage is balanced at exactly zero net current, whatever the level at which x sampled. The presets of the class-AB gates g2 and g4 go to vbc, the node of the comparator's own bias leg (MB1 from vbp into the diode MB4), so vbn no longer takes their charge. The second stage is one unit of M1's device against one of M2's, so it is balanced at the preset. Before the layout was changed, the edit was tried on a copy of the extracted netlist: 12 of 12 patterns right at tt, ss_cold and ff_hot with a 54 nA bias leg and the leg wired to the input, and 2 of 12 wrong at tt when the leg stayed switched on x.
+The comparator now joins x at tick 20 and holds the preset until tick 25, so that the diode-connected first stage takes the net current of x and x settles on the level at which the first stage balances it. At release the first stage is balanced at exactly zero net current, whatever the level at which x sampled. The presets of the class-AB gates g2 and g4 go to vbc, the node of the comparator's own bias leg (MB1 from vbp into the diode MB4), so vbn no longer takes their charge. The second stage is two units of M1's device against M4 at four times the length of M2's device, so that at zero net current o2 rests high and e low. Before the layout was changed, the edit was tried on a copy of the extracted netlist: 12 of 12 patterns right at tt, ss_cold and ff_hot with a 54 nA bias leg and the leg wired to the input, and 2 of 12 wrong at tt when the leg stayed switched on x.
 
 ## Bias leg drawn as one wide pfet
 
@@ -261,4 +261,4 @@ MB1 was first drawn as one W=3 L=2 pfet to stand for three W=1 L=2 vbp units. It
 
 ## Threshold spread from the comparator's decision time
 
-With a 50 nA bias leg and the preset released at tick 27, comparator_threshold read a sigma of 3.00 nA at tt over 30 samples (mean 23.0 nA), against 1.15 nA for the same samples when e is read 1.5 us after release instead of 250 ns (copies of the sample runs). Across the samples the trip followed the bias leg's voltage vbc, from 17.2 nA at 0.578 V to 29.1 nA at 0.541 V, while o1 rose by the same 75 mV in every sample: the spread came from how fast the stages resolve a few nA, set by the mismatched bias current, and not from a static offset. A smaller capacitor across the clamp resolved faster but took comparator_loop under 45 degrees at ff_hot and 350 nA, autozeroing the second stage as well left the sigma at 2.1 nA, and a larger second stage alone at 2.3 nA. A 170 nA leg (W=1 L=0.5), one second-stage unit a side and release at tick 24, which leaves 325 ns to the count, read 1.81 nA in the copies and 1.54 nA on the drawn comparator.
+With a 50 nA bias leg and the preset released at tick 27, comparator_threshold read a sigma of 3.00 nA at tt over 30 samples (mean 23.0 nA), against 1.15 nA for the same samples when e is read 1.5 us after release instead of 250 ns (copies of the sample runs). Across the samples the trip followed the bias leg's voltage vbc, from 17.2 nA at 0.578 V to 29.1 nA at 0.541 V, while o1 rose by the same 75 mV in every sample: the spread came from how fast the stages resolve a few nA, set by the mismatched bias current, and not from a static offset. A smaller capacitor across the clamp resolved faster but took comparator_loop under 45 degrees at ff_hot and 350 nA, autozeroing the second stage as well left the sigma at 2.1 nA, and a larger second stage alone at 2.3 nA. A 170 nA leg (W=1 L=0.5) with release at tick 24, which leaves 325 ns to the count, read 1.81 nA in the copies and 1.54 nA on the drawn comparator with one second-stage unit a side, but that comparator tripped at 15.4 nA on average and at 13.6 to 14.8 nA in the array model's frames, which then counted 19 and 20 spurious edges. The kept design returns to two units of M1's device in the second stage, against M4 at L=3.5 (21.5 nA mean in the copies at L=4, 20.0 nA at L=3), and releases the preset at tick 25: comparator_threshold reads 1.35 nA at tt, and the array model's trips are 19.9 to 21.9 nA.
