@@ -16,45 +16,45 @@ Ashlit is an edge-detecting pixel macro for an always-on vision-sensor chip, in 
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone at commit 5a58260, whose `signoff run signoff/ashlit.toml` ran at tt, ss_cold and ff_hot on the extracted layout of every cell (capacitance only); the array-edge buffers are the kit's cells extracted from the kit's layout. The schematic figures in the last column come from the runs named in doc/failures.md. doc/datasheet.md holds the same figures with the corner of each worst case.
+Every figure below comes from one `.ci/run` on a clean clone at commit 341c8de, whose `signoff run signoff/ashlit.toml` ran at tt, ss_cold and ff_hot on the extracted layout of every cell (capacitance only); the array-edge buffers are the kit's cells extracted from the kit's layout. The schematic figures in the last column come from the runs named in doc/failures.md, on the schematic of the earlier comparator. doc/datasheet.md holds the same figures with the corner of each worst case.
 
 | Row | Limit | Figure, extracted | Bench | Schematic |
 |---|---|---|---|---|
-| stored_current_error | at most 1 of limit | on the drawn pixel, worst 2.88 at tt and 3.48 at ff_hot at 10 nA, 2.23 at ss_cold at 25 nA (missed); in frames the held current of any step, worst over the patterns, is 4.46 of the limit at tt, 4.84 at ss_cold and 4.63 at ff_hot | memory_error | worst 0.92 (ff_hot) |
-| memory_loop_stability | at least 45 deg | 85.6 to 87.5 deg | memory_loop | 82 to 86 deg |
+| stored_current_error | at most 1 of limit | on the drawn pixel, 4.12 at tt, 3.90 at ss_cold and 4.24 at ff_hot at 10 nA, and up to 1.29 at 25 nA and 1.09 at 60 nA (missed); in frames the held current of any step, worst over the patterns, is 4.28 of the limit at tt, 3.99 at ss_cold and 4.43 at ff_hot | memory_error | worst 0.92 (ff_hot) |
+| memory_loop_stability | at least 45 deg | 85.5 to 87.5 deg | memory_loop | 82 to 86 deg |
 | comparator_loop_stability | at least 45 deg | lowest 48.4 deg (ff_hot, 350 nA) | comparator_loop | lowest 50.8 deg |
-| main_function_tt | 0 wrong | 2 of 12 (patterns 2 and 10, missed) | frames, tt | 0 of 10 (patterns 1 to 10) |
-| edge_bits | 0 wrong | 5 of 36 (pattern 2 at every corner, pattern 10 at tt and ff_hot, missed) | frames | 0 of 20 at tt and ff_hot (patterns 1 to 10) |
+| main_function_tt | 0 wrong | 0 of 12 | frames, tt | 0 of 10 (patterns 1 to 10) |
+| edge_bits | 0 wrong | 0 of 36 | frames | 0 of 20 at tt and ff_hot (patterns 1 to 10) |
 | wakeup | at most 2 us | no figure at 10 nA (10 nA held too high at the first sample); 1.45 us at 350 nA at every corner (missed) | wakeup | 1.45 us at tt, 10 nA |
-| powerdown_current | at most 1 nA | 0.074 nA | powerdown, ff_hot | 0.074 nA |
-| active_current | at most 2 uA (stretch 1 uA) | 0.62 uA, the pixel's supply plus 1/16 of the row buffers, whose bench lines carry 3 fF for each other pixel of the row, less than the 13.5 to 19.9 fF of extracted wiring on each phase-line pin of the drawn pixel | active, tt | 0.47 uA |
-| threshold_sigma | at most 2 nA | 1.47 nA over 30 samples | comparator_threshold, tt | 1.09 nA |
+| powerdown_current | at most 1 nA | 0.068 nA | powerdown, ff_hot | 0.074 nA |
+| active_current | at most 2 uA (stretch 1 uA) | 1.22 uA (stretch missed), the pixel's supply plus 1/16 of the row buffers, whose bench lines carry 3 fF for each other pixel of the row, less than the 13.5 to 19.9 fF of extracted wiring on each phase-line pin of the drawn pixel | active, tt | 0.47 uA |
+| threshold_sigma | at most 2 nA | 1.35 nA over 30 samples (trips 18.6 to 23.7 nA) | comparator_threshold, tt | 1.09 nA |
 | edge_bits_2mhz (stretch) | 0 wrong | 2 of 4 at every corner | frames_2mhz | 2 of 4 |
-| model_agreement | at most 0.3 nA | 0.280 nA at tt, 0.194 nA at ss_cold, 0.009 nA at ff_hot (model against the extracted pixel) | model_agreement | |
-| spurious_edges | at most 3 pixels | 0 in both samples at tt (model, with the memory offset and the trips where sel1 rises and falls from five extracted pixels a sample) | array_model | |
+| model_agreement | at most 0.3 nA | 0.268 nA at tt, 0.333 nA at ss_cold (missed), 0.047 nA at ff_hot (model against the extracted pixel) | model_agreement | |
+| spurious_edges | at most 3 pixels | 2 in both samples at tt (model, with the memory offset and the trips where sel1 rises and falls from five extracted pixels a sample) | array_model | |
 | sequencer_bench | 0 checks | 0 | sequencer_bench | |
 | sequencer_reset | 0 outputs | 0 | sequencer_reset | |
 | sequencer_route | 0 violations | 0 | sequencer_flow | |
-| sequencer_slack_slow, sequencer_slack_fast | at least 0 ns | 0.974 ns and 0.304 ns, both hold | sequencer_flow | |
+| sequencer_slack_slow, sequencer_slack_fast | at least 0 ns | 0.973 ns and 0.303 ns, both hold | sequencer_flow | |
 | sequencer_derate | at least 5% | 5% | sequencer_flow | |
 
-`signoff run signoff/pixel.toml` ends SIGNOFF OPEN: every drawn cell is clean in DRC and matches in LVS, but the extracted pixel gives pattern 10 no edge at tt, which is listed. Pattern 11 (300 and 310 nA, no edge) is right at every corner and at every crossing; pattern 12 (150 against 190 nA) is detected at every corner, while the 40 and 50 nA steps of patterns 2 and 10 at 10 nA are missed. The crossings (doc/crossings.md) were last run on the extracted pixel, where the stored-current error at 25 nA misses at ss, 1.7 V and 0 C, pattern 10 misses at four crossings and wakeup has no figure at 10 nA. The four planted faults (two in circuits, one in the layout, one in the sequencer) are each caught in the same run. The whole of CI took 19 min 42 s on 8 cores. Every open row and part is listed with its reason in signoff/pending, which CI prints.
+`signoff run signoff/pixel.toml` ends SIGNOFF PASS: every drawn cell is clean in DRC and matches in LVS, and the extracted pixel sets the edge for pattern 10 at tt. Every pattern, from 40 nA steps at 10 nA (patterns 2 and 10) to bright scenes whose corners differ by 10 nA (pattern 11), is right at every corner. The comparator joins X while its first stage is still diode-connected, so it balances at zero net current whatever the level at which X sampled, and its trip at 300 nA in a frame is 19.9 to 21.9 nA whether sel1 rises or falls. The stored current misses at low currents in the drawn pixel, and with it the wake-up time and, at ss_cold, the model's agreement. The four planted faults (two in circuits, one in the layout, one in the sequencer) are each caught in the same run. The whole of CI took 21 min 8 s on 8 cores. Every open row and part is listed with its reason in signoff/pending, which CI prints.
 
 ## Layout
 
-The pixel core is drawn by Magic Tcl scripts under layout/: one script a leaf cell, and layout/pixel.tcl, which places the six leaves in two columns and wires them by coordinates read from the leaves' port labels. Devices come from the kit's generators, and layout/draw.tcl holds the few drawing primitives that the leaf scripts share. The sequencer lines cross the pixel as horizontal metal4 tracks over the first row, on a vss metal3 shield that also covers the bias rows, with a vss track between the reference line iref and sel1_b. `signoff run signoff/pixel.toml` checks every drawn cell with the kit's KLayout deck and Magic's full rules, matches it against its schematic with netgen, and simulates pattern 10 on the extracted pixel. signoff/ashlit.toml simulates the same extracted netlists (capacitance only) in every row.
+The pixel core is drawn by Magic Tcl scripts under layout/: one script a leaf cell, and layout/pixel.tcl, which places the six leaves in two columns and wires them by coordinates read from the leaves' port labels. Devices come from the kit's generators, and layout/draw.tcl holds the few drawing primitives that the leaf scripts share. The sequencer lines cross the pixel as horizontal metal4 tracks over the first row, on a vss metal3 shield that also covers the bias rows, with a vss track between the reference line iref and sel1_b. The threshold leg's output climbs the channel beside the switch unit to the comparator input. `signoff run signoff/pixel.toml` checks every drawn cell with the kit's KLayout deck and Magic's full rules, matches it against its schematic with netgen, and simulates pattern 10 on the extracted pixel. signoff/ashlit.toml simulates the same extracted netlists (capacitance only) in every row.
 
 The areas are the lvs check's figures in the last CI run of signoff/pixel.toml.
 
 | Cell | Area (um2) | Notes |
 |---|---|---|
 | memory | 176.4 | each sampling switch beside its dummy, divider MIM over the storage pfets |
-| comparator | 211.0 | three MIM capacitors over the devices, o1 and o2 kept off the floating gates g2 and g4 |
+| comparator | 248.4 | three MIM capacitors over the devices, o1 and o2 kept off the floating gates g2 and g4, the bias leg of the presets in a column of its own |
 | threshold_mirror | 217.7 | reference and threshold legs side by side with a dummy at each end of both rows |
 | switch_unit | 151.5 | each ring of four pass gates laid as a chain, shields between unrelated tracks |
 | power_down | 108.3 | header on its side, 4 um of metal to both rails |
 | pass_counter | 185.5 | two nfet rows and one pfet row |
-| pixel | 1878.9 | 45.35 um by 41.73 um, over the 40 um aim |
+| pixel | 1982.9 | 48.60 um by 41.10 um, over the 40 um aim |
 
 ![pixel layout](doc/pixel_layout.png)
 

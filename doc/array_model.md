@@ -60,26 +60,26 @@ A pixel's neighbourhood holds a real edge when the brightest and darkest of its 
 
 ## Results
 
-The figures below come from the CI run at commit 5a58260 (`signoff run signoff/ashlit.toml`), on the extracted cells (capacitance only), two mismatch samples (seeds 1 and 2) at tt, where the row is judged. The other corners were not run on this layout.
+The tt figures below come from the CI run at commit 341c8de (`signoff run signoff/ashlit.toml`), where the row is judged, and the ss_cold and ff_hot figures from `signoff sim signoff/ashlit.toml array_model --corner ss_cold` and `--corner ff_hot` at the same commit, outside CI. All are on the extracted cells (capacitance only), two mismatch samples (seeds 1 and 2) at each corner.
 
-| Figure | tt, 1 | tt, 2 |
-|---|---|---|
-| memory_offset_mean_na | 0.79 | 4.29 |
-| memory_offset_sigma_na | 4.71 | 4.18 |
-| trip_rising_mean_na | 21.95 | 21.39 |
-| trip_rising_sigma_na | 2.07 | 2.53 |
-| trip_falling_mean_na | 29.68 | 30.32 |
-| trip_falling_sigma_na | 2.84 | 2.60 |
-| real_edge_pixels | 0 | 0 |
-| spurious_edges | 0 | 0 |
+| Figure | tt, 1 | tt, 2 | ss_cold, 1 | ss_cold, 2 | ff_hot, 1 | ff_hot, 2 |
+|---|---|---|---|---|---|---|
+| memory_offset_mean_na | -3.15 | -0.61 | -1.18 | 1.75 | -3.90 | -1.74 |
+| memory_offset_sigma_na | 4.42 | 6.61 | 4.64 | 6.90 | 3.95 | 6.02 |
+| trip_rising_mean_na | 21.04 | 19.95 | 20.95 | 19.42 | 22.29 | 21.07 |
+| trip_rising_sigma_na | 1.13 | 0.99 | 1.35 | 0.56 | 0.94 | 1.03 |
+| trip_falling_mean_na | 21.91 | 20.29 | 21.74 | 20.57 | 22.71 | 21.69 |
+| trip_falling_sigma_na | 1.31 | 0.75 | 0.94 | 0.89 | 1.22 | 0.50 |
+| real_edge_pixels | 0 | 0 | 0 | 0 | 0 | 0 |
+| spurious_edges | 2 | 2 | 0 | 1 | 0 | 1 |
 
-Where sel1 falls the drawn pixel trips about 8 nA higher than where it rises, and both trips lie above the 20 nA threshold, so the flat array gives no spurious edge. Each sigma comes from five pixels and has a standard error of about 35%.
+The drawn pixel now trips within 1 nA of the same level whether sel1 rises or falls, 19.4 to 22.7 nA at every corner, because the comparator settles on the net current of x before it decides. The spurious edges that remain come from the memory's spread. Each sigma comes from five pixels and has a standard error of about 35%.
 
-On the earlier layout, where sel1_b's track coupled 4.8 fF into iref, the same bench read falling trips of 6.4 to 10.1 nA and rising trips of 33.7 to 35.2 nA, and counted 9 to 48 spurious edges a sample at the three corners (commit a242eed). That was the fault the bench was changed to see (design-failure log, 'sel1_b's track beside the reference').
+With the earlier comparator, which joined x one tick before its preset released and whose threshold leg was switched onto x, the same bench read 21.4 to 22.0 nA where sel1 rises and 29.7 to 30.3 nA where it falls at tt (commit 5a58260), and no spurious edge. Before the vss track between iref and sel1_b, it read falling trips of 6.4 to 10.1 nA and rising trips of 33.7 to 35.2 nA, and counted 9 to 48 spurious edges a sample at the three corners (commit a242eed). That was the fault the bench was changed to see (design-failure log, 'sel1_b's track beside the reference').
 
-The memory offset sigma of 4.2 to 4.7 nA at 300 nA is that of the drawn pixel, and three sigma (13 to 14 nA) exceeds the 6 nA that the stored-current limit allows at 300 nA. memory_error does not show this because its row runs without mismatch.
+The memory offset sigma of 4.4 to 6.9 nA at 300 nA is that of the drawn pixel, and three sigma (13 to 21 nA) exceeds the 6 nA that the stored-current limit allows at 300 nA. memory_error does not show this because its row runs without mismatch.
 
-Each sample runs 35 ngspice runs (five pixels, seven halvings), 259 s of analysis time for sample 1 in the CI run.
+Each sample runs 35 ngspice runs (five pixels, seven halvings), 284 s of analysis time for sample 1 in the CI run.
 
 ## Planted fault
 

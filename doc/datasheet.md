@@ -76,45 +76,47 @@ In the reset step mreset, samp1, samp2, cpre, count_b and frame_rst are high and
 
 ## Electrical characteristics
 
-Every figure below comes from one `.ci/run` on a clean clone at commit 5a58260, which ran `signoff run signoff/ashlit.toml` at tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, passives high) and ff_hot (1.9 V, 70 C, passives low). Every drawn cell was simulated from its extracted layout (capacitance only), and the array-edge buffers from the kit's layout. A row marked missed stands in signoff/pending with its reason.
+Every figure below comes from one `.ci/run` on a clean clone at commit 341c8de, which ran `signoff run signoff/ashlit.toml` at tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, passives high) and ff_hot (1.9 V, 70 C, passives low). Every drawn cell was simulated from its extracted layout (capacitance only), and the array-edge buffers from the kit's layout. A row marked missed stands in signoff/pending with its reason.
 
 | Row | Limit | Figure | Worst at | Netlist | Bench | Status |
 |---|---|---|---|---|---|---|
-| stored_current_error | at most 1 of limit | 3.48 of limit (2.88 at tt at 10 nA, 2.23 at ss_cold at 25 nA) | ff_hot, 10 nA | extracted pixel | memory_error | missed |
-| memory_loop_stability | at least 45 deg | 85.6 deg | ff_hot, 350 nA | extracted cells | memory_loop | met |
+| stored_current_error | at most 1 of limit | 4.24 of limit (4.12 at tt, 3.90 at ss_cold, all at 10 nA) | ff_hot, 10 nA | extracted pixel | memory_error | missed |
+| memory_loop_stability | at least 45 deg | 85.5 deg | ff_hot, 350 nA | extracted cells | memory_loop | met |
 | comparator_loop_stability | at least 45 deg | 48.4 deg | ff_hot, 350 nA | extracted cells | comparator_loop | met |
-| main_function_tt | 0 wrong | 2 of 12 | patterns 2 and 10 | extracted pixel | frames | missed |
-| edge_bits | 0 wrong | 5 of 36 | pattern 2 at every corner, pattern 10 at tt and ff_hot | extracted pixel | frames | missed |
+| main_function_tt | 0 wrong | 0 of 12 | | extracted pixel | frames | met |
+| edge_bits | 0 wrong | 0 of 36 | | extracted pixel | frames | met |
 | wakeup | at most 2 us | 1.45 us at every corner at 350 nA; no figure at 10 nA | 10 nA | extracted pixel | wakeup | missed |
-| powerdown_current | at most 1 nA | 0.074 nA | ff_hot | extracted pixel | powerdown | met |
-| active_current | at most 2 uA | 0.62 uA, line-buffer share included (note below the table) | tt | extracted pixel | active | met |
-| active_current_stretch | at most 1 uA | 0.62 uA, line-buffer share included (note below the table) | tt | extracted pixel | active | met |
-| edge_bits_2mhz (stretch) | 0 wrong | 2 of 4 at every corner | patterns 2 and 10 | extracted pixel | frames_2mhz | missed |
-| threshold_sigma | at most 2 nA | 1.47 nA over 30 samples (trips 31.6 to 37.5 nA, mean 34.1 nA) | tt | extracted cells, schematic mismatch | comparator_threshold | met |
-| model_agreement | at most 0.3 nA | 0.280 nA (0.194 at ss_cold, 0.009 at ff_hot) | tt | model against the extracted pixel | model_agreement | met |
-| spurious_edges | at most 3 pixels | 0 and 0 | tt, both samples | model, spread from extracted block runs | array_model | met |
+| powerdown_current | at most 1 nA | 0.068 nA | ff_hot | extracted pixel | powerdown | met |
+| active_current | at most 2 uA | 1.22 uA, line-buffer share included (note below the table) | tt | extracted pixel | active | met |
+| active_current_stretch | at most 1 uA | 1.22 uA, line-buffer share included | tt | extracted pixel | active | missed (stretch) |
+| edge_bits_2mhz (stretch) | 0 wrong | 2 of 4 at every corner | | extracted pixel | frames_2mhz | missed (stretch) |
+| threshold_sigma | at most 2 nA | 1.35 nA over 30 samples (trips 18.6 to 23.7 nA, mean 21.7 nA) | tt | extracted cells, schematic mismatch | comparator_threshold | met |
+| model_agreement | at most 0.3 nA | 0.333 nA (0.268 at tt, 0.047 at ff_hot) | ss_cold | model against the extracted pixel | model_agreement | missed |
+| spurious_edges | at most 3 pixels | 2 and 2 | tt, both samples | model, spread from extracted block runs | array_model | met |
 | sequencer_bench | 0 checks | 0 | | RTL | sequencer_bench | met |
 | sequencer_reset | 0 outputs | 0 | | RTL | sequencer_reset | met |
 | sequencer_route | 0 violations | 0 | | routed sky130hd | sequencer_flow | met |
-| sequencer_slack_slow | at least 0 ns | 0.974 ns (hold) | ss, 100 C, 1.60 V | routed sky130hd | sequencer_flow | met |
-| sequencer_slack_fast | at least 0 ns | 0.304 ns (hold) | ff, -40 C, 1.95 V | routed sky130hd | sequencer_flow | met |
+| sequencer_slack_slow | at least 0 ns | 0.973 ns (hold) | ss, 100 C, 1.60 V | routed sky130hd | sequencer_flow | met |
+| sequencer_slack_fast | at least 0 ns | 0.303 ns (hold) | ff, -40 C, 1.95 V | routed sky130hd | sequencer_flow | met |
 | sequencer_derate | at least 5% | 5% | | routed sky130hd | sequencer_flow | met |
 
-The stored current, the edge bits and the wake-up time miss for two reasons that are understood. In the drawn pixel the storage settles slowly at low currents (design review R11): at tt and ff_hot it settles from a reset level well above the input, so 10 nA is held 2.9 to 3.5 of the limit high in memory_error and too high at the first sample in wakeup, and at ss_cold it settles from below, so 25 nA is held 2.23 of the limit low. 60 to 350 nA are met at every corner. In frames, where every step follows another step's history, the worst held current over the pattern set is 4.46 of the limit at tt, 4.84 at ss_cold and 4.63 at ff_hot. The drawn comparator trips at 31.6 to 37.5 nA of drawn current rather than 20 nA, and at 10 nA its compare is also slow, so the 40 nA steps of pattern 2 (10 against 50 nA) are missed at every corner and the 50 nA steps of pattern 10 (10 against 60 nA) at tt and ff_hot. The 40 nA steps of pattern 12 (150 against 190 nA) are detected at every corner. At 300 nA in a frame the pixel trips at 21.4 to 22.0 nA where sel1 rises and 29.7 to 30.3 nA where it falls (array_model, tt, means of two samples), and bright scenes whose corners differ by 10 nA, such as pattern 11 (300 and 310 nA), give no edge at any corner or crossing. The design failure log holds the measurements behind each.
+The comparator decides the sign of the net current on X. X joins it at tick 20 while its first stage is still diode-connected, so the preset takes the net current of X and settles the first stage at zero net current, whatever the level at which X sampled; the preset releases at tick 25, 300 ns before the count. The threshold leg feeds the comparator input and is never switched, and the presets of the class-AB gates go to a bias leg of the comparator's own. comparator_threshold starts X from the memory's reset level with the frame's timing, and the pixel trips at 19.9 to 21.9 nA at 300 nA in a frame, alike where sel1 rises and where it falls (array_model, tt, means of two samples). Every pattern is right at every corner, pattern 2 (10 against 50 nA), pattern 10 (10 against 60 nA) and pattern 11 (300 and 310 nA, no edge) included.
 
-The active-current figure is the pixel's supply plus 1/16 of the row buffers. The bench's row lines carry 54.5 fF at each end, which allows 3 fF for each other pixel of the row, while each phase-line pin of the drawn pixel carries 13.5 to 19.9 fF of extracted wiring before any gate load (Magic extraction of the drawn pixel), so in a row of drawn pixels the buffers' share is larger than the bench's.
+The stored current and the wake-up time miss for one reason that is understood: in the drawn pixel the storage settles slowly at low currents (design review R11). The reset of each step starts from the level at which the comparator held X in the compare before it, and since the comparator now holds X near its own balance level, lower than before, the reset lands far on the on side of 10 nA and the storage settles from there. 10 nA is held as 13.9 to 14.2 nA in memory_error and too high at the first sample in wakeup, 25 nA reads 0.98 to 1.29 of the limit and 60 nA at ss_cold 1.09, and 150 and 350 nA are met at every corner. In frames, where every step follows another step's history, the worst held current over the pattern set is 4.28 of the limit at tt, 3.99 at ss_cold and 4.43 at ff_hot. The model follows the transistors within 0.3 nA at tt and ff_hot but not at ss_cold, where the settling from the lower reset level is not in its fit. The design failure log holds the measurements behind each.
 
-`signoff run signoff/pixel.toml` ends SIGNOFF OPEN in the same run: every drawn cell has no DRC violation and matches its schematic in LVS, and the extracted pixel gives pattern 10 no edge at tt, which is listed.
+The active-current figure is the pixel's supply (1.07 uA) plus 1/16 of the row buffers (0.15 uA). The comparator's bias leg and its two stages take about 0.6 uA of it, which lets the comparator decide a few nA within the 300 ns before the count. The bench's row lines carry 54.5 fF at each end, which allows 3 fF for each other pixel of the row, while each phase-line pin of the drawn pixel carries 13.5 to 19.9 fF of extracted wiring before any gate load (Magic extraction of the drawn pixel), so in a row of drawn pixels the buffers' share is larger than the bench's.
+
+`signoff run signoff/pixel.toml` ends SIGNOFF PASS in the same run: every drawn cell has no DRC violation and matches its schematic in LVS, and the extracted pixel sets the edge for pattern 10 at tt.
 
 | Cell | Area (um2) |
 |---|---|
 | memory | 176.4 |
-| comparator | 211.0 |
+| comparator | 248.4 |
 | threshold_mirror | 217.7 |
 | switch_unit | 151.5 |
 | power_down | 108.3 |
 | pass_counter | 185.5 |
-| pixel | 1878.9 (45.35 by 41.73 um) |
+| pixel | 1982.9 (48.60 by 41.10 um) |
 
 ## Pixel model
 
@@ -122,20 +124,21 @@ model/pixel_model.sv is a real-number SystemVerilog model of one pixel for Icaru
 
 | Corner | Transistors at 10 nA | Model at 10 nA | delta_na |
 |---|---|---|---|
-| tt | 12.90 nA | 12.82 nA | 0.075 |
-| ss_cold | 9.61 nA | 9.86 nA | 0.254 |
-| ff_hot | 13.35 nA | 13.40 nA | 0.044 |
+| tt | 14.12 nA | 14.39 nA | 0.268 |
+| ss_cold | 13.90 nA | 14.24 nA | 0.333 |
+| ff_hot | 14.24 nA | 14.28 nA | 0.047 |
 
 The array model (doc/array_model.md) measures five extracted pixels under the sample's mismatch, each for the memory offset at 300 nA and for its trip in a step where sel1 rises and in one where it falls, with the phase lines of the sequencer's frame. It draws a 16x16 array of the pixel model from that spread inside a ring of lit dummy pixels and runs one frame under 300 nA light with a 5 nA pixel spread. A pixel whose four corners differ by at least 40 nA holds a real edge and is not counted.
 
 | Figure | Sample 1 | Sample 2 |
 |---|---|---|
-| memory offset at 300 nA, mean and sigma | -1.57 nA, 3.67 nA | -1.33 nA, 4.06 nA |
-| comparator trip, mean and sigma | 34.53 nA, 2.26 nA | 34.56 nA, 1.37 nA |
+| memory offset at 300 nA, mean and sigma | -3.15 nA, 4.42 nA | -0.61 nA, 6.61 nA |
+| trip where sel1 rises, mean and sigma | 21.04 nA, 1.13 nA | 19.95 nA, 0.99 nA |
+| trip where sel1 falls, mean and sigma | 21.91 nA, 1.31 nA | 20.29 nA, 0.75 nA |
 | pixels holding a real edge | 0 | 0 |
-| spurious edges | 0 | 0 |
+| spurious edges | 2 | 2 |
 
-The memory's spread at 300 nA, about 4 nA sigma, is larger than the stored-current limit allows there at three sigma (6 nA). stored_current_error is judged without mismatch, so this stands as a listed item in signoff/pending.
+The memory's spread at 300 nA, 4.4 and 6.6 nA sigma, is larger than the stored-current limit allows there at three sigma (6 nA). stored_current_error is judged without mismatch, so this stands as a listed item in signoff/pending.
 
 ## Sequencer
 
@@ -154,7 +157,7 @@ The input delays, driver and load are the project's choice for the array edge an
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench once at the crossings of the specification's ranges: ss at 1.7 V and 0 C, ff at 1.7 V and 70 C, ss at 1.9 V and 70 C, ff at 1.9 V and 0 C, and tt with the passives at either extreme (doc/crossings.md). On the extracted pixel at commit 5a58260 both loops keep at least 48.9 deg of phase margin, power-down current is at most 0.162 nA, and pattern 11 gives no edge at every crossing. Pattern 10 gives no edge at four crossings, the stored-current error at 25 nA misses at ss, 1.7 V and 0 C (2.42 of the limit), and wakeup gives no figure at 10 nA at any crossing, for the reasons given above. An earlier run on the schematic met every row.
+`make crossings` runs each block's shortest bench once at the crossings of the specification's ranges: ss at 1.7 V and 0 C, ff at 1.7 V and 70 C, ss at 1.9 V and 70 C, ff at 1.9 V and 0 C, and tt with the passives at either extreme (doc/crossings.md). On the extracted pixel at commit 341c8de both loops keep at least 49.0 deg of phase margin, power-down current is at most 0.105 nA, and patterns 10 and 11 are right at every crossing. The stored-current error at 25 nA misses at five crossings (up to 1.46 of the limit at ss, 1.9 V and 70 C), and wakeup gives no figure at 10 nA at any crossing, for the reasons given above. An earlier run on the schematic met every row.
 
 ## Planted faults
 
@@ -162,16 +165,16 @@ Each fault is a patch that signoff applies to a copy of the project, and each fa
 
 | Fault | Slip | Caught by | Figure with the fault |
 |---|---|---|---|
-| tests/faults/header_well_on_vddp.patch | the header and hold pfets' n-well tied to vddp, in the schematic and the layout | powerdown_current (ff_hot) | 45.8 uA against 0.074 nA |
-| tests/faults/samp2_dummy_full_width.patch | samp2's dummy drawn at the full width of its switch, in the schematic and the layout | spurious_edges, through the model's memory offset | 256 spurious edges in both samples, memory offset -89.5 nA |
+| tests/faults/header_well_on_vddp.patch | the header and hold pfets' n-well tied to vddp, in the schematic and the layout | powerdown_current (ff_hot) | 45.8 uA against 0.068 nA |
+| tests/faults/samp2_dummy_full_width.patch | samp2's dummy drawn at the full width of its switch, in the schematic and the layout | spurious_edges, through the model's memory offset | 256 spurious edges in both samples, memory offset -87.8 and -86.4 nA |
 | tests/faults/memory_gate_contact.patch | the storage gate's poly contact left out of the memory layout | LVS in signoff/pixel.toml | memory layout does not match its schematic |
-| tests/faults/fast_samp2_late.patch | samp2 opening one tick late in the fast table, on the same edge as select B | sequencer_bench | 680 failed checks |
+| tests/faults/fast_samp2_late.patch | samp2 opening one tick late in the fast table, on the same edge as select B | sequencer_bench | 770 failed checks |
 
 The samp2 dummy fault also moves the stored-current error at 350 nA from 0.24 to 14.0 of the limit (251.8 nA held; memory_error on the drawn pixel, tt, a copy with the patch applied). Its entry on stored_current_error waits until that row is met, because signoff counts a fault only on an item that passes without it.
 
 ## Bad inputs and mode changes
 
-`make robustness` runs five whole-pixel transients at tt on the extracted pixel, outside CI (doc/robustness.md). With every corner at 0 nA, with one corner at 1 uA beside three at 10 nA, with pd requested in mid-frame and with rst_n pulsed in mid-frame, the edge bit is right and the next frame is right. With every corner at 1 uA, above the specified range, the first frame sets a false edge and the next frame is right.
+`make robustness` runs five whole-pixel transients at tt on the extracted pixel, outside CI (doc/robustness.md). With every corner at 0 nA, with every corner at 1 uA (above the specified range), with one corner at 1 uA beside three at 10 nA, with pd requested in mid-frame and with rst_n pulsed in mid-frame, the edge bit is right and the next frame is right.
 
 ## Plots
 
@@ -191,4 +194,4 @@ The comparator's trip over 30 mismatch samples at tt (comparator_threshold, extr
 
 ![pixel layout](pixel_layout.png)
 
-The drawn pixel, 45.35 by 41.73 um, rendered from build/layout/pixel.gds by `make doc/pixel_layout.png`.
+The drawn pixel, 48.60 by 41.10 um, rendered from build/layout/pixel.gds by `make doc/pixel_layout.png`.

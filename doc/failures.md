@@ -253,7 +253,7 @@ A copy of the tt run of pattern 2 on the extracted pixel, with current probes on
 
 The comparator's trip depended on where x sampled because x joined one tick before the preset released (section 'Comparator threshold follows the level at which x samples'). Holding the preset longer with the old devices made it worse: released at tick 25, 27 or 29 instead of 21, patterns 3 and 12 lost their edges at tt as well (copies of frames on the extracted pixel with a changed sequencer), because the 13 nA first stage neither settled x within the preset nor kept o1 near its trip, and every preset of the class-AB gates still charged vbn.
 
-The comparator now joins x at tick 20 and holds the preset until tick 25, so that the diode-connected first stage takes the net current of x and x settles on the level at which the first stage balances it. At release the first stage is balanced at exactly zero net current, whatever the level at which x sampled. The presets of the class-AB gates g2 and g4 go to vbc, the node of the comparator's own bias leg (MB1 from vbp into the diode MB4), so vbn no longer takes their charge. The second stage is two units of M1's device against M4 at four times the length of M2's device, so that at zero net current o2 rests high and e low. Before the layout was changed, the edit was tried on a copy of the extracted netlist: 12 of 12 patterns right at tt, ss_cold and ff_hot with a 54 nA bias leg and the leg wired to the input, and 2 of 12 wrong at tt when the leg stayed switched on x.
+The comparator now joins x at tick 20 and holds the preset until tick 25, so that the diode-connected first stage takes the net current of x and x settles on the level at which the first stage balances it. At release the first stage is balanced at exactly zero net current, whatever the level at which x sampled. The presets of the class-AB gates g2 and g4 go to vbc, the node of the comparator's own bias leg (MB1 from vbp into the diode MB4), so vbn no longer takes their charge. The second stage is two units of M1's device against M4 at four times the length of M2's device, so that at zero net current o2 rests high and e low. Before the layout was changed, the edit was tried on a copy of the extracted netlist: 12 of 12 patterns right at tt, ss_cold and ff_hot with a 54 nA bias leg and the leg wired to the input, and 2 of 12 wrong at tt when the leg stayed switched on x. As drawn, the pixel gives every pattern right at tt, ss_cold and ff_hot and patterns 10 and 11 right at all six crossings, a flat 350 nA scene and, with the far lines at 1.0 V, a flat 300 nA scene and pattern 7 give no edge at ff_hot (copies of the ff_hot run), and the array model's trips where sel1 rises and where it falls agree within 1.2 nA at every corner (CI at commit 341c8de, make crossings and array_model at ss_cold and ff_hot).
 
 ## Bias leg drawn as one wide pfet
 

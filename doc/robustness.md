@@ -14,16 +14,14 @@ In scenario 4 the first frame must finish, be latched, and only then power down,
 
 ## Results
 
-The figures come from `make robustness` (one run for each scenario) on the extracted pixel at commit 63c202f, the pixel with the vss track beside iref.
+The figures come from `make robustness` (one run for each scenario) on the extracted pixel at commit 341c8de, the pixel whose comparator joins x during its preset. The five runs took 5 min 14 s on two cores.
 
 | Scenario | First frame latched | Second frame latched | x over both frames | Lowest photodiode | Result |
 |---|---|---|---|---|---|
-| 1 | 0 V (0) | 1.8 V (1) | 0.72 to 1.35 V | 0.16 V | right |
-| 2 | 1.8 V (1) | 1.8 V (1) | 0.54 to 1.35 V | 0.13 V | first frame wrong |
-| 3 | 0 V (0) | 1.8 V (1) | 0.24 to 1.60 V | 0.13 V | right |
-| 4 | 0 V (0), edge at 0 V after pd | 0 V (0) | 0.50 to 1.30 V | 0.25 V | both frames wrong |
-| 5 | 0 V (reset value) | 0 V (0) | 0.50 to 1.21 V | 0.25 V | second frame wrong |
+| 1 | 0 V (0) | 1.8 V (1) | 0.71 to 1.12 V | 0.16 V | right |
+| 2 | 0 V (0) | 1.8 V (1) | 0.56 to 1.08 V | 0.13 V | right |
+| 3 | 0 V (0) | 1.8 V (1) | 0.23 to 1.62 V | 0.13 V | right |
+| 4 | 1.8 V (1), edge at 0 V after pd | 1.8 V (1) | 0.46 to 1.31 V | 0.25 V | right |
+| 5 | 0 V (reset value) | 1.8 V (1) | 0.45 to 1.19 V | 0.25 V | right |
 
-Every edge bit is a valid level, and no bad input or mode change carries into the next frame: in scenarios 4 and 5 the pattern 10 frames miss as pattern 10 misses at tt in frames, because its 50 nA steps at 10 nA reach the counter too late (design-failure log, 'sel1_b's track beside the reference'). In scenario 4 the first frame still finishes and is latched before pd clamps the edge bit, and in scenario 5 the interrupted frame leaves the latch at its reset value.
-
-Scenario 2 sets a false edge in its first frame, which is a listed miss. With every corner at 1 uA, above the specified 350 nA, x samples at 0.69 V and stays at 0.88 to 0.91 V through each compare (a copy of the scenario 2 run with x, e, samp2 and count saved). The compare starts far below the first stage's trip level, and the 20 nA threshold leg cannot move x onto it within the compare, so nine of the twelve steps pass with no net current. This is the same mechanism as the comparator's dependence on the level at which x samples (design-failure log, 'Comparator threshold follows the level at which x samples'), seen at a current outside the specified range.
+Every edge bit is right and a valid level, and no bad input or mode change carries into the next frame. In scenario 4 the first frame finishes and is latched before pd clamps the edge bit, and in scenario 5 the interrupted frame leaves the latch at its reset value. With every corner at 1 uA, above the specified 350 nA, the first frame gives no edge: the comparator settles on the net current of x during its preset, wherever x sampled. With the earlier comparator, which joined x one tick before its preset released, that frame set a false edge (commit 63c202f).
