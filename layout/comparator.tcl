@@ -198,7 +198,7 @@ via1 8.1 $r2
 fet MP3 n $x_mp3 $y_n2 bottom
 fet MP5 n $x_mp5 $y_n2 bottom
 fet MP4 p $x_mp4 $y_p top
-# vbn takes the side next to the M2 drain, so that g2 keeps clear of o1
+# vbc takes the side next to the M2 drain, so that g2 keeps clear of o1
 set x [lane MP3 $x_mp3 left $y_n2 [expr {$r1+0.16}]]
 via1 $x $r1
 set x [lane MP3 $x_mp3 right [expr {$y_n1+0.58}] [expr {$r3+0.16}]]
@@ -258,7 +258,7 @@ via1 $x_mp9 $t_preb
 fet MP6 n $x_mp6 $y_n2 bottom
 fet MP8 n $x_mp8 $y_n2 bottom
 fet MP7 p $x_mp7 $y_p top
-# likewise vbn next to the M4 drain; g4 drops straight into the C3 bottom plate
+# likewise vbc next to the M4 drain; g4 drops straight into the C3 bottom plate
 set x [lane MP6 $x_mp6 left $y_n2 [expr {$r1+0.16}]]
 via1 $x $r1
 set x [lane MP6 $x_mp6 right [expr {$y_n1+0.58}] [expr {$y_n2+$w042}]]

@@ -47,7 +47,9 @@ set rows {x 11.75 vcas 12.13 vreset 12.51 vcasp 12.89 vbp 13.27 vbn 13.65}
 # those right of the switch unit are given from its right edge, and those
 # in the margin from the mirror's right edge.  Sequencer lanes keep to the
 # switch side of the channel, behind a vss lane, and every sensitive lane
-# rises on the mirror side.
+# rises on the mirror side.  The threshold leg's lane is the exception: it
+# reaches x only from tick 20, and the select lines beside it switch at ticks
+# 0 and 19, while the comparator's preset holds its net.
 set lane_sel1_b 0.5
 set lane_photo  1.17
 set lane_th     1.17
