@@ -255,6 +255,8 @@ The comparator's trip depended on where x sampled because x joined one tick befo
 
 The comparator now joins x at tick 20 and holds the preset until tick 25, so that the diode-connected first stage takes the net current of x and x settles on the level at which the first stage balances it. At release the first stage is balanced at exactly zero net current, whatever the level at which x sampled. The presets of the class-AB gates g2 and g4 go to vbc, the node of the comparator's own bias leg (MB1 from vbp into the diode MB4), so vbn no longer takes their charge. The second stage is two units of M1's device against M4 at four times the length of M2's device, so that at zero net current o2 rests high and e low. Before the layout was changed, the edit was tried on a copy of the extracted netlist: 12 of 12 patterns right at tt, ss_cold and ff_hot with a 54 nA bias leg and the leg wired to the input, and 2 of 12 wrong at tt when the leg stayed switched on x. As drawn, the pixel gives every pattern right at tt, ss_cold and ff_hot and patterns 10 and 11 right at all six crossings, a flat 350 nA scene and, with the far lines at 1.0 V, a flat 300 nA scene and pattern 7 give no edge at ff_hot (copies of the ff_hot run), and the array model's trips where sel1 rises and where it falls agree within 1.2 nA at every corner (CI at commit 341c8de, make crossings and array_model at ss_cold and ff_hot).
 
+The change moved the memory's low-current error. The comparator now holds x near its own balance level through the compare, 0.79 V in memory_error at ss_cold against 1.08 V before, in the 350 nA step that precedes the 10 nA sample. The reset of the next step starts from there, reaches its own equilibrium on the on side of 10 nA (the storage at 236 nA at the end of the reset, against 41 nA before), and the storage settles down from it too slowly: 10 nA is held as 13.9 nA at ss_cold where it was 8.5 nA, and as 14.1 and 14.2 nA at tt and ff_hot (memory_error, CI at 341c8de; x and the reset level from copies of the ss_cold run with the bias nodes, x and the storage gate saved, on the comparator drawn with one second-stage unit and release at tick 24, which held 10 nA as 13.9 nA as well). The earlier result had depended on a reset that did not finish from a high start. The model, fitted from 15 nA upward, stores 14.24 nA at ss_cold, 0.33 nA from the transistors, so model_agreement misses there. A reset one tick shorter held 13.2 to 13.6 nA and one tick longer 14.5 to 14.9 nA (copies of memory_error with a changed sequencer), so neither was kept. Both rows stay open with the memory's settling (design review R11).
+
 ## Bias leg drawn as one wide pfet
 
 MB1 was first drawn as one W=3 L=2 pfet to stand for three W=1 L=2 vbp units. It carried 23 nA where the three units carry 54 nA (a dc deck of the two legs at tt, ss and ff), since the kit's models are binned by width, and pattern 2 at tt then gave no edge on the extracted pixel. The leg is now one W=1 pfet with its length set for the current it must carry.
