@@ -27,7 +27,7 @@ xcascode line vcasp drain vddp sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29
 
 * neighbour stub: photodiode and switch unit of a neighbour, its own X parked on a load stub
 .subckt neighbour_stub nw ne sw se photo sel1 sel1_b sel0 sel0_b vcas vcasp vreset vddp vss iph=10n
-xpd vss photo sky130_fd_pr__photodiode area=400e-12 perim=80e-6
+xpd vss photo sky130_fd_pr__photodiode area=400 perim=80
 iph photo vss {iph}
 xsu photo nw ne sw se park sel1 sel1_b sel0 sel0_b vcas vddp vss switch_unit
 xpark park vcasp vreset vddp vss load_stub
