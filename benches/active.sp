@@ -28,7 +28,7 @@ vout_ne dut_ne line_ne 0
 vout_sw dut_sw line_sw 0
 vout_se dut_se line_se 0
 vown photo photo_own 0
-xpd 0 photo_own sky130_fd_pr__photodiode area=400 perim=80
+xpd 0 photo_own bench_photodiode
 iph photo_own 0 {light}
 
 * neighbour biases come from their own pixels; here one more bias block stands in for them

@@ -26,7 +26,7 @@ xbias iref in vcas vcasp vreset vbn vbp vdd 0 threshold_mirror
 xmem x hold mreset samp1 samp2 boost vcasp vreset vdd vdd 0 memory
 vhold hold 0 {vdd}
 xsu photo line_nw line_ne line_sw line_se x sel1 sel1_b sel0 sel0_b vcas vdd 0 switch_unit
-xpd 0 photo sky130_fd_pr__photodiode area=400 perim=80
+xpd 0 photo bench_photodiode
 iph photo 0 10n
 xnw far_nw far_ne far_sw line_nw photo_nw sel1 sel1_b sel0 sel0_b vcas vcasp vreset vdd 0 neighbour_stub iph=10n
 xsink line_se vcasp vreset vdd 0 load_stub

@@ -27,7 +27,7 @@ xmem x xs mreset samp1 samp2 boost vcasp vreset vddp_mem vdd 0 memory
 xbias iref in vcas vcasp vreset vbn vbp vdd 0 threshold_mirror
 xcmp x in cmp_en cpre e clamp clamp vbp vdd 0 comparator
 xsu photo line_nw line_ne line_sw line_se x sel1 sel1_b sel0 sel0_b vcas vdd 0 switch_unit
-xpd 0 photo sky130_fd_pr__photodiode area=400 perim=80
+xpd 0 photo bench_photodiode
 iph photo 0 {iin}
 ce e 0 3f
 

@@ -20,7 +20,7 @@ xedge rst_n pd_request fast edge sel1 sel1_b sel0 sel0_b mreset samp1 samp2 boos
 * device under test, its own photocurrent taken equal to its NW corner
 xdut photo line_nw line_ne line_sw line_se iref sel1 sel1_b sel0 sel0_b mreset samp1 samp2 boost
 + cmp_en cpre count count_b frame_rst pd pd_b edge vdd_dut 0 pixel
-xpd 0 photo sky130_fd_pr__photodiode area=400 perim=80
+xpd 0 photo bench_photodiode
 iph photo 0 100n
 
 * neighbour biases come from their own pixels; here one more bias block stands in for them

@@ -291,7 +291,7 @@ proc array_model::pixel_site {currents light} {
     append text "xref iref vdd 0 iref_sink\n"
     append text "xloads $inputs $names vbuf 0 phase_line_loads\n"
     append text "xpix photo nw ne sw se iref $names edge vdd 0 pixel\n"
-    append text "xpd 0 photo sky130_fd_pr__photodiode area=400 perim=80\n"
+    append text "xpd 0 photo bench_photodiode\n"
     append text "iph photo 0 [format %.8g $light]\n"
     append text "\n* one more bias block stands in for the neighbours' own\n"
     append text "xstubbias iref_stub stub_th vcas_stub vcasp_stub vreset_stub vbn_stub vbp_stub vdd 0 threshold_mirror\n"
