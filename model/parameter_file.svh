@@ -8,7 +8,7 @@ task automatic read_parameters(input string path);
   string name;
   string rest;
   real value;
-  bit [15:0] given;
+  bit [16:0] given;
 
   file = $fopen(path, "r");
   if (file == 0) $fatal(1, "no parameter file at %s", path);
@@ -35,12 +35,13 @@ task automatic read_parameters(input string path);
     else if (name == "divider_slope") begin pixel.divider_slope = value; given[13] = 1; end
     else if (name == "boost_slope") begin pixel.boost_slope = value; given[14] = 1; end
     else if (name == "settling_top") begin pixel.settling_top = value; given[15] = 1; end
+    else if (name == "low_gain_change") begin pixel.low_gain_change = value; given[16] = 1; end
     else if (name == "rising_offset") pixel.rising_offset = value;
     else $fatal(1, "%s:%0d: unknown parameter %s", path, line_number, name);
   end
   $fclose(file);
 
   // threshold, comparator_offset and rising_offset may keep their defaults
-  if (given[8:0] != '1 || given[15:11] != '1)
+  if (given[8:0] != '1 || given[16:11] != '1)
     $fatal(1, "%s: stored-current parameters missing (given %b)", path, given);
 endtask

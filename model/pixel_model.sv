@@ -26,6 +26,7 @@ module pixel_model (
   // fitted parameters, set from block runs before the first frame
   real gain_error = 0.0;
   real injection_offset = 0.0;
+  real low_gain_change = 0.0;
   real reset_current = 0.0;
   real reset_exponent = 0.0;
   real settling_capacitance = 0.0;
@@ -105,6 +106,13 @@ module pixel_model (
     return current - leakage_current;
   endfunction
 
+  // samp2's step: a line in the input whose slope changes by low_gain_change below settling_top,
+  // since samp2's charge moves a storage in weak inversion by a share of its current
+  function automatic real samp2_step(input real current);
+    return gain_error * current + injection_offset
+           + low_gain_change * (current < settling_top ? current - settling_top : 0.0);
+  endfunction
+
   // A diode in weak inversion settles as 1 - I_A / I = (1 - I_A / I_0) exp(-t / tau), so a start
   // far on the on side falls quickly at first and a start below I_A rises at a steady pace.
   function automatic real settle(input real start, input real target, input real duration,
@@ -169,7 +177,7 @@ module pixel_model (
                          fine_time_constant(input_current));
       residue = storage - input_current;
     end
-    stored = input_current * (1.0 + gain_error) + injection_offset + residue;
+    stored = input_current + samp2_step(input_current) + residue;
     fine_running = 1'b0;
   end
 

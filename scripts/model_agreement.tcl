@@ -196,6 +196,7 @@ proc agreement::main {} {
             model_stored_na [expr {$model * 1e9}] \
             gain_error_pct [expr {$gain_error * 100}] \
             injection_offset_na [expr {$injection_offset * 1e9}] \
+            low_gain_change_pct [expr {$low_gain_change * 100}] \
             reset_current_na [expr {$reset_current * 1e9}] \
             reset_exponent [expr {$reset_exponent}] \
             settling_capacitance_ff [expr {$settling_capacitance * 1e15}] \

@@ -9,9 +9,9 @@ namespace eval model_fit {
     variable slope_factor 1.3
 
     # names that the model's parameter file must hold, in its order
-    variable names {gain_error injection_offset reset_current reset_exponent settling_capacitance
-        capacitance_slope slope_factor divider_ratio divider_slope boost_step boost_slope settling_top
-        leakage_current temperature}
+    variable names {gain_error injection_offset low_gain_change reset_current reset_exponent
+        settling_capacitance capacitance_slope slope_factor divider_ratio divider_slope boost_step boost_slope
+        settling_top leakage_current temperature}
 }
 
 proc model_fit::slope_voltage {temperature {factor {}}} {
@@ -87,6 +87,25 @@ proc model_fit::line {points} {
     return [list $slope [expr {$my - $slope * $mx}]]
 }
 
+# least-squares slope of the points {x y ...} through the fixed point (x0, y0)
+proc model_fit::anchored_slope {points x0 y0} {
+    set sxx 0.0
+    set sxy 0.0
+    foreach {x y} $points {
+        set sxx [expr {$sxx + ($x - $x0) ** 2}]
+        set sxy [expr {$sxy + ($x - $x0) * ($y - $y0)}]
+    }
+    if {$sxx <= 0} {
+        error "a slope through [format %g $x0] needs a point elsewhere: $points"
+    }
+    return [expr {$sxy / $sxx}]
+}
+
+# samp2's step: a line in the input, whose slope changes by low_gain_change below settling_top
+proc model_fit::samp2_step {gain_error injection_offset low_gain_change top current} {
+    return [expr {$gain_error * $current + $injection_offset + $low_gain_change * min($current - $top, 0.0)}]
+}
+
 proc model_fit::mean {values} {
     if {![llength $values]} {
         error "no values to average"
@@ -140,8 +159,12 @@ proc model_fit::settling_run {run temperature leakage} {
 
 # The leakage run's fine step, which has all but settled by 450 ns, gives where the storage
 # settles. The settling runs give the capacitance, divider and boost, each as a line in the input,
-# and the reset level as a line on logarithmic scales, referred to the highest of their currents. Every run gives samp2's step, stored less the current at 450 ns carried
-# on to the samp2 edge, as a line in the input (gain error and injection offset).
+# and the reset level as a line on logarithmic scales, referred to the highest of their currents.
+# Every run gives samp2's step, stored less the current at 450 ns carried on to the samp2 edge. The
+# step is a line in the input through the step at the highest settling current, with one slope
+# fitted to the runs above it (gain error, injection offset) and another to the runs below it
+# (low_gain_change, the difference of the two slopes): samp2's charge moves a storage in weak
+# inversion by a share of its current and one in moderate inversion by less.
 proc model_fit::fit {leakage_run settling_runs injection_runs temperature} {
     set leakage [expr {[value $leakage_run iin] - [final_current \
         [value $leakage_run stored_after_boost] [value $leakage_run stored_mid_fine] \
@@ -174,12 +197,29 @@ proc model_fit::fit {leakage_run settling_runs injection_runs temperature} {
             [expr {[value $run time_samp2] - [value $run time_at_450ns]}] $tau_fine]
         lappend steps $target [expr {[value $run stored] - $at_edge}]
     }
-    lassign [line $steps] gain_error injection_offset
+    set above {}
+    set below {}
+    foreach {current step} $steps {
+        if {$current == $top} {
+            set top_step $step
+        } elseif {$current > $top} {
+            lappend above $current $step
+        } else {
+            lappend below $current $step
+        }
+    }
+    if {![info exists top_step]} {
+        error "no injection run at the highest settling current [format %g $top] A"
+    }
+    set gain_error [anchored_slope $above $top $top_step]
+    set injection_offset [expr {$top_step - $gain_error * $top}]
+    set low_gain_change [expr {[anchored_slope $below $top $top_step] - $gain_error}]
 
     variable slope_factor
     return [dict create \
         gain_error $gain_error \
         injection_offset $injection_offset \
+        low_gain_change $low_gain_change \
         reset_current $reset_current \
         reset_exponent $reset_exponent \
         settling_capacitance $capacitance \
@@ -211,7 +251,8 @@ proc model_fit::stored {parameters target t_reset t_samp1 t_boost t_samp2} {
         set level [settle $level $settled [expr {$t_samp2 - $t_boost}] $tau_fine]
         set residue [expr {$level - $target}]
     }
-    return [expr {$target * (1.0 + $gain_error) + $injection_offset + $residue}]
+    return [expr {$target + [samp2_step $gain_error $injection_offset $low_gain_change $settling_top $target] \
+        + $residue}]
 }
 
 proc model_fit::write_parameters {path parameters} {

@@ -19,7 +19,7 @@ set t_boost 175e-9
 set t_samp2 400e-9
 
 proc parameters {args} {
-    return [dict merge {gain_error 0 injection_offset 0 reset_current 0 reset_exponent 0
+    return [dict merge {gain_error 0 injection_offset 0 low_gain_change 0 reset_current 0 reset_exponent 0
         settling_capacitance 0 capacitance_slope 0 slope_factor 1.3 divider_ratio 1 divider_slope 0 boost_step 0
         boost_slope 0 settling_top 1 leakage_current 0 temperature 27} $args]
 }
@@ -87,6 +87,15 @@ test gain-offset {2% and 0.5 nA on 10 nA} {
 test gain-offset-negative {-1% and -0.2 nA on 100 nA} {
     stored [parameters gain_error -0.01 injection_offset -0.2e-9] 100e-9
 } 9.880000e-08
+test samp2-step-below-top {the slope below settling_top changes by low_gain_change: 10 + 0.1 + 0.2 - 0.04 * 15 nA} {
+    stored [parameters gain_error 0.01 injection_offset 0.2e-9 low_gain_change 0.04 settling_top 25e-9] 10e-9
+} 9.700000e-09
+test samp2-step-above-top {above settling_top the line alone: 100 + 1 + 0.2 nA} {
+    stored [parameters gain_error 0.01 injection_offset 0.2e-9 low_gain_change 0.04 settling_top 25e-9] 100e-9
+} 1.012000e-07
+test samp2-step-at-top {the two slopes meet at settling_top: 25 + 0.25 + 0.2 nA} {
+    stored [parameters gain_error 0.01 injection_offset 0.2e-9 low_gain_change 0.04 settling_top 25e-9] 25e-9
+} 2.545000e-08
 test settling-one-step {30 nA reset, e^-1 over the 400 ns sample: 1 - 10/I = (2/3)(1/2)} {
     stored [parameters reset_current 30e-9 settling_capacitance [capacitance_for 400e-9 0.5 10e-9]] 10e-9
 } 1.500000e-08
@@ -169,6 +178,10 @@ test file-garbled-value {} -body {
 test file-unknown-name {} -body {
     run_case [parameter_file "gain 0.02\n"] 10e-9 0
 } -returnCodes error -match glob -result {*unknown parameter gain*}
+test file-without-low-gain-change {every fitted name but low_gain_change} -body {
+    set values [dict remove [parameters] low_gain_change]
+    run_case [write_values $values] 10e-9 0
+} -returnCodes error -match glob -result {*parameters missing*}
 test file-incomplete {a file without the settling parameters} -body {
     run_case [parameter_file "gain_error 0.02\ninjection_offset 0\n"] 10e-9 0
 } -returnCodes error -match glob -result {*parameters missing*}

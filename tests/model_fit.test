@@ -55,7 +55,7 @@ test line-same-x {} -body {
 } -returnCodes error -match glob -result {*two different x values*}
 
 # made-up runs from known parameters, with phase times as the memory_error deck reads them
-set known [dict create gain_error -0.008 injection_offset 0.12e-9 reset_current 37e-9 reset_exponent 0.6 \
+set known [dict create gain_error -0.008 injection_offset 0.12e-9 low_gain_change 0.011 reset_current 37e-9 reset_exponent 0.6 \
     settling_capacitance 80e-15 capacitance_slope 0.5e-6 divider_ratio 0.85 divider_slope -4e6 \
     boost_step 5e-3 boost_slope 4e4 settling_top 25e-9 leakage_current 0.4e-9]
 set slope [expr {1.3 * 1.380649e-23 * (27 + 273.15) / 1.602176634e-19}]
@@ -80,7 +80,8 @@ proc made_up_run {current} {
         * exp(-($boost_step + $boost_slope * $bounded) / $::slope)}]
     set end [relax $boosted $settled 225e-9 $tau_fine]
     dict create iin $current \
-        stored [expr {$current * (1 + $gain_error) + $injection_offset + $end - $current}] \
+        stored [expr {$current * (1 + $gain_error) + $injection_offset \
+            + $low_gain_change * min($current - $settling_top, 0.0) + $end - $current}] \
         stored_early_coarse [relax $reset $settled 27.5e-9 $tau_coarse] \
         stored_at_samp1 [relax $reset $settled 147e-9 $tau_coarse] \
         stored_after_boost [relax $boosted $settled 22.5e-9 $tau_fine] \
@@ -127,6 +128,20 @@ test fit-one-settling-run {the reset line needs two runs} -body {
         [list [made_up_run 60e-9] [made_up_run 150e-9]] 27
 } -returnCodes error -match glob -result {*at least two points*}
 
+test anchored-slope-known {slope 2 through (1, 1)} {
+    model_fit::anchored_slope {3 5 5 9} 1 1
+} 2.0
+test anchored-slope-sign {a falling line through the same point} {
+    model_fit::anchored_slope {3 -3 5 -7} 1 1
+} -2.0
+test anchored-slope-only-anchor {} -body {
+    model_fit::anchored_slope {1 4} 1 1
+} -returnCodes error -match glob -result {*needs a point elsewhere*}
+test fit-no-run-at-top {samp2's two slopes meet at the highest settling current} -body {
+    model_fit::fit [made_up_run 60e-9] [list [made_up_run 15e-9] [made_up_run 25e-9]] \
+        [list [made_up_run 15e-9] [made_up_run 60e-9] [made_up_run 150e-9]] 27
+} -returnCodes error -match glob -result {*no injection run at the highest settling current*}
+
 # parameter file
 test write-parameters {every name in the model's order} {
     set path [makeFile {} fitted.txt]
@@ -135,7 +150,7 @@ test write-parameters {every name in the model's order} {
     set names [lmap line [split [string trim [read $channel]] \n] {lindex $line 0}]
     close $channel
     set names
-} {gain_error injection_offset reset_current reset_exponent settling_capacitance capacitance_slope slope_factor divider_ratio divider_slope boost_step boost_slope settling_top leakage_current temperature}
+} {gain_error injection_offset low_gain_change reset_current reset_exponent settling_capacitance capacitance_slope slope_factor divider_ratio divider_slope boost_step boost_slope settling_top leakage_current temperature}
 test write-parameters-incomplete {} -body {
     model_fit::write_parameters [makeFile {} fitted.txt] {gain_error 0}
 } -returnCodes error -match glob -result {no value for injection_offset}
