@@ -97,8 +97,8 @@ R11  the storage settles too slowly at 10 to 25 nA   critical  open: a standing 
      in the drawn pixel: C n U_T / I is about 330              needs a gate held still for the step, because  corner; wakeup at 10 nA
      ns at 10 nA with an effective 97 fF on the                the bias nodes carry millivolts of the
      joined nodes (model fit), so 10 nA is held as             previous step's history, and samp2's step
-     12.9 nA at tt and 13.4 nA at ff_hot, and 25 nA            must then be trimmed again (design-failure
-     as 24.0 nA at ss_cold                                     log, 'Standing current and reset sink on the
+     14.2 nA at tt and 14.4 nA at ff_hot, and 25 nA            must then be trimmed again (design-failure
+     as 26.4 nA at ss_cold                                     log, 'Standing current and reset sink on the
                                                                drawn pixel')
 R12  the trip sat at 32 to 46 nA and followed x's   critical  x joins at tick 20 and the preset holds to     comparator_threshold with x started from the
      sampled level; the switched threshold leg                 tick 25; presets on the comparator's own bias  memory's reset level; frames at every corner
@@ -107,4 +107,9 @@ R12  the trip sat at 32 to 46 nA and followed x's   critical  x joins at tick 20
 R13  sel1_b's track put 4.8 fF on iref, so the      critical  vss track between iref and sel1_b; vddp        frames patterns 7, 9, 11, every corner
      threshold followed the select direction; x               shield over x's track
      coupled 0.45 fF into g and h
+R14  bench photodiodes had 6e-5 fF; in the kit's    major     the kit's bottom junction plus the kit's       tests/photodiode.test; every bench in CI
+     units ngspice 45 stalls as a photodiode leaves           sidewall parameters as a junction of their own
+     forward bias
+R15  the model added 0.62 nA of samp2's step at 10  major     samp2's step a line with its own slope below   model_agreement at every corner (CI)
+     nA where the transistors add 0.35 nA (tt)                25 nA
 ==== ============================================== ========= ============================================== ==============================================

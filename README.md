@@ -16,22 +16,22 @@ Ashlit is an edge-detecting pixel macro for an always-on vision-sensor chip, in 
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone at commit 341c8de, whose `signoff run signoff/ashlit.toml` ran at tt, ss_cold and ff_hot on the extracted layout of every cell (capacitance only); the array-edge buffers are the kit's cells extracted from the kit's layout. The schematic figures in the last column come from the runs named in doc/failures.md, on the schematic of the earlier comparator. doc/datasheet.md holds the same figures with the corner of each worst case.
+Every figure below comes from one `.ci/run` on a clean clone at commit 4ae64ff, whose `signoff run signoff/ashlit.toml` ran at tt, ss_cold and ff_hot on the extracted layout of every cell (capacitance only), with the bench photodiode of benches/bench_lib.spice (the kit's photodiode junctions of 20 by 20 um, about 80 fF at 0.5 V reverse); the array-edge buffers are the kit's cells extracted from the kit's layout. The schematic figures in the last column come from the runs named in doc/failures.md, on the schematic of the earlier comparator. doc/datasheet.md holds the same figures with the corner of each worst case.
 
 | Row | Limit | Figure, extracted | Bench | Schematic |
 |---|---|---|---|---|
-| stored_current_error | at most 1 of limit | on the drawn pixel, 4.12 at tt, 3.90 at ss_cold and 4.24 at ff_hot at 10 nA, and up to 1.29 at 25 nA and 1.09 at 60 nA (missed); in frames the held current of any step, worst over the patterns, is 4.28 of the limit at tt, 3.99 at ss_cold and 4.43 at ff_hot | memory_error | worst 0.92 (ff_hot) |
-| memory_loop_stability | at least 45 deg | 85.5 to 87.5 deg | memory_loop | 82 to 86 deg |
-| comparator_loop_stability | at least 45 deg | lowest 48.4 deg (ff_hot, 350 nA) | comparator_loop | lowest 50.8 deg |
+| stored_current_error | at most 1 of limit | on the drawn pixel, 4.25 at tt, 3.98 at ss_cold and 4.40 at ff_hot at 10 nA, and up to 1.43 at 25 nA and 1.08 at 60 nA (missed); in frames the held current of any step, worst over the patterns, is 4.58 of the limit at tt, 4.24 at ss_cold and 4.76 at ff_hot | memory_error | worst 0.92 (ff_hot) |
+| memory_loop_stability | at least 45 deg | 86.2 to 87.7 deg | memory_loop | 82 to 86 deg |
+| comparator_loop_stability | at least 45 deg | lowest 48.5 deg (ff_hot, 350 nA) | comparator_loop | lowest 50.8 deg |
 | main_function_tt | 0 wrong | 0 of 12 | frames, tt | 0 of 10 (patterns 1 to 10) |
 | edge_bits | 0 wrong | 0 of 36 | frames | 0 of 20 at tt and ff_hot (patterns 1 to 10) |
 | wakeup | at most 2 us | no figure at 10 nA (10 nA held too high at the first sample); 1.45 us at 350 nA at every corner (missed) | wakeup | 1.45 us at tt, 10 nA |
-| powerdown_current | at most 1 nA | 0.068 nA | powerdown, ff_hot | 0.074 nA |
+| powerdown_current | at most 1 nA | 0.071 nA | powerdown, ff_hot | 0.074 nA |
 | active_current | at most 2 uA (stretch 1 uA) | 1.22 uA (stretch missed), the pixel's supply plus 1/16 of the row buffers, whose bench lines carry 3 fF for each other pixel of the row, less than the 13.5 to 19.9 fF of extracted wiring on each phase-line pin of the drawn pixel | active, tt | 0.47 uA |
-| threshold_sigma | at most 2 nA | 1.35 nA over 30 samples (trips 18.6 to 23.7 nA) | comparator_threshold, tt | 1.09 nA |
+| threshold_sigma | at most 2 nA | 1.38 nA over 30 samples (trips 14.8 to 20.2 nA, mean 18.2 nA) | comparator_threshold, tt | 1.09 nA |
 | edge_bits_2mhz (stretch) | 0 wrong | 2 of 4 at every corner | frames_2mhz | 2 of 4 |
-| model_agreement | at most 0.3 nA | 0.268 nA at tt, 0.333 nA at ss_cold (missed), 0.047 nA at ff_hot (model against the extracted pixel) | model_agreement | |
-| spurious_edges | at most 3 pixels | 2 in both samples at tt (model, with the memory offset and the trips where sel1 rises and falls from five extracted pixels a sample) | array_model | |
+| model_agreement | at most 0.3 nA | 0.064 nA at tt, 0.125 nA at ss_cold, 0.060 nA at ff_hot (model against the extracted pixel) | model_agreement | |
+| spurious_edges | at most 3 pixels | 0 and 3 in the two samples at tt (model, with the memory offset and the trips where sel1 rises and falls from five extracted pixels a sample) | array_model | |
 | sequencer_bench | 0 checks | 0 | sequencer_bench | |
 | sequencer_reset | 0 outputs | 0 | sequencer_reset | |
 | sequencer_route | 0 violations | 0 | sequencer_flow | |
@@ -80,7 +80,7 @@ The 16x16 array model at the typical corner, both mismatch samples of the spurio
 
     make array
 
-The crossings of the specification's ranges, outside CI (about 4 minutes on four cores; doc/crossings.md holds the last results):
+The crossings of the specification's ranges, outside CI (about 5 minutes on four cores; doc/crossings.md holds the last results):
 
     make crossings
 

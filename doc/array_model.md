@@ -60,20 +60,20 @@ A pixel's neighbourhood holds a real edge when the brightest and darkest of its 
 
 ## Results
 
-The tt figures below come from the CI run at commit 341c8de (`signoff run signoff/ashlit.toml`), where the row is judged, and the ss_cold and ff_hot figures from `signoff sim signoff/ashlit.toml array_model --corner ss_cold` and `--corner ff_hot` at the same commit, outside CI. All are on the extracted cells (capacitance only), two mismatch samples (seeds 1 and 2) at each corner.
+The tt figures below come from the CI run at commit 4ae64ff (`signoff run signoff/ashlit.toml`), where the row is judged, and the ss_cold and ff_hot figures from `signoff sim signoff/ashlit.toml array_model --corner ss_cold` and `--corner ff_hot` at the same commit, outside CI. All are on the extracted cells (capacitance only) with the bench photodiodes of about 80 fF, two mismatch samples (seeds 1 and 2) at each corner.
 
 | Figure | tt, 1 | tt, 2 | ss_cold, 1 | ss_cold, 2 | ff_hot, 1 | ff_hot, 2 |
 |---|---|---|---|---|---|---|
-| memory_offset_mean_na | -3.15 | -0.61 | -1.18 | 1.75 | -3.90 | -1.74 |
-| memory_offset_sigma_na | 4.42 | 6.61 | 4.64 | 6.90 | 3.95 | 6.02 |
-| trip_rising_mean_na | 21.04 | 19.95 | 20.95 | 19.42 | 22.29 | 21.07 |
-| trip_rising_sigma_na | 1.13 | 0.99 | 1.35 | 0.56 | 0.94 | 1.03 |
-| trip_falling_mean_na | 21.91 | 20.29 | 21.74 | 20.57 | 22.71 | 21.69 |
-| trip_falling_sigma_na | 1.31 | 0.75 | 0.94 | 0.89 | 1.22 | 0.50 |
+| memory_offset_mean_na | -3.17 | -0.62 | -1.23 | 1.70 | -3.87 | -1.68 |
+| memory_offset_sigma_na | 4.40 | 6.62 | 4.62 | 6.90 | 3.93 | 6.03 |
+| trip_rising_mean_na | 19.02 | 17.92 | 19.44 | 17.91 | 20.04 | 19.08 |
+| trip_rising_sigma_na | 1.31 | 0.99 | 1.25 | 0.82 | 1.40 | 0.52 |
+| trip_falling_mean_na | 23.45 | 22.07 | 23.10 | 21.92 | 24.62 | 23.30 |
+| trip_falling_sigma_na | 0.88 | 0.85 | 0.96 | 0.88 | 0.75 | 1.23 |
 | real_edge_pixels | 0 | 0 | 0 | 0 | 0 | 0 |
-| spurious_edges | 2 | 2 | 0 | 1 | 0 | 1 |
+| spurious_edges | 0 | 3 | 0 | 2 | 0 | 2 |
 
-The drawn pixel now trips within 1 nA of the same level whether sel1 rises or falls, 19.4 to 22.7 nA at every corner, because the comparator settles on the net current of x before it decides. The spurious edges that remain come from the memory's spread. Each sigma comes from five pixels and has a standard error of about 35%.
+The trip where sel1 falls lies 3.7 to 4.6 nA above the one where it rises at every corner; with bench photodiodes without junction capacitance the two agreed within 1.2 nA (commit 341c8de), so the difference came with the photodiodes' capacitance; which path carries it was not separated by a run. The spurious edges come from the memory's spread, and sample 2 at tt reaches the limit of 3. Each sigma comes from five pixels and has a standard error of about 35%.
 
 With the earlier comparator, which joined x one tick before its preset released and whose threshold leg was switched onto x, the same bench read 21.4 to 22.0 nA where sel1 rises and 29.7 to 30.3 nA where it falls at tt (commit 5a58260), and no spurious edge. Before the vss track between iref and sel1_b, it read falling trips of 6.4 to 10.1 nA and rising trips of 33.7 to 35.2 nA, and counted 9 to 48 spurious edges a sample at the three corners (commit a242eed). That was the fault the bench was changed to see (design-failure log, 'sel1_b's track beside the reference').
 

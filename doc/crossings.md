@@ -15,21 +15,21 @@ The specification holds the pixel over 1.7 to 1.9 V and 0 to 70 C. The three sig
 
 ## Results on the extracted pixel
 
-The figures come from one `make crossings` run at commit 341c8de (the comparator that joins x during its preset), on the extracted layout of every cell (capacitance only). memory_error and wakeup run on the drawn pixel. Each edge_bits entry counts the frames of one pattern with a wrong edge bit.
+The figures come from one `make crossings` run at commit 4ae64ff (the comparator that joins x during its preset, and the bench photodiodes of about 80 fF), on the extracted layout of every cell (capacitance only). memory_error and wakeup run on the drawn pixel. Each edge_bits entry counts the frames of one pattern with a wrong edge bit.
 
 | Row | Point | Limit | Unit | ss_1v7_0c | ff_1v7_70c | ss_1v9_70c | ff_1v9_0c | tt_rc_high | tt_rc_low |
 |---|---|---|---|---|---|---|---|---|---|
-| memory_loop_stability | 1e-08 | at least 45 | deg | 87.5 | 86.3 | 83.6 | 86.7 | 86.6 | 86.6 |
-| memory_loop_stability | 3.5e-07 | at least 45 | deg | 86.0 | 85.6 | 86.6 | 85.5 | 85.8 | 85.8 |
-| comparator_loop_stability | 1e-08 | at least 45 | deg | 52.8 | 78.9 | 78.3 | 86.7 | 76.8 | 71.9 |
-| comparator_loop_stability | 3.5e-07 | at least 45 | deg | 72.7 | 50.4 | 52.0 | 49.0 | 52.9 | 52.7 |
-| powerdown_current | - | at most 1 | nA | 0.105 | 0.0545 | 0.0216 | 0.0184 | 0.0127 | 0.0127 |
+| memory_loop_stability | 1e-08 | at least 45 | deg | 87.7 | 86.5 | 84.0 | 86.8 | 86.8 | 86.8 |
+| memory_loop_stability | 3.5e-07 | at least 45 | deg | 87.2 | 86.8 | 87.7 | 86.5 | 86.9 | 86.9 |
+| comparator_loop_stability | 1e-08 | at least 45 | deg | 52.8 | 79.2 | 78.6 | 86.9 | 77.1 | 72.2 |
+| comparator_loop_stability | 3.5e-07 | at least 45 | deg | 72.8 | 50.5 | 52.1 | 49.1 | 53.0 | 52.8 |
+| powerdown_current | - | at most 1 | nA | 0.0495 | 0.0544 | 0.0205 | 0.0185 | 0.0132 | 0.0132 |
 | edge_bits | pattern 10 | at most 0 | frames | 0 | 0 | 0 | 0 | 0 | 0 |
 | edge_bits | pattern 11 | at most 0 | frames | 0 | 0 | 0 | 0 | 0 | 0 |
-| stored_current_error | 2.5e-08 | at most 1 | of limit | 1.33 | 1.01 | 1.46 | 0.371 | 1.06 | 1.17 |
+| stored_current_error | 2.5e-08 | at most 1 | of limit | 1.48 | 1.21 | 1.64 | 0.432 | 1.21 | 1.33 |
 | wakeup | 1e-08 | at most 2 | us | no figure | no figure | no figure | no figure | no figure | no figure |
 
-Patterns 10 (10 against 60 nA) and 11 (300, 310, 300 and 310 nA) are right at every crossing. The stored-current error at 25 nA misses at five crossings, by up to 1.46 of the limit at ss_1v9_70c, and wakeup gives no figure at 10 nA at any crossing, both for the memory's low-current settling from the reset level (design review R11 and signoff/pending). The run took 6 min 26 s on four cores.
+Patterns 10 (10 against 60 nA) and 11 (300, 310, 300 and 310 nA) are right at every crossing. The stored-current error at 25 nA misses at five crossings, by up to 1.64 of the limit at ss_1v9_70c, and wakeup gives no figure at 10 nA at any crossing, both for the memory's low-current settling from the reset level (design review R11 and signoff/pending). The run took 5 min 15 s on four cores, beside the robustness runs.
 
 ## Results on the schematic
 

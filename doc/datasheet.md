@@ -76,23 +76,23 @@ In the reset step mreset, samp1, samp2, cpre, count_b and frame_rst are high and
 
 ## Electrical characteristics
 
-Every figure below comes from one `.ci/run` on a clean clone at commit 341c8de, which ran `signoff run signoff/ashlit.toml` at tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, passives high) and ff_hot (1.9 V, 70 C, passives low). Every drawn cell was simulated from its extracted layout (capacitance only), and the array-edge buffers from the kit's layout. A row marked missed stands in signoff/pending with its reason.
+Every figure below comes from one `.ci/run` on a clean clone at commit 4ae64ff, which ran `signoff run signoff/ashlit.toml` at tt (1.8 V, 27 C), ss_cold (1.7 V, 0 C, passives high) and ff_hot (1.9 V, 70 C, passives low). Every drawn cell was simulated from its extracted layout (capacitance only), and the array-edge buffers from the kit's layout. Every bench feeds the pixel from the bench photodiode of benches/bench_lib.spice, the kit photodiode's junctions of 20 by 20 um (about 80 fF at 0.5 V reverse). A row marked missed stands in signoff/pending with its reason.
 
 | Row | Limit | Figure | Worst at | Netlist | Bench | Status |
 |---|---|---|---|---|---|---|
-| stored_current_error | at most 1 of limit | 4.24 of limit (4.12 at tt, 3.90 at ss_cold, all at 10 nA) | ff_hot, 10 nA | extracted pixel | memory_error | missed |
-| memory_loop_stability | at least 45 deg | 85.5 deg | ff_hot, 350 nA | extracted cells | memory_loop | met |
-| comparator_loop_stability | at least 45 deg | 48.4 deg | ff_hot, 350 nA | extracted cells | comparator_loop | met |
+| stored_current_error | at most 1 of limit | 4.40 of limit (4.25 at tt, 3.98 at ss_cold, all at 10 nA) | ff_hot, 10 nA | extracted pixel | memory_error | missed |
+| memory_loop_stability | at least 45 deg | 86.2 deg | ff_hot, 10 nA | extracted cells | memory_loop | met |
+| comparator_loop_stability | at least 45 deg | 48.5 deg | ff_hot, 350 nA | extracted cells | comparator_loop | met |
 | main_function_tt | 0 wrong | 0 of 12 | | extracted pixel | frames | met |
 | edge_bits | 0 wrong | 0 of 36 | | extracted pixel | frames | met |
 | wakeup | at most 2 us | 1.45 us at every corner at 350 nA; no figure at 10 nA | 10 nA | extracted pixel | wakeup | missed |
-| powerdown_current | at most 1 nA | 0.068 nA | ff_hot | extracted pixel | powerdown | met |
+| powerdown_current | at most 1 nA | 0.071 nA | ff_hot | extracted pixel | powerdown | met |
 | active_current | at most 2 uA | 1.22 uA, line-buffer share included (note below the table) | tt | extracted pixel | active | met |
 | active_current_stretch | at most 1 uA | 1.22 uA, line-buffer share included | tt | extracted pixel | active | missed (stretch) |
 | edge_bits_2mhz (stretch) | 0 wrong | 2 of 4 at every corner | | extracted pixel | frames_2mhz | missed (stretch) |
-| threshold_sigma | at most 2 nA | 1.35 nA over 30 samples (trips 18.6 to 23.7 nA, mean 21.7 nA) | tt | extracted cells, schematic mismatch | comparator_threshold | met |
-| model_agreement | at most 0.3 nA | 0.333 nA (0.268 at tt, 0.047 at ff_hot) | ss_cold | model against the extracted pixel | model_agreement | missed |
-| spurious_edges | at most 3 pixels | 2 and 2 | tt, both samples | model, spread from extracted block runs | array_model | met |
+| threshold_sigma | at most 2 nA | 1.38 nA over 30 samples (trips 14.8 to 20.2 nA, mean 18.2 nA) | tt | extracted cells, schematic mismatch | comparator_threshold | met |
+| model_agreement | at most 0.3 nA | 0.125 nA (0.064 at tt, 0.060 at ff_hot) | ss_cold | model against the extracted pixel | model_agreement | met |
+| spurious_edges | at most 3 pixels | 0 and 3 | tt, samples 1 and 2 | model, spread from extracted block runs | array_model | met |
 | sequencer_bench | 0 checks | 0 | | RTL | sequencer_bench | met |
 | sequencer_reset | 0 outputs | 0 | | RTL | sequencer_reset | met |
 | sequencer_route | 0 violations | 0 | | routed sky130hd | sequencer_flow | met |
@@ -100,9 +100,9 @@ Every figure below comes from one `.ci/run` on a clean clone at commit 341c8de, 
 | sequencer_slack_fast | at least 0 ns | 0.303 ns (hold) | ff, -40 C, 1.95 V | routed sky130hd | sequencer_flow | met |
 | sequencer_derate | at least 5% | 5% | | routed sky130hd | sequencer_flow | met |
 
-The comparator decides the sign of the net current on X. X joins it at tick 20 while its first stage is still diode-connected, so the preset takes the net current of X and settles the first stage at zero net current, whatever the level at which X sampled; the preset releases at tick 25, 300 ns before the count. The threshold leg feeds the comparator input and is never switched, and the presets of the class-AB gates go to a bias leg of the comparator's own. comparator_threshold starts X from the memory's reset level with the frame's timing, and the pixel trips at 19.9 to 21.9 nA at 300 nA in a frame, alike where sel1 rises and where it falls (array_model, tt, means of two samples). Every pattern is right at every corner, pattern 2 (10 against 50 nA), pattern 10 (10 against 60 nA) and pattern 11 (300 and 310 nA, no edge) included.
+The comparator decides the sign of the net current on X. X joins it at tick 20 while its first stage is still diode-connected, so the preset takes the net current of X and settles the first stage at zero net current, whatever the level at which X sampled; the preset releases at tick 25, 300 ns before the count. The threshold leg feeds the comparator input and is never switched, and the presets of the class-AB gates go to a bias leg of the comparator's own. comparator_threshold starts X from the memory's reset level with the frame's timing, and at 300 nA in a frame the pixel trips at 17.9 and 19.0 nA where sel1 rises and at 22.1 and 23.5 nA where it falls (array_model, tt, means of the two samples), 4.1 to 4.4 nA apart. Every pattern is right at every corner, pattern 2 (10 against 50 nA), pattern 10 (10 against 60 nA) and pattern 11 (300 and 310 nA, no edge) included.
 
-The stored current and the wake-up time miss for one reason that is understood: in the drawn pixel the storage settles slowly at low currents (design review R11). The reset of each step starts from the level at which the comparator held X in the compare before it, and since the comparator now holds X near its own balance level, lower than before, the reset lands far on the on side of 10 nA and the storage settles from there. 10 nA is held as 13.9 to 14.2 nA in memory_error and too high at the first sample in wakeup, 25 nA reads 0.98 to 1.29 of the limit and 60 nA at ss_cold 1.09, and 150 and 350 nA are met at every corner. In frames, where every step follows another step's history, the worst held current over the pattern set is 4.28 of the limit at tt, 3.99 at ss_cold and 4.43 at ff_hot. The model follows the transistors within 0.3 nA at tt and ff_hot but not at ss_cold, where the settling from the lower reset level is not in its fit. The design failure log holds the measurements behind each.
+The stored current and the wake-up time miss for one reason that is understood: in the drawn pixel the storage settles slowly at low currents (design review R11). The reset of each step starts from the level at which the comparator held X in the compare before it, and since the comparator now holds X near its own balance level, lower than before, the reset lands far on the on side of 10 nA and the storage settles from there. 10 nA is held as 14.0 to 14.4 nA in memory_error and as 14.0 to 14.1 nA at the first sample in wakeup, 25 nA reads 1.17 to 1.43 of the limit and 60 nA at ss_cold 1.08, and 150 and 350 nA are met at every corner. In frames, where every step follows another step's history, the worst held current over the pattern set is 4.58 of the limit at tt, 4.24 at ss_cold and 4.76 at ff_hot. The model follows the transistors within 0.3 nA at every corner. The design failure log holds the measurements behind each.
 
 The active-current figure is the pixel's supply (1.07 uA) plus 1/16 of the row buffers (0.15 uA). The comparator's bias leg and its two stages take about 0.6 uA of it, which lets the comparator decide a few nA within the 300 ns before the count. The bench's row lines carry 54.5 fF at each end, which allows 3 fF for each other pixel of the row, while each phase-line pin of the drawn pixel carries 13.5 to 19.9 fF of extracted wiring before any gate load (Magic extraction of the drawn pixel), so in a row of drawn pixels the buffers' share is larger than the bench's.
 
@@ -120,23 +120,23 @@ The active-current figure is the pixel's supply (1.07 uA) plus 1/16 of the row b
 
 ## Pixel model
 
-model/pixel_model.sv is a real-number SystemVerilog model of one pixel for Icarus, described in doc/pixel_model.md. It stores I_A (1 + gain_error) + injection_offset plus the residue of the two-step settling at the sample time, computed from the phase edges that it is given, and it compares I_B against the stored current plus the threshold and comparator_offset, and rising_offset in steps where sel1 rises. The pass counter, its sticky flag and the power-down clamp are modelled too. The model's parameters are fitted in each model_agreement run from memory_error runs on the drawn pixel at 15 to 350 nA at the same corner, and the 10 nA run is held out of the fit.
+model/pixel_model.sv is a real-number SystemVerilog model of one pixel for Icarus, described in doc/pixel_model.md. It stores I_A plus samp2's step, a line in I_A whose slope changes below the highest settling current of the fit, plus the residue of the two-step settling at the sample time, computed from the phase edges that it is given, and it compares I_B against the stored current plus the threshold and comparator_offset, and rising_offset in steps where sel1 rises. The pass counter, its sticky flag and the power-down clamp are modelled too. The model's parameters are fitted in each model_agreement run from memory_error runs on the drawn pixel at 15 to 350 nA at the same corner, and the 10 nA run is held out of the fit.
 
 | Corner | Transistors at 10 nA | Model at 10 nA | delta_na |
 |---|---|---|---|
-| tt | 14.12 nA | 14.39 nA | 0.268 |
-| ss_cold | 13.90 nA | 14.24 nA | 0.333 |
-| ff_hot | 14.24 nA | 14.28 nA | 0.047 |
+| tt | 14.25 nA | 14.18 nA | 0.064 |
+| ss_cold | 13.98 nA | 13.86 nA | 0.125 |
+| ff_hot | 14.40 nA | 14.34 nA | 0.060 |
 
 The array model (doc/array_model.md) measures five extracted pixels under the sample's mismatch, each for the memory offset at 300 nA and for its trip in a step where sel1 rises and in one where it falls, with the phase lines of the sequencer's frame. It draws a 16x16 array of the pixel model from that spread inside a ring of lit dummy pixels and runs one frame under 300 nA light with a 5 nA pixel spread. A pixel whose four corners differ by at least 40 nA holds a real edge and is not counted.
 
 | Figure | Sample 1 | Sample 2 |
 |---|---|---|
-| memory offset at 300 nA, mean and sigma | -3.15 nA, 4.42 nA | -0.61 nA, 6.61 nA |
-| trip where sel1 rises, mean and sigma | 21.04 nA, 1.13 nA | 19.95 nA, 0.99 nA |
-| trip where sel1 falls, mean and sigma | 21.91 nA, 1.31 nA | 20.29 nA, 0.75 nA |
+| memory offset at 300 nA, mean and sigma | -3.17 nA, 4.40 nA | -0.62 nA, 6.62 nA |
+| trip where sel1 rises, mean and sigma | 19.02 nA, 1.31 nA | 17.92 nA, 0.99 nA |
+| trip where sel1 falls, mean and sigma | 23.45 nA, 0.88 nA | 22.07 nA, 0.85 nA |
 | pixels holding a real edge | 0 | 0 |
-| spurious edges | 2 | 2 |
+| spurious edges | 0 | 3 |
 
 The memory's spread at 300 nA, 4.4 and 6.6 nA sigma, is larger than the stored-current limit allows there at three sigma (6 nA). stored_current_error is judged without mismatch, so this stands as a listed item in signoff/pending.
 
@@ -157,7 +157,7 @@ The input delays, driver and load are the project's choice for the array edge an
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench once at the crossings of the specification's ranges: ss at 1.7 V and 0 C, ff at 1.7 V and 70 C, ss at 1.9 V and 70 C, ff at 1.9 V and 0 C, and tt with the passives at either extreme (doc/crossings.md). On the extracted pixel at commit 341c8de both loops keep at least 49.0 deg of phase margin, power-down current is at most 0.105 nA, and patterns 10 and 11 are right at every crossing. The stored-current error at 25 nA misses at five crossings (up to 1.46 of the limit at ss, 1.9 V and 70 C), and wakeup gives no figure at 10 nA at any crossing, for the reasons given above. An earlier run on the schematic met every row.
+`make crossings` runs each block's shortest bench once at the crossings of the specification's ranges: ss at 1.7 V and 0 C, ff at 1.7 V and 70 C, ss at 1.9 V and 70 C, ff at 1.9 V and 0 C, and tt with the passives at either extreme (doc/crossings.md). On the extracted pixel at commit 4ae64ff both loops keep at least 49.1 deg of phase margin, power-down current is at most 0.054 nA, and patterns 10 and 11 are right at every crossing. The stored-current error at 25 nA misses at five crossings (up to 1.64 of the limit at ss, 1.9 V and 70 C), and wakeup gives no figure at 10 nA at any crossing, for the reasons given above. An earlier run on the schematic met every row.
 
 ## Planted faults
 
@@ -165,16 +165,16 @@ Each fault is a patch that signoff applies to a copy of the project, and each fa
 
 | Fault | Slip | Caught by | Figure with the fault |
 |---|---|---|---|
-| tests/faults/header_well_on_vddp.patch | the header and hold pfets' n-well tied to vddp, in the schematic and the layout | powerdown_current (ff_hot) | 45.8 uA against 0.068 nA |
+| tests/faults/header_well_on_vddp.patch | the header and hold pfets' n-well tied to vddp, in the schematic and the layout | powerdown_current (ff_hot) | 45.8 uA against 0.071 nA |
 | tests/faults/samp2_dummy_full_width.patch | samp2's dummy drawn at the full width of its switch, in the schematic and the layout | spurious_edges, through the model's memory offset | 256 spurious edges in both samples, memory offset -87.8 and -86.4 nA |
 | tests/faults/memory_gate_contact.patch | the storage gate's poly contact left out of the memory layout | LVS in signoff/pixel.toml | memory layout does not match its schematic |
 | tests/faults/fast_samp2_late.patch | samp2 opening one tick late in the fast table, on the same edge as select B | sequencer_bench | 770 failed checks |
 
-The samp2 dummy fault also moves the stored-current error at 350 nA from 0.24 to 14.0 of the limit (251.8 nA held; memory_error on the drawn pixel, tt, a copy with the patch applied). Its entry on stored_current_error waits until that row is met, because signoff counts a fault only on an item that passes without it.
+The samp2 dummy fault also moves the stored-current error at 350 nA from 0.24 to 14.0 of the limit (251.8 nA held; memory_error on the drawn pixel, tt, a copy with the patch applied, before the benches' photodiodes had their junction capacitance). Its entry on stored_current_error waits until that row is met, because signoff counts a fault only on an item that passes without it.
 
 ## Bad inputs and mode changes
 
-`make robustness` runs five whole-pixel transients at tt on the extracted pixel, outside CI (doc/robustness.md). With every corner at 0 nA, with every corner at 1 uA (above the specified range), with one corner at 1 uA beside three at 10 nA, with pd requested in mid-frame and with rst_n pulsed in mid-frame, the edge bit is right and the next frame is right.
+`make robustness` runs five whole-pixel transients at tt on the extracted pixel, outside CI (doc/robustness.md, last run at commit 4ae64ff). With every corner at 0 nA, with every corner at 1 uA (above the specified range), with one corner at 1 uA beside three at 10 nA, with pd requested in mid-frame and with rst_n pulsed in mid-frame, the edge bit is right and the next frame is right.
 
 ## Plots
 

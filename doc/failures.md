@@ -264,3 +264,13 @@ MB1 was first drawn as one W=3 L=2 pfet to stand for three W=1 L=2 vbp units. It
 ## Threshold spread from the comparator's decision time
 
 With a 50 nA bias leg and the preset released at tick 27, comparator_threshold read a sigma of 3.00 nA at tt over 30 samples (mean 23.0 nA), against 1.15 nA for the same samples when e is read 1.5 us after release instead of 250 ns (copies of the sample runs). Across the samples the trip followed the bias leg's voltage vbc, from 17.2 nA at 0.578 V to 29.1 nA at 0.541 V, while o1 rose by the same 75 mV in every sample: the spread came from how fast the stages resolve a few nA, set by the mismatched bias current, and not from a static offset. A smaller capacitor across the clamp resolved faster but took comparator_loop under 45 degrees at ff_hot and 350 nA, autozeroing the second stage as well left the sigma at 2.1 nA, and a larger second stage alone at 2.3 nA. A 170 nA leg (W=1 L=0.5) with release at tick 24, which leaves 325 ns to the count, read 1.81 nA in the copies and 1.54 nA on the drawn comparator with one second-stage unit a side, but that comparator tripped at 15.4 nA on average and at 13.6 to 14.8 nA in the array model's frames, which then counted 19 and 20 spurious edges. The kept design returns to two units of M1's device in the second stage, against M4 at L=3.5 (21.5 nA mean in the copies at L=4, 20.0 nA at L=3), and releases the preset at tick 25: comparator_threshold reads 1.35 nA at tt, and the array model's trips are 19.9 to 21.9 nA.
+
+## Bench photodiodes without junction capacitance
+
+Every bench, the neighbour stub and the array model's deck wrote the kit's photodiode as `area=400e-12 perim=80e-6`. The kit's card takes its dimensions in micrometres, so those photodiodes had about 6e-5 fF, and every figure up to commit 893c221 came from photodiodes without capacitance. Written as `area=400 perim=80` the device has 80 fF at 0.5 V reverse bias (tt, 27 C), but then no bench that starts in power-down finished: memory_error did not reach 100 ns of its 2.6 us in 10 minutes. In power-down the own photodiode sits at about 0.32 V forward, and the run stalled when it left forward bias, at 0.2674 V, which is fc · php. ngspice 45 charges a sidewall junction biased beyond fc · php with the bottom junction's F1 factor (src/spicelib/devices/dio/dioload.c of the ngspice sources), and the kit card's mj of 0.49 against mjsw of 0.2 makes that a step of about 2 fC in the junction's charge, which the time step then crosses in femtosecond steps. One 20 by 20 um diode swept from 0.4 V forward to 0.4 V reverse through 1 Mohm stalled the same way, with reltol 1e-4 or 5e-4 and with gear or trapezoidal integration; mj equal to mjsw, or the sidewall alone with php moved, did not stall.
+
+The bench photodiode (bench_photodiode in benches/bench_lib.spice) is now the kit device for the bottom junction and the kit card's sidewall parameters as a junction of their own, which ngspice charges with its own F1. tests/photodiode.test holds it to the kit device: the same capacitance and, forward, the same current within 0.5% at 0, 27 and 70 C. With it, comparator_threshold reads trips of 14.8 to 20.2 nA (mean 18.2 nA, sigma 1.38 nA) where the photodiodes without capacitance gave 18.6 to 23.7 nA (mean 21.7 nA, sigma 1.35 nA), and the array model's trips where sel1 rises and where it falls moved apart, 17.9 and 19.0 against 22.1 and 23.5 nA at tt (CI at commit a1863a3, extracted pixel).
+
+## Model's samp2 step at 10 nA
+
+With the photodiodes corrected, model_agreement read 0.230, 0.266 and 0.025 nA at tt, ss_cold and ff_hot (CI at commit a1863a3). The model's current at each averaging window of the 10 nA run (after the reset, at samp1, after the boost and at 450 ns) lay within 0.04 to 0.10 nA of the transistors', so the settling from the reset level was not what differed. samp2's step was: the transistors step by 0.35, 0.37, 0.45, 0.79, 1.15 and 0.51 nA at 10, 15, 25, 60, 150 and 350 nA at tt (2.5% of the storage current at 10 nA, 0.14% at 350 nA), and the least-squares line through 15 to 350 nA put 0.62 nA at 10 nA; at ss_cold 0.96 nA against 0.59 nA. The line now passes through the step at the highest settling current (25 nA) with one slope fitted above it and one below it, and 10 nA stays out of the fit. Refitted from the logs of the same run, the model and the transistors differ by 0.064, 0.125 and 0.060 nA, which the next CI run confirmed (doc/pixel_model.md).

@@ -19,9 +19,10 @@ where I_A is the current of the selected corner, I_S = I_A - I_leak, and U_T = k
 
 The stored current is then
 
-    I_stored = I_A (1 + gain_error) + injection_offset + (I(t_samp2) - I_A)
+    I_stored = I_A + S(I_A) + (I(t_samp2) - I_A)
+    S(I_A) = gain_error · I_A + injection_offset + low_gain_change · min(I_A - settling_top, 0)
 
-The last term is the residue of the two-step settling at the sample time and includes the leakage. With settling_capacitance at zero the settling is complete and the residue is zero.
+S is samp2's step. samp2's charge moves the gate of a storage in weak inversion by a fixed step, which changes its current by a share of that current, and one in moderate inversion by less, so the step's slope in the input is larger below settling_top than above it. The last term is the residue of the two-step settling at the sample time and includes the leakage. With settling_capacitance at zero the settling is complete and the residue is zero.
 
 The reset leaves the storage gate on a line in the input's own gate voltage, and in weak inversion the storage current is then a power of the input. The storage's inversion level sets the capacitance that it charges, the share of the fine loop that the divider passes, and how far the boost moves its current. Each of the three is therefore a line in the input current, held at its value at settling_top above that current:
 
@@ -41,6 +42,7 @@ Benches set the parameters by hierarchical assignment to the instance's real var
 |---|---|---|---|
 | gain_error | 1 | 0 | samp2's step proportional to the input |
 | injection_offset | A | 0 | samp2's fixed step |
+| low_gain_change | 1 | 0 | change of samp2's slope below settling_top |
 | reset_current | A | 0 | storage current at the end of the reset for an input of settling_top |
 | reset_exponent | 1 | 0 | power of the input that the reset level follows |
 | settling_capacitance | F | 0 | node capacitance of the coarse step at zero current, at the slope factor below |
@@ -71,7 +73,7 @@ The model_agreement bench (scripts/model_agreement.tcl) runs the memory_error de
 | boost_step, boost_slope | 15 and 25 nA | ratio of the current just after the boost to that just before samp1 opened, each carried to its edge, as a line in the input |
 | settling_top | 15 and 25 nA | the higher of the two currents |
 | reset_current, reset_exponent | 15 and 25 nA | the current after mreset carried back to the mreset edge, as a line on logarithmic scales |
-| gain_error, injection_offset | 15 to 350 nA | stored less the current at 450 ns carried to the samp2 edge, as a least-squares line in the input |
+| gain_error, injection_offset, low_gain_change | 15 to 350 nA | samp2's step, stored less the current at 450 ns carried to the samp2 edge: a line through the step at settling_top, with a least-squares slope over the runs above it and one over the run below it |
 
 The bench writes the parameters to model_parameters.txt in its run folder and runs model/stored_current_bench.sv, which drives the model from rtl/sequencer.sv with NW at the opposite extreme in step 1 and SW at 10 nA in step 2, as memory_error does. It prints delta_na, the absolute difference of the model's and the transistors' stored-current errors at 10 nA, the two stored currents, and the fitted parameters in unit-bearing names.
 
@@ -79,13 +81,13 @@ The bench writes the parameters to model_parameters.txt in its run folder and ru
 
 | Corner | Transistors at 10 nA | Model at 10 nA | delta_na |
 |---|---|---|---|
-| tt | 12.90 nA | 12.82 nA | 0.075 |
-| ss_cold | 9.61 nA | 9.86 nA | 0.254 |
-| ff_hot | 13.35 nA | 13.40 nA | 0.044 |
+| tt | 14.25 nA | 14.18 nA | 0.064 |
+| ss_cold | 13.98 nA | 13.86 nA | 0.125 |
+| ff_hot | 14.40 nA | 14.34 nA | 0.060 |
 
-The figures come from `signoff sim signoff/ashlit.toml model_agreement --corner tt,ss_cold,ff_hot` on the extracted pixel, with the fit described above. The limit is 0.3 nA at each corner.
+The figures come from the CI run at commit 4ae64ff (`signoff run signoff/ashlit.toml`) on the extracted pixel, with the fit described above and the benches' photodiodes of about 80 fF. The limit is 0.3 nA at each corner. In that run the model's current at each averaging window of the 10 nA run, up to 450 ns, lies within 0.1 nA of the transistors' at every corner.
 
-The fit took four attempts. The first three were run at the three corners on the six extracted leaves with estimated wiring, the set-up in which memory_error then ran, and the fourth on the extracted pixel.
+The fit took five attempts. The first three were run at the three corners on the six extracted leaves with estimated wiring, the set-up in which memory_error then ran, the fourth and fifth on the extracted pixel. Attempt 4 was run again once the benches' photodiodes had their junction capacitance (CI at commit a1863a3), where it agreed within 0.3 nA but carried the least-squares line of samp2's step through 15 to 350 nA down to 10 nA: 0.62 nA at tt and 0.96 nA at ss_cold, where the transistors step by 0.35 and 0.59 nA.
 
 | Attempt | Set-up | Fit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -94,6 +96,8 @@ The fit took four attempts. The first three were run at the three corners on the
 | 3 | leaves | capacitance, divider and boost each a line in the input | 0.173 | 0.087 | 0.120 |
 | 3 | drawn pixel | the same | 0.031 | 0.389 | 0.079 |
 | 4 | drawn pixel | the same, with the reset level a power of the input | 0.075 | 0.254 | 0.044 |
+| 4 | drawn pixel, photodiodes of 80 fF | the same | 0.230 | 0.266 | 0.025 |
+| 5 | drawn pixel, photodiodes of 80 fF | the same, with samp2's step of two slopes | 0.064 | 0.125 | 0.060 |
 
 On the leaves at ss_cold the reset leaves the storage at 1 to 5 nA, below every input, and the effective capacitance, divider share and boost of the one-pole description all grow with the input (51 and 72 fF, 41% and 65%, 3.1 and 4.5 mV at 15 and 25 nA). Averaged, they describe 10 nA as a 61 fF node and the model stores 5.55 nA against 6.26 nA. The capacitance line alone overshoots to 7.20 nA, because the slower fine step that the divider line gives at 10 nA is then missing. With all three as lines ss_cold agrees within 0.09 nA.
 

@@ -14,14 +14,14 @@ In scenario 4 the first frame must finish, be latched, and only then power down,
 
 ## Results
 
-The figures come from `make robustness` (one run for each scenario) on the extracted pixel at commit 341c8de, the pixel whose comparator joins x during its preset. The five runs took 5 min 14 s on two cores.
+The figures come from `make robustness` (one run for each scenario) on the extracted pixel at commit 4ae64ff, the pixel whose comparator joins x during its preset, with the bench photodiodes of about 80 fF. The five runs took 4 min 30 s on two cores, beside the crossings.
 
 | Scenario | First frame latched | Second frame latched | x over both frames | Lowest photodiode | Result |
 |---|---|---|---|---|---|
-| 1 | 0 V (0) | 1.8 V (1) | 0.71 to 1.12 V | 0.16 V | right |
-| 2 | 0 V (0) | 1.8 V (1) | 0.56 to 1.08 V | 0.13 V | right |
-| 3 | 0 V (0) | 1.8 V (1) | 0.23 to 1.62 V | 0.13 V | right |
-| 4 | 1.8 V (1), edge at 0 V after pd | 1.8 V (1) | 0.46 to 1.31 V | 0.25 V | right |
-| 5 | 0 V (reset value) | 1.8 V (1) | 0.45 to 1.19 V | 0.25 V | right |
+| 1 | 0 V (0) | 1.8 V (1) | 0.72 to 1.12 V | 0.20 V | right |
+| 2 | 0 V (0) | 1.8 V (1) | 0.65 to 1.08 V | 0.15 V | right |
+| 3 | 0 V (0) | 1.8 V (1) | 0.26 to 1.61 V | 0.14 V | right |
+| 4 | 1.8 V (1), edge at 0 V after pd | 1.8 V (1) | 0.46 to 1.31 V | 0.27 V | right |
+| 5 | 0 V (reset value) | 1.8 V (1) | 0.46 to 1.20 V | 0.27 V | right |
 
 Every edge bit is right and a valid level, and no bad input or mode change carries into the next frame. In scenario 4 the first frame finishes and is latched before pd clamps the edge bit, and in scenario 5 the interrupted frame leaves the latch at its reset value. With every corner at 1 uA, above the specified 350 nA, the first frame gives no edge: the comparator settles on the net current of x during its preset, wherever x sampled. With the earlier comparator, which joined x one tick before its preset released, that frame set a false edge (commit 63c202f).
