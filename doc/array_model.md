@@ -77,7 +77,7 @@ The trip where sel1 falls lies 3.7 to 4.6 nA above the one where it rises at eve
 
 With the earlier comparator, which joined x one tick before its preset released and whose threshold leg was switched onto x, the same bench read 21.4 to 22.0 nA where sel1 rises and 29.7 to 30.3 nA where it falls at tt (commit 5a58260), and no spurious edge. Before the vss track between iref and sel1_b, it read falling trips of 6.4 to 10.1 nA and rising trips of 33.7 to 35.2 nA, and counted 9 to 48 spurious edges a sample at the three corners (commit a242eed). That was the fault the bench was changed to see (design-failure log, 'sel1_b's track beside the reference').
 
-The memory offset sigma of 4.4 to 6.9 nA at 300 nA is that of the drawn pixel, and three sigma (13 to 21 nA) exceeds the 6 nA that the stored-current limit allows at 300 nA. memory_error does not show this because its row runs without mismatch.
+The memory offset sigma of 3.9 to 6.9 nA at 300 nA is that of the drawn pixel, and three sigma (12 to 21 nA) exceeds the 6 nA that the stored-current limit allows at 300 nA. memory_error does not show this because its row runs without mismatch.
 
 Each sample runs 35 ngspice runs (five pixels, seven halvings), 284 s of analysis time for sample 1 in the CI run.
 

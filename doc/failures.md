@@ -273,4 +273,4 @@ The bench photodiode (bench_photodiode in benches/bench_lib.spice) is now the ki
 
 ## Model's samp2 step at 10 nA
 
-With the photodiodes corrected, model_agreement read 0.230, 0.266 and 0.025 nA at tt, ss_cold and ff_hot (CI at commit a1863a3). The model's current at each averaging window of the 10 nA run (after the reset, at samp1, after the boost and at 450 ns) lay within 0.04 to 0.10 nA of the transistors', so the settling from the reset level was not what differed. samp2's step was: the transistors step by 0.35, 0.37, 0.45, 0.79, 1.15 and 0.51 nA at 10, 15, 25, 60, 150 and 350 nA at tt (2.5% of the storage current at 10 nA, 0.14% at 350 nA), and the least-squares line through 15 to 350 nA put 0.62 nA at 10 nA; at ss_cold 0.96 nA against 0.59 nA. The line now passes through the step at the highest settling current (25 nA) with one slope fitted above it and one below it, and 10 nA stays out of the fit. Refitted from the logs of the same run, the model and the transistors differ by 0.064, 0.125 and 0.060 nA, which the next CI run confirmed (doc/pixel_model.md).
+With the photodiodes corrected, model_agreement read 0.230, 0.266 and 0.025 nA at tt, ss_cold and ff_hot (CI at commit a1863a3). The model's current at each averaging window of the 10 nA run (after the reset, at samp1, after the boost and at 450 ns) lay within 0.04 to 0.10 nA of the transistors', so the settling from the reset level was not what differed. samp2's step was: the transistors step by 0.35, 0.37, 0.45, 0.79, 1.15 and 0.51 nA at 10, 15, 25, 60, 150 and 350 nA at tt (2.5% of the storage current at 10 nA, 0.14% at 350 nA), and the least-squares line through 15 to 350 nA put 0.62 nA at 10 nA; at ss_cold 0.96 nA against 0.59 nA. The line now passes through the step at the highest settling current (25 nA) with one slope fitted above it and one below it, and 10 nA stays out of the fit. Refitted from the logs of the same run, the model and the transistors differ by 0.064, 0.125 and 0.060 nA, and the CI run at commit 4ae64ff read the same (doc/pixel_model.md).
